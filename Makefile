@@ -1,0 +1,48 @@
+CONFIG  := signoff/tabby_quad.toml
+BENCH   ?= osc
+CORNER  ?= tt
+PYTHON  ?= python3
+
+# process letters to the configuration's corners
+corner_tt := tt
+corner_ss := slow_cold
+corner_ff := fast_hot
+corner_slow_cold := slow_cold
+corner_fast_hot := fast_hot
+SIMCORNER = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
+AT = $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD),vdd=$(VDD)))
+ATFLAG = $(if $(AT),--at $(subst $(space),$(comma),$(AT)))
+comma := ,
+space := $(subst ,, )
+
+GEN := benches/gen/npn_tq_top.inc
+
+.PHONY: all gen bench trim test pytest signoff clean
+
+all: gen
+
+gen: $(GEN)
+
+benches/gen/npn_tq_top.inc: $(wildcard spice/*.spice) tabby_quad/netlist.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m tabby_quad.netlist saves tq_top xdut vdd=vdd,vss=0,en=en,trim0=trim0,trim1=trim1,trim2=trim2,trim3=trim3,trim4=trim4,ip=ip,in=in,qp=qp,qn=qn $(sort $(wildcard spice/*.spice)) > $@.tmp
+	mv $@.tmp $@
+
+bench: gen
+	signoff sim $(CONFIG) $(BENCH) --corner $(SIMCORNER) $(ATFLAG)
+
+trim: gen
+	@for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) trim --corner $$corner | grep -E "^trim " ; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: gen
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked cases by hand and simulated nothing. Each finding below has the case that failed, its severity (S serious, M minor), the fix now in the design, and the bench or run that covers it. A second review of the plan added R1 and R2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 4 30 26
+
+   * - id
+     - failing case
+     - sev
+     - fix
+     - covered by
+   * - S1
+     - At 100 mVpp the Q1/Q2 low-pass runs large-signal (x near 1 at 27 C, 1.23 at -40 C): 4 to 9 % HD3 a stage, a ring frequency 0.73 to 0.87 of the small-signal f0 and a stage gain of 0.85 at -40 C.
+     - S
+     - A 1:5 rppd attenuator ahead of each all-pass stage, so Q1/Q2 see 20 mVpp. The gain stages make up the factor 5.
+     - osc (thd_pct, amp_mvpp at every corner), drift, trim
+   * - S2
+     - The DC-coupled ring has a DC loop gain near -1, so every offset reaches the Q1/Q2 bases. With 5 to 8 mV a stage the phase error reaches 0.32 degree sigma.
+     - S
+     - A DC servo per stage (tq_servo) nulls the ring node pair ahead of each stage, leaving only the Q1/Q2 split.
+     - ol over 50 mismatch samples (phase_err_mc); one recorded bench run of the ring wired without servos (doc/runs.md)
+   * - S3
+     - Collectors facing vdd reach 1.9 to 2.8 V V_CE, above the 1.5 V limit, and the model's avalanche moves the PTAT ratio with vdd.
+     - S
+     - An hv NMOS cascode on every collector that would face vdd.
+     - osc (vce_max_v at every corner); bias (vce_max_v)
+   * - S4
+     - At loop gain 1.3 the envelope outruns a 20 kHz amplitude loop, overshoots to about 0.75 Vpp and winds the filter up at the OTA rail. A weak-inversion OTA slews too slowly for the 150 us start-up.
+     - S
+     - Full-I_G loop gain 1.15 to 1.25, crossover near 50 kHz with a zero and a pole near 300 kHz, the filter node clamped and reset by en, the OTA in strong inversion.
+     - startup (both cases), agc (decay_ratio), osc (vce_max_v)
+   * - S5
+     - A plain emitter-coupled rectifier gives about 5 mV of full scale, so instance mismatch moves the amplitude by 25 to 30 % sigma.
+     - S
+     - A degenerated npn transconductor ahead of a full-wave current rectifier.
+     - amplitude at every corner; a recorded closed-loop run over a few mismatch samples (doc/runs.md)
+   * - S6
+     - The fast corner trims near code 1, where half an LSB is 0.86 %, which leaves no room for the open-loop to closed-loop offset.
+     - S
+     - The code is picked on closed-loop frequency: an open-loop seed, then closed-loop runs of that code and its neighbour.
+     - trim (freq_err_pct at every corner)
+   * - M1
+     - A dV/dt start-up stays off when en rises at a steady vdd, and an operating point can converge to zero current.
+     - M
+     - Static start-up, an en case in the start-up bench, and no figure from a bench whose bias is below 90 % of its final value at t = 0.
+     - startup (en case), bias (startup_en_us), osc (start check)
+   * - M2
+     - A PTAT load current moved V_L from 0.35 V to 0.57 V over temperature.
+     - M
+     - The gain stage's load current is ZTAT.
+     - gain_ac (vl_v)
+   * - M3
+     - A small shared load diode leaves the Q3/Q4 tail 0.20 V at slow_cold.
+     - M
+     - The load diode runs at the stage's current density.
+     - osc at slow_cold (vce_max_v, amp_mvpp)
+   * - M4
+     - The 13 % ripple of abs(I) + abs(Q) at 4 f passes a bare zero at the proportional gain.
+     - M
+     - A pole near 300 kHz in the amplitude loop filter.
+     - osc (thd_pct)
+   * - M5
+     - Switching the MSB group's gates onto the mirror line dips I_F to 20 % for 0.2 us.
+     - M
+     - Gates always biased, drains steered between output and vdd.
+     - idac (step_pct); tq_idac netlist
+   * - M6
+     - A 1:8 pair of single instances gives 5.1 % sigma of delta V_BE, beyond the trim margin.
+     - M
+     - Unit arrays with sigma at most 2.5 %.
+     - not built yet: the model's share of parts that trim (pending)
+   * - M7
+     - The gain stage's loads alone put 30 to 39 nV/rtHz at the all-pass input.
+     - M
+     - The attenuator divides them by 5.
+     - noise (stretch, .noise estimate)
+   * - M8
+     - The rows imply about 27 closed-loop transients of 50,000 steps or more, at an unknown cost a step.
+     - M
+     - Step budgets per bench, frequency runs of 100 us from near the working point, and one timed osc run.
+     - README (run time of osc at tt and of the whole signoff run)
+   * - R1
+     - A servo with cp and cn swapped is unstable with a 50 to 160 us time constant, yet its operating point still solves with the offset nulled, so short settled benches do not show it.
+     - S
+     - A closed-loop servo bench with an offset current step, held to a decay ratio of at most 0.25, as a row of the project's own configuration.
+     - servo (decay_ratio)
+   * - R2
+     - A 1 kHz servo leaves about 44 % of a 2 sigma offset at 150 us, which the DC-coupled detectors read as signal, so the amplitude sits 11 % low.
+     - S
+     - The servo loop runs near 10 kHz.
+     - servo (fu_khz, settle_us); start-up with a planted offset is pending

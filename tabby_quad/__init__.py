@@ -1,0 +1,1 @@
+"""tabby-quad measurements, model and bench scripts."""

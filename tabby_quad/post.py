@@ -1,0 +1,173 @@
+"""Figures of the closed-loop benches, from the raw files their decks write.
+
+Run by signoff after each deck run as `python3 -m tabby_quad.post BENCH`,
+with SIGNOFF_DIR naming the run folder.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, netlist
+from .measure import MeasureError
+from .rawfile import read_raw
+
+START_FRACTION = 0.9  # bias current at t = 0 against its final value
+
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def log_value(folder, name):
+    log = folder / "run.log"
+    if not log.exists():
+        raise MeasureError(f"{log} is missing")
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", log.read_text(errors="replace"), re.M)
+    if not found:
+        raise MeasureError(f"{name} is not in {log}")
+    try:
+        return float(found[-1])
+    except ValueError as error:
+        raise MeasureError(f"{name} = {found[-1]} is not a number") from error
+
+
+def vector(vectors, name):
+    key = name.lower()
+    if key not in vectors:
+        raise MeasureError(f"vector {name} is not in the raw file")
+    return np.real(vectors[key])
+
+
+def supply_current(vectors, source="vdd"):
+    for key in (f"i({source})", f"{source}#branch"):
+        if key in vectors:
+            return -np.real(vectors[key])
+    raise MeasureError(f"no current of source {source} in the raw file")
+
+
+def deck_text(folder):
+    deck = folder / "run.sp"
+    if not deck.exists():
+        raise MeasureError(f"{deck} is missing")
+    text = deck.read_text(errors="replace")
+    for match in re.finditer(r"^\s*\.include\s+(\S+)", text, re.M | re.I):
+        path = Path(match.group(1).strip("'\""))
+        path = path if path.is_absolute() else folder / path
+        if path.exists() and path.suffix in (".spice", ".sp", ".cir"):
+            text += "\n" + path.read_text(errors="replace")
+    return text
+
+
+def vce_max(folder, vectors, top="tq_top", instance="xdut", bindings=None):
+    devices = netlist.npn_devices(netlist.parse_subcircuits(deck_text(folder)), top, instance)
+    if bindings is None:
+        ports = netlist.parse_subcircuits(deck_text(folder))[top][0]
+        bindings = {p: ("0" if p == "vss" else p) for p in ports}
+    devices = netlist.bind_ports(devices, bindings)
+    if not devices:
+        raise MeasureError(f"no npn13G2 under {instance}")
+    worst = -np.inf
+    for _, collector, emitter in devices:
+        vc = 0.0 if collector == "0" else vector(vectors, f"v({collector})")
+        ve = 0.0 if emitter == "0" else vector(vectors, f"v({emitter})")
+        worst = max(worst, float(np.max(vc - ve)))
+    return worst, len(devices)
+
+
+def check_started(folder, idd_final):
+    idd_start = log_value(folder, "idd_start_ua")
+    if idd_start < START_FRACTION * idd_final:
+        raise MeasureError(f"supply current at t = 0 is {idd_start:.1f} uA, "
+                           f"below {START_FRACTION:.0%} of its final {idd_final:.1f} uA")
+
+
+# BENCHES
+
+def osc(folder):
+    vectors = read_raw(folder / "osc.raw")
+    t = vector(vectors, "time")
+    vi = vector(vectors, "v(ip)") - vector(vectors, "v(in)")
+    vq = vector(vectors, "v(qp)") - vector(vectors, "v(qn)")
+    fit = measure.fit_quadrature(t, vi, vq, cycles=50)
+    window = t >= t[-1] - fit.cycles / fit.freq_hz
+    idd = float(np.mean(supply_current(vectors)[window])) * 1e6
+    check_started(folder, idd)
+    vce, _ = vce_max(folder, vectors)
+    figures = [
+        ("phase_err_deg", fit.phase_err_deg),
+        ("amp_mvpp", fit.i.amp_pp * 1e3),
+        ("amp_mvpp", fit.q.amp_pp * 1e3),
+        ("thd_pct", fit.i.thd_pct),
+        ("thd_pct", fit.q.thd_pct),
+        ("freq_mhz", fit.freq_hz * 1e-6),
+        ("idd_ua", idd),
+        ("vce_max_v", vce),
+    ]
+    return figures
+
+
+def startup_time(t, vi, vq, t0, final_cycles=20):
+    times = []
+    for v in (vi, vq):
+        centres, pp = measure.cycle_envelope(t, v)
+        if pp.size < final_cycles + 2:
+            raise MeasureError("too few cycles to judge the start-up")
+        final = float(np.mean(pp[-final_cycles:]))
+        times.append(measure.settle_time(centres, pp, final, 0.05, t0))
+    return measure.latest(times)
+
+
+def startup(folder):
+    figures = []
+    for case in ("ramp", "en"):
+        vectors = read_raw(folder / f"startup_{case}.raw")
+        t = vector(vectors, "time")
+        vi = vector(vectors, "v(ip)") - vector(vectors, "v(in)")
+        vq = vector(vectors, "v(qp)") - vector(vectors, "v(qn)")
+        t0 = log_value(folder, f"t0_{case}_us") * 1e-6
+        figures.append(("time_us", startup_time(t, vi, vq, t0) * 1e6))
+    return figures
+
+
+def agc(folder):
+    vectors = read_raw(folder / "agc.raw")
+    t = vector(vectors, "time")
+    vi = vector(vectors, "v(ip)") - vector(vectors, "v(in)")
+    t_step = log_value(folder, "t_step_us") * 1e-6
+    centres, pp = measure.cycle_envelope(t, vi)
+    before = (centres < t_step) & (centres > t_step - 20e-6)
+    after = centres > t_step
+    if before.sum() < 5 or after.sum() < 30:
+        raise MeasureError("too few cycles around the supply step")
+    ripple = float(np.max(np.abs(pp[before] - np.mean(pp[before]))))
+    final = float(np.mean(pp[after][-20:]))
+    ratio = measure.decay_ratio(centres[after], pp[after], final, floor=1.5 * ripple)
+    return [("decay_ratio", ratio)]
+
+
+BENCHES = {"osc": osc, "startup": startup, "agc": agc}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m tabby_quad.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](run_dir())
+    except MeasureError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

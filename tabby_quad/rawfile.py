@@ -1,0 +1,101 @@
+"""Reader for ngspice raw files (binary or ASCII, real or complex)."""
+
+import numpy as np
+
+from .measure import MeasureError
+
+
+def read_raw(path):
+    """Vectors of the last plot in an ngspice raw file, by lower-case name."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    plots = []
+    position = 0
+    while data[position:].strip():
+        position, plot = _read_plot(data, position, path)
+        plots.append(plot)
+    if not plots:
+        raise MeasureError(f"{path} holds no plot")
+    return plots[-1]
+
+
+def _read_plot(data, position, path):
+    header = {}
+    names = []
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: header ends early")
+        line = data[position:end].decode("ascii", "replace").rstrip("\r")
+        position = end + 1
+        if line.startswith("Variables:"):
+            count = int(header.get("no. variables", "0"))
+            for _ in range(count):
+                end = data.find(b"\n", position)
+                fields = data[position:end].decode("ascii", "replace").split()
+                position = end + 1
+                if len(fields) < 2:
+                    raise MeasureError(f"{path}: garbled variable line")
+                names.append(fields[1].lower())
+            continue
+        if line.startswith("Binary:") or line.startswith("Values:"):
+            break
+        if ":" in line:
+            key, value = line.split(":", 1)
+            header[key.strip().lower()] = value.strip()
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"{path}: header lacks variable or point count") from error
+    if len(names) != count or count == 0:
+        raise MeasureError(f"{path}: {len(names)} variable names for {count} variables")
+    complex_data = "complex" in header.get("flags", "")
+    width = 2 if complex_data else 1
+    if line.startswith("Binary:"):
+        size = points * count * width * 8
+        block = data[position:position + size]
+        if len(block) != size:
+            raise MeasureError(f"{path}: data ends after {len(block)} of {size} bytes")
+        values = np.frombuffer(block, dtype="<f8").reshape(points, count * width)
+        position += size
+    else:
+        values, position = _read_ascii(data, position, points, count, complex_data, path)
+    vectors = {}
+    for k, name in enumerate(names):
+        if complex_data:
+            vectors[name] = values[:, 2 * k] + 1j * values[:, 2 * k + 1]
+        else:
+            vectors[name] = values[:, k].copy()
+    return position, vectors
+
+
+def _read_ascii(data, position, points, count, complex_data, path):
+    width = 2 if complex_data else 1
+    values = np.empty((points, count * width))
+    tokens = []
+    cursor = position
+    needed = points * (count + 1)
+    while len(tokens) < needed:
+        while cursor < len(data) and data[cursor:cursor + 1].isspace():
+            cursor += 1
+        if cursor >= len(data):
+            raise MeasureError(f"{path}: values end after {len(tokens)} of {needed} fields")
+        end = cursor
+        while end < len(data) and not data[end:end + 1].isspace():
+            end += 1
+        tokens.append(data[cursor:end].decode("ascii", "replace"))
+        cursor = end
+    for point in range(points):
+        row = tokens[point * (count + 1):(point + 1) * (count + 1)]
+        for k, text in enumerate(row[1:]):
+            try:
+                parts = [float(x) for x in text.split(",")]
+            except ValueError as error:
+                raise MeasureError(f"{path}: value '{text}' is not a number") from error
+            if len(parts) != width:
+                raise MeasureError(f"{path}: value '{text}' has the wrong form")
+            values[point, k * width:(k + 1) * width] = parts
+    return values, cursor

@@ -1,0 +1,50 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tabby_quad.measure import MeasureError
+from tabby_quad.rawfile import read_raw
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_ascii_record():
+    vectors = read_raw(CASES / "small_ascii.raw")
+    assert np.allclose(vectors["time"], [0, 1e-9, 2e-9])
+    assert np.allclose(vectors["v(ip)"], [1e-3, 2e-3, 3e-3])
+
+
+@pytest.mark.parametrize("name", ["garbled_ascii.raw", "short_ascii.raw", "missing.raw"])
+def test_bad_ascii_record_fails(name):
+    with pytest.raises(MeasureError):
+        read_raw(CASES / name)
+
+
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tiny")
+    shutil.copy(CASES / "tiny_tran.sp", folder)
+    subprocess.run(["ngspice", "-b", "tiny_tran.sp"], cwd=folder, check=True,
+                   capture_output=True, timeout=120)
+    return folder
+
+
+def test_binary_record_written_by_ngspice(tiny):
+    vectors = read_raw(tiny / "tiny_tran.raw")
+    t = vectors["time"]
+    assert t[-1] == pytest.approx(2e-6, rel=1e-9)
+    assert np.allclose(vectors["v(a)"], np.sin(2 * np.pi * 1e6 * t), atol=1e-9)
+    assert vectors["v(b)"].shape == t.shape
+    ascii_vectors = read_raw(tiny / "tiny_tran_ascii.raw")
+    assert np.allclose(ascii_vectors["v(b)"], vectors["v(b)"], rtol=1e-5, atol=1e-9)
+
+
+def test_truncated_binary_record_fails(tiny, tmp_path):
+    data = (tiny / "tiny_tran.raw").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[:-100])
+    with pytest.raises(MeasureError, match="ends"):
+        read_raw(cut)
