@@ -1,0 +1,154 @@
+tq_servo loop bench
+.option method=gear
+
+vdd vdd 0 {vdd}
+vblock vdd vdds 0
+
+* BIAS REFERENCE
+* The PTAT reference is scaled from its 27 C value with the bench temperature.
+bib pib 0 i=2u*(temper+273.15)/300.15
+xmp1 pib pib vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+xmp2 ib pib vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+
+* GAIN STAGE STAND-IN
+xql1 vdd vdd load 0 npn13G2 Nx=1
+xql2 vdd vdd load 0 npn13G2 Nx=1
+xql3 vdd vdd load 0 npn13G2 Nx=1
+xql4 vdd vdd load 0 npn13G2 Nx=1
+xql5 vdd vdd load 0 npn13G2 Nx=1
+xql6 vdd vdd load 0 npn13G2 Nx=1
+xql7 vdd vdd load 0 npn13G2 Nx=1
+xql8 vdd vdd load 0 npn13G2 Nx=1
+xql9 vdd vdd load 0 npn13G2 Nx=1
+xql10 vdd vdd load 0 npn13G2 Nx=1
+xql11 vdd vdd load 0 npn13G2 Nx=1
+xql12 vdd vdd load 0 npn13G2 Nx=1
+vsa load la dc 0 sin(0 {amp} 1meg)  ; ring signal, off unless amp is set
+vsb load lb dc 0 sin(0 {-amp} 1meg)
+.param amp=0
+xra la a 0 rppd w=1u l=174u  ; 45 kohm
+xrb lb b 0 rppd w=1u l=174u
+bl vdd nl i=10u
+xmn1 nl nl 0 0 sg13_hv_nmos w=20u l=2u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u
+xmn2 a nl 0 0 sg13_hv_nmos w=20u l=2u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u
+xmn3 b nl 0 0 sg13_hv_nmos w=20u l=2u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u
+xwa a 0 cparasitic c=50f
+xwb b 0 cparasitic c=50f
+
+* OFFSET STEP
+xmn4 os nl 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; 1 uA
+xmn5 a gate os 0 sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+vstep step 0 pulse(0 {vdd} {tstep} 10n 10n 1 2)
+.param tstep=20u
+rstep step gate 1k
+
+* LOOP BREAK
+* Shorts in the transient. For the AC run the inductors are raised and the
+* capacitors shorted, so the correction current returns through vra/vrb.
+lba ca a 1n
+lbb cb b 1n
+cba ca ra 1e-18
+cbb cb rb 1e-18
+vra ra 0 0
+vrb rb 0 0
+iia 0 a dc 0 ac 0.5
+iib 0 b dc 0 ac -0.5
+
+* DEVICE UNDER TEST
+x1 vdds 0 a b ib ca cb tq_servo
+
+.control
+* OFFSET STEP RESPONSE
+save v(a) v(b) i(vblock)
+tran 50n 220u 0 50n
+let vd = v(a) - v(b)
+meas tran vfin avg vd from=200u to=220u
+meas tran vpre avg vd from=15u to=20u
+let idd_ua = i(vblock)[length(i(vblock)) - 1]*1e6
+let err = vd - vfin
+let first = 0
+meas tran first min err from=20u to=220u
+if first > -1m
+  echo "servo: the offset step made no excursion"
+  quit 1
+end
+let thr = -0.1*first
+let aerr = abs(err)
+let tlast = -1
+meas tran tlast when aerr=$&thr cross=last from=20u to=220u
+if tlast < 20u
+  echo "servo: no settling crossing"
+  quit 1
+end
+* Settling is taken from the step edge to the last time the error leaves a band of
+* 10 % of the first excursion.
+let settle_us = (tlast - 20u)*1e6
+let half = first/2
+let thalf = -1
+let tzero = -1
+meas tran thalf when err=$&half fall=1 from=20u to=220u
+if thalf < 20u
+  echo "servo: the excursion has no falling edge"
+  quit 1
+end
+meas tran tzero when err=0 rise=1 from=$&thalf to=220u
+let decay = 0
+if tzero > 0
+  meas tran second max err from=$&tzero to=220u
+  let decay = second/abs(first)
+end
+let residual_mv = vfin*1e3
+let residual_pre_mv = vpre*1e3
+set decay_text = "$&decay"
+set settle_text = "$&settle_us"
+set residual_text = "$&residual_mv"
+set residual_pre_text = "$&residual_pre_mv"
+set idd_text = "$&idd_ua"
+set vpre_text = "$&vpre"
+
+* RING SIGNAL
+* 100 mVpp differential at 1 MHz from the operating point, without the offset step.
+* The change of the averaged difference over the last 20 cycles is the rectified offset.
+alterparam amp=25m
+alterparam tstep=1
+reset
+save v(a) v(b)
+tran 5n 80u 0 5n
+let vd = v(a) - v(b)
+meas tran vsig avg vd from=60u to=80u
+let rectify_mv = (vsig - $vpre_text)*1e3
+set rectify_text = "$&rectify_mv"
+
+* LOOP GAIN
+alterparam amp=0
+alterparam tstep=20u
+reset
+alter lba = 1e6
+alter lbb = 1e6
+alter cba = 1
+alter cbb = 1
+save v(a) v(b) i(vra) i(vrb)
+ac dec 50 10 10meg
+let loop = -(i(vra) - i(vrb))
+let mag = abs(loop)
+let ph = 180/pi*cph(loop)
+let fu = -1
+meas ac fu when mag=1 fall=1
+if fu < 0
+  echo "servo: no unity-gain crossing"
+  quit 1
+end
+meas ac phu find ph at=$&fu
+let fu_khz = fu/1e3
+let pm_deg = 180 + phu
+
+echo "decay_ratio = $decay_text"
+echo "settle_us = $settle_text"
+echo "residual_mv = $residual_text"
+echo "residual_start_mv = $residual_pre_text"
+echo "rectify_mv = $rectify_text"
+echo "fu_khz = $&fu_khz"
+echo "pm_deg = $&pm_deg"
+echo "idd_ua = $idd_text"
+.endc
+.end

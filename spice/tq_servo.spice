@@ -1,0 +1,44 @@
+.subckt tq_servo vdd vss sp sn ib cp cn
+
+* INPUT FILTER
+Xrf1 sp fp vss rppd w=0.5u l=973u  ; 500 kohm, 80 kHz with the 2 pF across
+Xrf2 sn fn vss rppd w=0.5u l=973u
+Xcf1 fp fn cap_cmim w=25.8u l=25.8u  ; 1 pF, plates swapped in the pair
+Xcf2 fn fp cap_cmim w=25.8u l=25.8u
+
+* BIAS
+Xm1 ib ib vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+Xm2 pb ib vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+Xm3 pb pb vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+
+* OTA
+Xm4 tail pb vdd vdd sg13_hv_pmos w=2.5u l=4u ng=1 as=0.95p ad=0.95p ps=5.76u pd=5.76u  ; 0.25 uA
+Xm5 dn fp tail tail sg13_hv_pmos w=40u l=5u ng=1 as=15.2p ad=15.2p ps=80.76u pd=80.76u  ; 200 um2, 0.3 mV sigma
+Xm6 int fn tail tail sg13_hv_pmos w=40u l=5u ng=1 as=15.2p ad=15.2p ps=80.76u pd=80.76u
+Xm7 dn dn vss vss sg13_hv_nmos w=10u l=40u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u  ; long load, small share of the offset
+Xm8 int dn vss vss sg13_hv_nmos w=10u l=40u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+
+* INTEGRATOR
+Xci int vss cap_cmim w=77.5u l=77.5u  ; 9 pF, 10 kHz loop
+
+* STEERING REFERENCE
+Xm9 ref pb vdd vdd sg13_hv_pmos w=7.5u l=2u ng=1 as=2.85p ad=2.85p ps=15.76u pd=15.76u
+Xm10 ref ref rs vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+Xm11 rs rs vss vss sg13_hv_nmos w=7.5u l=2u ng=1 as=2.85p ad=2.85p ps=15.76u pd=15.76u
+
+* CORRECTION CURRENT
+* The sinks and the sources both carry 3 uA, so the common-mode current into the
+* sensed nodes is zero apart from mismatch (well under 2 uA).
+Xm12 cp int sa vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+Xm13 cn ref sb vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+Xrs sa sb vss rppd w=0.5u l=584u  ; 300 kohm degeneration
+Xm14 sa ib vss vss sg13_hv_nmos w=7.5u l=2u ng=1 as=2.85p ad=2.85p ps=15.76u pd=15.76u  ; 1.5 uA
+Xm15 sb ib vss vss sg13_hv_nmos w=7.5u l=2u ng=1 as=2.85p ad=2.85p ps=15.76u pd=15.76u
+Xm16 cp pb vdd vdd sg13_hv_pmos w=7.5u l=2u ng=1 as=2.85p ad=2.85p ps=15.76u pd=15.76u  ; 1.5 uA
+Xm17 cn pb vdd vdd sg13_hv_pmos w=7.5u l=2u ng=1 as=2.85p ad=2.85p ps=15.76u pd=15.76u
+
+* WIRE LOADS (ESTIMATED)
+Xw1 fp vss cparasitic c=10f
+Xw2 fn vss cparasitic c=10f
+Xw3 int vss cparasitic c=10f
+.ends tq_servo

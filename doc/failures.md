@@ -1,0 +1,18 @@
+# Design failures
+
+Each entry gives what failed, the cause and the fix.
+
+## All-pass stage and servo
+
+- **Q9/Q10 at 0.34 V V_CE at tt.** The plan put the gate of their hv NMOS cascodes one V_BE below vdd, assuming a V_GS near 0.7 V. With body effect the hv NMOS V_GS is about 1.0 V. Fix: the cascode gate goes to vdd, which gives 0.62 to 1.16 V over the three corners (apf_ac, schematic).
+- **No headroom for the servo's steering pair.** A 5T OTA with an NMOS mirror load sits near one NMOS V_GS (0.7 V), too low for an NMOS steering pair and its tails. Fix: a replica reference puts the steering pair's gates at 1.3 to 1.7 V, and the integrator settles there.
+- **Servo loop gain far too high.** An undegenerated weak-inversion steering pair into 45 kohm loads gives gm R_L near 2, which would need about 500 pF for a 10 kHz loop. Fix: 300 kohm rppd degeneration between split tails and a 0.25 uA OTA tail, with a 9 pF integrator; fu stays at 9.2 to 11.1 kHz over corners because it rests on the R_L/R_s ratio (servo bench, schematic).
+- **Servo bench read a settling tail as rectification.** The first rectification figure (-0.45 mV) came from the offset step still settling in the signal run. Fix: the signal run moves the step out of the record and compares against the pre-step residual (0.003 mV).
+- **apf_ac bench had 1.75 % sigma on f90 under mismatch.** The bench's own I_F mirror (20/2 um) dominated. Fix: 400 um2 bench mirrors for I_F and the load sinks (0.17 % sigma).
+
+## Bias cell and I_F mirror
+
+- **ZTAT output drifted +/-4 % over temperature.** The first mix (1 uA PTAT plus 1 uA of V_BE/R) was too light on PTAT, because V_BE under a PTAT bias together with the rppd TC needs about 1.5 times the PTAT share. Fix: the V_BE/R resistor shortened to 542 um (2.4 uA) and the PTAT branch of each ZTAT output narrowed, giving +/-0.2 % over -40 to 105 C at tt (bias, schematic).
+- **ipf 5.33 uA against 5 uA.** The hand-calculated delta-V_BE resistor ignored base current and the rppd head resistance. Fix: lengthened from 106 um to 113 um, giving 5.005 uA at tt (bias, schematic).
+- **Code step over 1.4 % under mismatch.** The nominal step is 1/72.5 = 1.379 %, and unit mismatch adds about 0.09 % sigma at the MSB transition, so 5 mismatch samples at tt gave 1.43 to 1.50 %. The locked row trim_step is judged without mismatch and passes, but the margin is not real. Not fixed: it needs larger unit cells or another split of fixed and switched units.
+- **idac bench lost its results.** Each op in the code loop opened a new plot and the stored values vanished. Fix: values are kept in the const plot.
