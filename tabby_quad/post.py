@@ -152,7 +152,54 @@ def agc(folder):
     return [("decay_ratio", ratio)]
 
 
-BENCHES = {"osc": osc, "startup": startup, "agc": agc}
+def stage_responses(folder):
+    """H1 from I to Q and H2 from Q to I (the crossing included), with their frequencies."""
+    run_i = read_raw(folder / "ol_i.raw")
+    run_q = read_raw(folder / "ol_q.raw")
+    f = np.real(run_i["frequency"])
+    if f.shape != np.real(run_q["frequency"]).shape:
+        raise MeasureError("the two open-loop sweeps differ")
+    vi = run_i["v(xdut.a)"] - run_i["v(xdut.b)"]
+    vq = run_i["v(xdut.m)"] - run_i["v(xdut.n)"]
+    h1 = vq / vi
+    vi = run_q["v(xdut.a)"] - run_q["v(xdut.b)"]
+    vq = run_q["v(xdut.m)"] - run_q["v(xdut.n)"]
+    h2 = -vi / vq
+    return f, h1, h2
+
+
+def f180(f, h1, h2):
+    """Frequency where the two stages sum to -180 degrees, with both phases there."""
+    phase1 = np.degrees(np.unwrap(np.angle(h1)))
+    phase2 = np.degrees(np.unwrap(np.angle(h2)))
+    total = phase1 + phase2
+    total -= 360.0 * np.round((total[np.argmin(np.abs(f - 1e6))] + 180.0) / 360.0)
+    k = np.nonzero(np.diff(np.sign(total + 180.0)))[0]
+    if k.size != 1:
+        raise MeasureError(f"{k.size} crossings of -180 degrees in the sweep")
+    k = int(k[0])
+    frac = (-180.0 - total[k]) / (total[k + 1] - total[k])
+    freq = f[k] + frac * (f[k + 1] - f[k])
+
+    def at(values):
+        return values[k] + frac * (values[k + 1] - values[k])
+
+    return freq, at(phase1), at(phase2), at(20 * np.log10(np.abs(h1))), at(20 * np.log10(np.abs(h2)))
+
+
+def ol(folder):
+    freq, phase1, phase2, db1, db2 = f180(*stage_responses(folder))
+    if db1 + db2 < -6.0:
+        raise MeasureError(f"loop gain {db1 + db2:.1f} dB at f180: the operating point has no gain")
+    return [
+        ("phase_err_deg", 0.5 * (phase2 - phase1)),
+        ("amp_match_db", 0.5 * (db2 - db1)),
+        ("f180_mhz", freq * 1e-6),
+        ("loop_gain_db", db1 + db2),
+    ]
+
+
+BENCHES = {"osc": osc, "startup": startup, "agc": agc, "ol": ol}
 
 
 def main(argv):

@@ -1,0 +1,25 @@
+* agc: settled ring, supply step of 0.3 V in 1 us, envelope response
+.include $ROOT/spice/tq_core.spice
+.include $ROOT/spice/tq_top.spice
+.include $ROOT/benches/ring_fixture.sp
+.param code=16
+.param t_step=100u
+* The step goes down by 0.3 V, or up where that would leave the supply range.
+.param vstep={vdd - 0.3 > 2.999 ? vdd - 0.3 : vdd + 0.3}
+
+Vsup vsrc 0 pwl(0 {vdd} {t_step} {vdd} {t_step+1u} {vstep})
+Rsup vsrc vdd 1
+Ven ensrc 0 {vdd}
+Ren ensrc en 1k
+
+Ikick xdut.a xdut.b dc 0 pwl(0 0 0.1u 1u 1u 1u 1.1u 0)
+
+.save v(ip) v(in) v(qp) v(qn)
+
+.control
+set filetype=binary
+echo "t_step_us = 100"
+tran 5n 260u 60u 5n
+write agc.raw
+.endc
+.end

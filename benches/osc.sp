@@ -1,0 +1,30 @@
+* osc: closed loop at code 16 from a kick, settled
+.include $ROOT/spice/tq_core.spice
+.include $ROOT/spice/tq_top.spice
+.include $ROOT/benches/ring_fixture.sp
+.include $ROOT/benches/gen/npn_tq_top.inc
+.param code=16
+
+Vsup vsrc 0 {vdd}
+Rsup vsrc vdd 1
+Ven ensrc 0 {vdd}
+Ren ensrc en 1k
+
+* KICK
+* A balanced ring never leaves its operating point in simulation, so a 1 us
+* differential current pulse into the I pair starts it.
+Ikick xdut.a xdut.b dc 0 pwl(0 0 0.1u 1u 1u 1u 1.1u 0)
+
+.save v(ip) v(in) v(qp) v(qn) i(vsup)
+
+.control
+set filetype=binary
+op
+let idd0 = -i(vsup)*1e6
+echo "idd_start_ua = $&idd0"
+tran 10n 150u 98u 10n
+write osc.raw
+let steps = length(time)
+echo "saved_points = $&steps"
+.endc
+.end

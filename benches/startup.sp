@@ -1,0 +1,35 @@
+* startup: supply ramp with seeded noise, then en rising at a steady supply
+.include $ROOT/spice/tq_core.spice
+.include $ROOT/spice/tq_top.spice
+.include $ROOT/benches/ring_fixture.sp
+.param code=16
+.param steady=0
+.param t_en=10u
+
+* SUPPLY AND ENABLE
+* steady=0: vdd ramps 0 to vdd in 10 us and en follows it. steady=1: vdd is
+* steady and en rises at t_en with a 10 ns edge.
+Vsup vsrc 0 pwl(0 {vdd*steady} 10u {vdd})
+Rsup vsrc vdd 1
+Ven ensrc 0 pwl(0 0 10u {vdd*(1-steady)} {t_en+10n} {vdd})
+Ren ensrc en 1k
+
+* DEVICE NOISE
+* Seeded Gaussian current between the I nodes stands in for the devices' noise,
+* which ngspice does not make in a transient; sized from the noise bench.
+Inoise xdut.a xdut.b dc 0 trrandom(2 10n 0 20n 0)
+
+.save v(ip) v(in) v(qp) v(qn)
+
+.control
+set filetype=binary
+echo "t0_ramp_us = 0"
+echo "t0_en_us = 10"
+tran 5n 300u 0 5n
+write startup_ramp.raw
+alterparam steady=1
+reset
+tran 5n 300u 0 5n
+write startup_en.raw
+.endc
+.end

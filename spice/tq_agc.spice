@@ -1,0 +1,114 @@
+.subckt tq_agc vdd vss ip in qp qn izr ib en ig1 ig2
+
+* PTAT BIAS
+Xmb ib ib vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xmb1 pbias ib vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xmpb pbias pbias vdd vdd sg13_hv_pmos w=8u l=8u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u  ; long, so the ig copies keep their ratio over corners
+Xmti taili ib vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u  ; 2 uA PTAT, r_e tracks rppd
+Xmtq tailq ib vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+
+* RECTIFIER BIAS
+* The rectifier followers take their base from this stack, one V_BE and one V_GS above ground,
+* so each rectifier idles near the stack current. A larger standby adds to the detector and not
+* to the replica: at 0.2 uA the balance spread from 94 to 107 mVpp over corners.
+Xmpst vcg pbias vdd vdd sg13_hv_pmos w=1u l=40u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  ; about 0.05 uA standby
+Xmst2 vcg vcg vbase vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; cascode gate
+Xqst vbase vbase stack vss npn13G2 Nx=1
+Xmst1 stack stack vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; matches the rectifier diodes' V_GS
+
+* TRANSCONDUCTOR I
+* The collectors face PMOS diodes a V_GS below vdd, so V_CE stays near 0.7 V without a cascode.
+Xqti1 colpi ip emi1 vss npn13G2 Nx=1
+Xqti2 colni in emi2 vss npn13G2 Nx=1
+Xrdi1 emi1 taili vss rppd w=1u l=92u  ; 24 kohm, 1 uA peak at 50 mV
+Xrdi2 emi2 taili vss rppd w=1u l=92u
+Xmpi1 colpi colpi vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmpi2 colni colni vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmpi3 recti colpi vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmpi4 foldi colni vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmni1 foldi foldi vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmni2 recti foldi vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
+* RECTIFIER I
+* A positive input leaves through the diode and its mirror, a negative one through the follower.
+Xmni3 recti recti vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xmni4 detect recti vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xqri cascri vbase recti vss npn13G2 Nx=1
+Xmci detect vcg cascri vss sg13_hv_nmos w=16u l=1u ng=2 as=6.08p ad=6.08p ps=32.76u pd=32.76u
+
+* TRANSCONDUCTOR Q
+Xqtq1 colpq qp emq1 vss npn13G2 Nx=1
+Xqtq2 colnq qn emq2 vss npn13G2 Nx=1
+Xrdq1 emq1 tailq vss rppd w=1u l=92u
+Xrdq2 emq2 tailq vss rppd w=1u l=92u
+Xmpq1 colpq colpq vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmpq2 colnq colnq vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmpq3 rectq colpq vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmpq4 foldq colnq vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmnq1 foldq foldq vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmnq2 rectq foldq vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
+* RECTIFIER Q
+Xmnq3 rectq rectq vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xmnq4 detect rectq vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xqrq cascrq vbase rectq vss npn13G2 Nx=1
+Xmcq detect vcg cascrq vss sg13_hv_nmos w=16u l=1u ng=2 as=6.08p ad=6.08p ps=32.76u pd=32.76u
+
+* REPLICA
+* The ZTAT reference enters an identical rectifier as a DC input. Its share of izr sets the amplitude.
+Xmz izr izr vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u
+Xmz1 rectr izr vss vss sg13_hv_nmos w=7.42u l=12u ng=1 as=2.82p ad=2.82p ps=15.60u pd=15.60u  ; 1.24 uA, balances at 100 mVpp
+Xmnr3 rectr rectr vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xmnr4 replica rectr vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xqrr cascrr vbase rectr vss npn13G2 Nx=1
+Xmcr replica vcg cascrr vss sg13_hv_nmos w=16u l=1u ng=2 as=6.08p ad=6.08p ps=32.76u pd=32.76u
+
+* COMPARISON LEVELS
+* Both sums are folded onto NMOS diodes, so the OTA input pair can be PMOS and its output reaches the low clamp.
+Xmpd detect detect vdd vdd sg13_hv_pmos w=8u l=16u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
+Xmpd1 sensed detect vdd vdd sg13_hv_pmos w=8u l=16u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
+Xmnd sensed sensed vss vss sg13_hv_nmos w=6u l=24u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u
+Xmpr replica replica vdd vdd sg13_hv_pmos w=8u l=16u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
+Xmpr1 senser replica vdd vdd sg13_hv_pmos w=8u l=16u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u
+Xmnr senser senser vss vss sg13_hv_nmos w=6u l=24u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u
+
+* OTA
+Xmot otail pbias vdd vdd sg13_hv_pmos w=8u l=8u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u  ; 2 uA, so the filter crosses the clamp margin in a few us
+Xmo1 omirror sensed otail otail sg13_hv_pmos w=16u l=10u ng=2 as=6.08p ad=6.08p ps=33.52u pd=33.52u  ; 160 um2 against offset, V_ov near 0.15 V
+Xmo2 filter senser otail otail sg13_hv_pmos w=16u l=10u ng=2 as=6.08p ad=6.08p ps=33.52u pd=33.52u
+Xmo3 omirror omirror vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xmo4 filter omirror vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+
+* LOOP FILTER
+Xrz filter zero vss rppd w=0.5u l=428u  ; 220 kohm
+Xcz zero vss cap_cmim w=63.2u l=63.2u  ; 6 pF, zero near 120 kHz
+Xcp filter vss cap_cmim w=20u l=20u  ; 0.6 pF
+
+* CLAMPS AND RESET
+* Both clamps take their gate from the steering reference, so they stay near the ends of the
+* steering range over corners. en low pulls the filter node to ground, which is full I_G.
+Xmsr steer pbias vdd vdd sg13_hv_pmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; 0.5 uA
+Xmsd steer steer vss vss sg13_hv_nmos w=2u l=8u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; 0.79 V at 27 C
+Xmcl vdd steer filter vss sg13_hv_nmos w=10u l=1u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u  ; low clamp
+Xmch vss steer filter filter sg13_hv_pmos w=10u l=1u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u  ; high clamp
+Xmi1 enbar en vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xmi2 enbar en vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xmrs filter enbar vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+
+* STEERING
+* ig1 and ig2 are sourced into the gain stages' NMOS diodes, 1 uA fixed plus 1 uA steered (PTAT, at 27 C).
+* The ports must stay below 1.0 V for full I_G. A low filter node gives full I_G.
+Xmf1 ig1 pbias vdd vdd sg13_hv_pmos w=3.84u l=8u ng=1 as=1.46p ad=1.46p ps=8.44u pd=8.44u  ; 1 uA fixed
+Xmf2 ig2 pbias vdd vdd sg13_hv_pmos w=3.84u l=8u ng=1 as=1.46p ad=1.46p ps=8.44u pd=8.44u
+Xmv1 stail1 pbias vdd vdd sg13_hv_pmos w=3.84u l=8u ng=1 as=1.46p ad=1.46p ps=8.44u pd=8.44u  ; 1 uA steered
+Xmv2 stail2 pbias vdd vdd sg13_hv_pmos w=3.84u l=8u ng=1 as=1.46p ad=1.46p ps=8.44u pd=8.44u
+Xms1a ig1 filter stail1 stail1 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u  ; fully steered 0.5 V either side of the reference
+Xms1b vss steer stail1 stail1 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
+Xms2a ig2 filter stail2 stail2 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
+Xms2b vss steer stail2 stail2 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
+
+* WIRE LOADS (ESTIMATED)
+Xw1 detect vss cparasitic c=20f
+Xw2 replica vss cparasitic c=20f
+Xw3 vbase vss cparasitic c=10f
+.ends

@@ -16,3 +16,17 @@ Each entry gives what failed, the cause and the fix.
 - **ipf 5.33 uA against 5 uA.** The hand-calculated delta-V_BE resistor ignored base current and the rppd head resistance. Fix: lengthened from 106 um to 113 um, giving 5.005 uA at tt (bias, schematic).
 - **Code step over 1.4 % under mismatch.** The nominal step is 1/72.5 = 1.379 %, and unit mismatch adds about 0.09 % sigma at the MSB transition, so 5 mismatch samples at tt gave 1.43 to 1.50 %. The locked row trim_step is judged without mismatch and passes, but the margin is not real. Not fixed: it needs larger unit cells or another split of fixed and switched units.
 - **idac bench lost its results.** Each op in the code loop opened a new plot and the stored values vanished. Fix: values are kept in the const plot.
+
+## Gain stage, amplitude loop and buffers
+
+- **Rectifier standby spread the amplitude over corners.** At 0.2 uA standby the detector sum carried a standby current that the replica did not, so the balance point spread from 94 to 107 mVpp. Fix: 0.05 uA stack current, giving 98.8 to 102.7 mVpp (agc_det, schematic).
+- **Full I_G short at fast_hot.** The steering pair (W/L 0.33) was not fully on at the low clamp, so ig_full was 7 % below its PTAT target. Fix: W/L 0.5 steering pair and L = 8 um copy mirrors, 2.75 against 2.8 uA.
+- **Amplitude loop too slow.** A 0.5 uA OTA into 10 pF and 470 kohm overshot to 1.8x at tt and did not pull a 121 mVpp amplitude down within 70 us at slow_cold. Fix: 2 uA OTA, filter 220 kohm + 6 pF with 0.6 pF, giving 1.24x overshoot and about 25 us settling in a closed-loop scratch run.
+- **Gain-stage offset gave second harmonic.** Two npn a side and 4/1 um PMOS followers gave about 4 mV offset sigma and up to 0.82 % THD, which the servo cannot remove because it comes from inside the stage. Fix: four npn a side and 16/4 um followers, at most 0.33 % in five mismatch samples.
+- **Low V_CE under the cascodes at fast_hot.** The buffer's 4 um cascodes left its followers at 0.40 V. Fix: 20 um and 16 um cascodes, 0.52 V and 0.42 V.
+- **Gain bench overdrive.** The first gain bench drove 40 mVpp instead of 20 mVpp, so THD read 0.78 %. Fix: 5 mV a side, 0.19 %.
+- **Detector offset about 0.8 mV sigma** against the 0.4 mV target, from three-instance estimates in agc_det. Not fixed yet: larger copy mirrors are the next step.
+
+## Integration
+
+- **One closed-loop transient took over 20 minutes.** The I_F mirror was written as 219 separate unit MOS and the step was capped at 5 ns, so 250 us cost about 50,000 steps at 9 to 12 ms each. Fix: units of one drain became one device of that many fingers (the kit's MOS mismatch scales with total W*L, so the draw is the same), and the closed-loop benches step at 10 ns.
