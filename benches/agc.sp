@@ -19,7 +19,7 @@ Ikick xdut.a xdut.b dc 0 pwl(0 0 0.1u 1u 1u 1u 1.1u 0)
 .control
 set filetype=binary
 echo "t_step_us = 100"
-tran 5n 260u 60u 5n
+tran 10n 200u 60u 10n
 write agc.raw
 .endc
 .end

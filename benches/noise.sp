@@ -44,7 +44,7 @@ Xwn n 0 cparasitic c=50f
 Itest a b dc 0 ac 1u
 
 .control
-noise v(g1, f1) vsup lin 3 0.99meg 1.01meg
+noise v(g1, f1) itest lin 3 0.99meg 1.01meg
 ac lin 3 0.99meg 1.01meg
 let gain = abs((v(g1) - v(f1)) / (v(xcore.xapf1.ap) - v(xcore.xapf1.an)))
 let g = gain[1]

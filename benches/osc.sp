@@ -22,7 +22,7 @@ set filetype=binary
 op
 let idd0 = -i(vsup)*1e6
 echo "idd_start_ua = $&idd0"
-tran 10n 150u 98u 10n
+tran 10n 150u 60u 10n
 write osc.raw
 let steps = length(time)
 echo "saved_points = $&steps"

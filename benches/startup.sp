@@ -16,20 +16,22 @@ Ren ensrc en 1k
 
 * DEVICE NOISE
 * Seeded Gaussian current between the I nodes stands in for the devices' noise,
-* which ngspice does not make in a transient; sized from the noise bench.
-Inoise xdut.a xdut.b dc 0 trrandom(2 10n 0 20n 0)
+* which ngspice does not make in a transient. Sized from the noise bench: 74 nV/rtHz
+* at the all-pass input is 370 nV/rtHz at the ring pair, 9 pA/rtHz into its 42 kohm,
+* so 28 nA sigma over the 10 MHz of a 50 ns hold.
+Inoise xdut.a xdut.b dc 0 trrandom(2 50n 0 28n 0)
 
-.save v(ip) v(in) v(qp) v(qn)
+.save v(ip) v(in) v(qp) v(qn) v(xdut.xagc.filter) v(xdut.a) v(xdut.b)
 
 .control
 set filetype=binary
 echo "t0_ramp_us = 0"
 echo "t0_en_us = 10"
-tran 5n 300u 0 5n
+tran 10n 200u 0 10n
 write startup_ramp.raw
 alterparam steady=1
 reset
-tran 5n 300u 0 5n
+tran 10n 200u 0 10n
 write startup_en.raw
 .endc
 .end

@@ -81,7 +81,7 @@ Xmo4 filter omirror vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.7
 
 * LOOP FILTER
 Xrz filter zero vss rppd w=0.5u l=428u  ; 220 kohm
-Xcz zero vss cap_cmim w=63.2u l=63.2u  ; 6 pF, zero near 120 kHz
+Xcz zero vss cap_cmim w=115.5u l=115.5u  ; 20 pF, zero near 36 kHz below the crossover
 Xcp filter vss cap_cmim w=20u l=20u  ; 0.6 pF
 
 * CLAMPS AND RESET
@@ -100,8 +100,8 @@ Xmrs filter enbar vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u
 * The ports must stay below 1.0 V for full I_G. A low filter node gives full I_G.
 Xmf1 ig1 pbias vdd vdd sg13_hv_pmos w=3.84u l=8u ng=1 as=1.46p ad=1.46p ps=8.44u pd=8.44u  ; 1 uA fixed
 Xmf2 ig2 pbias vdd vdd sg13_hv_pmos w=3.84u l=8u ng=1 as=1.46p ad=1.46p ps=8.44u pd=8.44u
-Xmv1 stail1 pbias vdd vdd sg13_hv_pmos w=3.84u l=8u ng=1 as=1.46p ad=1.46p ps=8.44u pd=8.44u  ; 1 uA steered
-Xmv2 stail2 pbias vdd vdd sg13_hv_pmos w=3.84u l=8u ng=1 as=1.46p ad=1.46p ps=8.44u pd=8.44u
+Xmv1 stail1 pbias vdd vdd sg13_hv_pmos w=4.42u l=8u ng=1 as=1.68p ad=1.68p ps=9.6u pd=9.6u  ; 1.15 uA steered, full-I_G loop gain near 1.2 with the servo load
+Xmv2 stail2 pbias vdd vdd sg13_hv_pmos w=4.42u l=8u ng=1 as=1.68p ad=1.68p ps=9.6u pd=9.6u
 Xms1a ig1 filter stail1 stail1 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u  ; fully steered 0.5 V either side of the reference
 Xms1b vss steer stail1 stail1 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
 Xms2a ig2 filter stail2 stail2 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u

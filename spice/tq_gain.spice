@@ -28,8 +28,8 @@ Xre2 emitn tail vss rppd w=2u l=3.23u
 * GAIN CURRENT
 * The AGC sources ig into this diode (PTAT, 1 to 2 uA at 27 C). The port sits at 0.65 to 0.85 V,
 * so the steering drain must comply down to 0.6 V. The tail gets eight times ig.
-Xmg ig ig vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-Xmt tail ig vss vss sg13_hv_nmos w=32u l=4u ng=8 as=12.16p ad=12.16p ps=70.08u pd=70.08u  ; 16 uA at full I_G
+Xmg ig ig vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u  ; 144 um2, its offset sets the I/Q gain match
+Xmt tail ig vss vss sg13_hv_nmos w=96u l=12u ng=8 as=36.48p ad=36.48p ps=198.08u pd=198.08u  ; 1:8, 17 uA at full I_G
 
 * COMPLEMENT SINKS
 * The outputs also sink eight times (3 uA - ig), so the loads always carry 24 uA and V_L does not move with I_G.

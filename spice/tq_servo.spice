@@ -19,7 +19,10 @@ Xm7 dn dn vss vss sg13_hv_nmos w=10u l=40u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.
 Xm8 int dn vss vss sg13_hv_nmos w=10u l=40u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 
 * INTEGRATOR
-Xci int vss cap_cmim w=77.5u l=77.5u  ; 9 pF, 10 kHz loop
+* The integrator hangs on the steering reference, not on vss, so it powers up
+* balanced with ref. Referred to vss it started at 0 V, a full 1.5 uA off balance,
+* and the 0.25 uA OTA took about 50 us to slew it back.
+Xci int ref cap_cmim w=77.5u l=77.5u  ; 9 pF, 10 kHz loop
 
 * STEERING REFERENCE
 Xm9 ref pb vdd vdd sg13_hv_pmos w=7.5u l=2u ng=1 as=2.85p ad=2.85p ps=15.76u pd=15.76u

@@ -97,7 +97,7 @@ def osc(folder):
     vq = vector(vectors, "v(qp)") - vector(vectors, "v(qn)")
     fit = measure.fit_quadrature(t, vi, vq, cycles=50)
     window = t >= t[-1] - fit.cycles / fit.freq_hz
-    idd = float(np.mean(supply_current(vectors)[window])) * 1e6
+    idd = float(np.mean(supply_current(vectors, "vsup")[window])) * 1e6
     check_started(folder, idd)
     vce, _ = vce_max(folder, vectors)
     figures = [

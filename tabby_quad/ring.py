@@ -62,7 +62,7 @@ CLOSED_LOOP = """Ikick xdut.a xdut.b dc 0 pwl(0 0 0.1u 1u 1u 1u 1.1u 0)
 .save v(ip) v(in) v(qp) v(qn)
 .control
 set filetype=binary
-tran 5n 100u 60u 5n
+tran 10n 100u 50u 10n
 write {name}.raw
 .endc"""
 
