@@ -17,7 +17,7 @@ space := $(subst ,, )
 
 GEN := benches/gen/npn_tq_top.inc
 
-.PHONY: all gen bench trim test pytest signoff clean
+.PHONY: all gen hints bench trim test pytest signoff clean
 
 all: gen
 
@@ -27,6 +27,13 @@ benches/gen/npn_tq_top.inc: $(wildcard spice/*.spice) tabby_quad/netlist.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m tabby_quad.netlist saves tq_top xdut vdd=vdd,vss=0,en=en,trim0=trim0,trim1=trim1,trim2=trim2,trim3=trim3,trim4=trim4,ip=ip,in=in,qp=qp,qn=qn $(sort $(wildcard spice/*.spice)) > $@.tmp
 	mv $@.tmp $@
+
+# Start values for the ring benches' operating point, from the tt operating point.
+# Rerun after a change that moves the ring's nodes by more than a few tenths of a volt.
+hints:
+	signoff sim $(CONFIG) ophint --corner tt --out build/ophint
+	$(PYTHON) -m tabby_quad.hints build/ophint/spec/ophint/tt/op.raw $(sort $(wildcard spice/*.spice)) > benches/gen/op_hints.inc.tmp
+	mv benches/gen/op_hints.inc.tmp benches/gen/op_hints.inc
 
 bench: gen
 	signoff sim $(CONFIG) $(BENCH) --corner $(SIMCORNER) $(ATFLAG)

@@ -2,6 +2,7 @@
 .include $ROOT/spice/tq_core.spice
 .include $ROOT/spice/tq_top.spice
 .include $ROOT/benches/ring_fixture.sp
+.include $ROOT/benches/gen/op_hints.inc
 .param code=16
 .param t_step=100u
 * The step goes down by 0.3 V, or up where that would leave the supply range.

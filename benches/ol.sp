@@ -2,6 +2,7 @@
 .include $ROOT/spice/tq_core.spice
 .include $ROOT/spice/tq_top.spice
 .include $ROOT/benches/ring_fixture.sp
+.include $ROOT/benches/gen/op_hints.inc
 .param code=16
 
 Vsup vsrc 0 {vdd}

@@ -2,6 +2,7 @@
 .include $ROOT/spice/tq_core.spice
 .include $ROOT/spice/tq_top.spice
 .include $ROOT/benches/ring_fixture.sp
+.include $ROOT/benches/gen/op_hints.inc
 .include $ROOT/benches/gen/npn_tq_top.inc
 .param code=16
 

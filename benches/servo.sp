@@ -10,28 +10,33 @@ bib pib 0 i=2u*(temper+273.15)/300.15
 xmp1 pib pib vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xmp2 ib pib vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 
-* GAIN STAGE STAND-IN
-xql1 vdd vdd load 0 npn13G2 Nx=1
-xql2 vdd vdd load 0 npn13G2 Nx=1
-xql3 vdd vdd load 0 npn13G2 Nx=1
-xql4 vdd vdd load 0 npn13G2 Nx=1
-xql5 vdd vdd load 0 npn13G2 Nx=1
-xql6 vdd vdd load 0 npn13G2 Nx=1
-xql7 vdd vdd load 0 npn13G2 Nx=1
-xql8 vdd vdd load 0 npn13G2 Nx=1
-xql9 vdd vdd load 0 npn13G2 Nx=1
-xql10 vdd vdd load 0 npn13G2 Nx=1
-xql11 vdd vdd load 0 npn13G2 Nx=1
-xql12 vdd vdd load 0 npn13G2 Nx=1
-vsa load la dc 0 sin(0 {amp} 1meg)  ; ring signal, off unless amp is set
-vsb load lb dc 0 sin(0 {-amp} 1meg)
-.param amp=0
-xra la a 0 rppd w=1u l=174u  ; 45 kohm
-xrb lb b 0 rppd w=1u l=174u
+* GAIN STAGE
+* A real tq_gain drives the sensed pair; the servo trims its input followers,
+* as in the ring. Its input sits at the all-pass output level, three V_BE below
+* vdd, behind the all-pass stage's 4 kohm.
+bzt vdd pzt i=2u
+xmz1 pzt pzt 0 0 sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+xmz2 ibg pzt 0 0 sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+xmzp ibg ibg vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+xmzq ibgo ibg vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+big pig 0 i=2.3u*(temper+273.15)/300.15
+xmg1 pig pig vdd vdd sg13_hv_pmos w=10u l=4u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+xmg2 ig pig vdd vdd sg13_hv_pmos w=10u l=4u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
+xd1 vdd vdd d1 0 npn13G2 Nx=1 selft=0
+xd2 d1 d1 d2 0 npn13G2 Nx=1 selft=0
+xd3 d2 d2 dc 0 npn13G2 Nx=1 selft=0
 bl vdd nl i=10u
 xmn1 nl nl 0 0 sg13_hv_nmos w=20u l=2u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u
-xmn2 a nl 0 0 sg13_hv_nmos w=20u l=2u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u
-xmn3 b nl 0 0 sg13_hv_nmos w=20u l=2u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u
+xmn2 dc nl 0 0 sg13_hv_nmos w=20u l=2u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u
+vsa dc sa dc 0 sin(0 {amp} 1meg)  ; ring signal, off unless amp is set
+vsb dc sb dc 0 sin(0 {-amp} 1meg)
+.param amp=0
+xra sa inp 0 rppd w=1u l=15.4u  ; 4 kohm
+xrb sb inn 0 rppd w=1u l=15.4u
+xg vdd 0 inp inn ig ibgo ap an a b tq_gain
+xatt1 a at1 0 rppd w=1u l=154u  ; next stage's attenuator, 40 + 20 + 40 kohm
+xatt2 at1 at2 0 rppd w=1u l=77u
+xatt3 at2 b 0 rppd w=1u l=154u
 xwa a 0 cparasitic c=50f
 xwb b 0 cparasitic c=50f
 
@@ -44,15 +49,16 @@ rstep step gate 1k
 
 * LOOP BREAK
 * Shorts in the transient. For the AC run the inductors are raised and the
-* capacitors shorted, so the correction current returns through vra/vrb.
-lba ca a 1n
-lbb cb b 1n
+* capacitors shorted, so the correction current returns through vra/vrb while
+* the test current enters the followers.
+lba ca ap 1n
+lbb cb an 1n
 cba ca ra 1e-18
 cbb cb rb 1e-18
 vra ra 0 0
 vrb rb 0 0
-iia 0 a dc 0 ac 0.5
-iib 0 b dc 0 ac -0.5
+iia 0 ap dc 0 ac 0.5
+iib 0 an dc 0 ac -0.5
 
 * DEVICE UNDER TEST
 x1 vdds 0 a b ib ca cb tq_servo
@@ -107,9 +113,9 @@ set idd_text = "$&idd_ua"
 set vpre_text = "$&vpre"
 
 * RING SIGNAL
-* 100 mVpp differential at 1 MHz from the operating point, without the offset step.
+* 100 mVpp differential at 1 MHz on the sensed pair, without the offset step.
 * The change of the averaged difference over the last 20 cycles is the rectified offset.
-alterparam amp=25m
+alterparam amp=5m
 alterparam tstep=1
 reset
 save v(a) v(b)

@@ -13,13 +13,13 @@ Xmtq tailq ib vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=
 * to the replica: at 0.2 uA the balance spread from 94 to 107 mVpp over corners.
 Xmpst vcg pbias vdd vdd sg13_hv_pmos w=1u l=40u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  ; about 0.05 uA standby
 Xmst2 vcg vcg vbase vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; cascode gate
-Xqst vbase vbase stack vss npn13G2 Nx=1
+Xqst vbase vbase stack vss npn13G2 Nx=1 selft=0
 Xmst1 stack stack vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; matches the rectifier diodes' V_GS
 
 * TRANSCONDUCTOR I
 * The collectors face PMOS diodes a V_GS below vdd, so V_CE stays near 0.7 V without a cascode.
-Xqti1 colpi ip emi1 vss npn13G2 Nx=1
-Xqti2 colni in emi2 vss npn13G2 Nx=1
+Xqti1 colpi ip emi1 vss npn13G2 Nx=1 selft=0
+Xqti2 colni in emi2 vss npn13G2 Nx=1 selft=0
 Xrdi1 emi1 taili vss rppd w=1u l=92u  ; 24 kohm, 1 uA peak at 50 mV
 Xrdi2 emi2 taili vss rppd w=1u l=92u
 Xmpi1 colpi colpi vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
@@ -33,12 +33,12 @@ Xmni2 recti foldi vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u
 * A positive input leaves through the diode and its mirror, a negative one through the follower.
 Xmni3 recti recti vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 Xmni4 detect recti vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-Xqri cascri vbase recti vss npn13G2 Nx=1
+Xqri cascri vbase recti vss npn13G2 Nx=1 selft=0
 Xmci detect vcg cascri vss sg13_hv_nmos w=16u l=1u ng=2 as=6.08p ad=6.08p ps=32.76u pd=32.76u
 
 * TRANSCONDUCTOR Q
-Xqtq1 colpq qp emq1 vss npn13G2 Nx=1
-Xqtq2 colnq qn emq2 vss npn13G2 Nx=1
+Xqtq1 colpq qp emq1 vss npn13G2 Nx=1 selft=0
+Xqtq2 colnq qn emq2 vss npn13G2 Nx=1 selft=0
 Xrdq1 emq1 tailq vss rppd w=1u l=92u
 Xrdq2 emq2 tailq vss rppd w=1u l=92u
 Xmpq1 colpq colpq vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
@@ -51,7 +51,7 @@ Xmnq2 rectq foldq vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u
 * RECTIFIER Q
 Xmnq3 rectq rectq vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 Xmnq4 detect rectq vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-Xqrq cascrq vbase rectq vss npn13G2 Nx=1
+Xqrq cascrq vbase rectq vss npn13G2 Nx=1 selft=0
 Xmcq detect vcg cascrq vss sg13_hv_nmos w=16u l=1u ng=2 as=6.08p ad=6.08p ps=32.76u pd=32.76u
 
 * REPLICA
@@ -60,7 +60,7 @@ Xmz izr izr vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.56p ad=4.56p ps=24.76u pd
 Xmz1 rectr izr vss vss sg13_hv_nmos w=7.42u l=12u ng=1 as=2.82p ad=2.82p ps=15.60u pd=15.60u  ; 1.24 uA, balances at 100 mVpp
 Xmnr3 rectr rectr vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 Xmnr4 replica rectr vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-Xqrr cascrr vbase rectr vss npn13G2 Nx=1
+Xqrr cascrr vbase rectr vss npn13G2 Nx=1 selft=0
 Xmcr replica vcg cascrr vss sg13_hv_nmos w=16u l=1u ng=2 as=6.08p ad=6.08p ps=32.76u pd=32.76u
 
 * COMPARISON LEVELS
@@ -98,10 +98,10 @@ Xmrs filter enbar vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u
 * STEERING
 * ig1 and ig2 are sourced into the gain stages' NMOS diodes, 1 uA fixed plus 1 uA steered (PTAT, at 27 C).
 * The ports must stay below 1.0 V for full I_G. A low filter node gives full I_G.
-Xmf1 ig1 pbias vdd vdd sg13_hv_pmos w=3.84u l=8u ng=1 as=1.46p ad=1.46p ps=8.44u pd=8.44u  ; 1 uA fixed
-Xmf2 ig2 pbias vdd vdd sg13_hv_pmos w=3.84u l=8u ng=1 as=1.46p ad=1.46p ps=8.44u pd=8.44u
-Xmv1 stail1 pbias vdd vdd sg13_hv_pmos w=4.42u l=8u ng=1 as=1.68p ad=1.68p ps=9.6u pd=9.6u  ; 1.15 uA steered, full-I_G loop gain near 1.2 with the servo load
-Xmv2 stail2 pbias vdd vdd sg13_hv_pmos w=4.42u l=8u ng=1 as=1.68p ad=1.68p ps=9.6u pd=9.6u
+Xmf1 ig1 pbias vdd vdd sg13_hv_pmos w=7.68u l=16u ng=1 as=2.92p ad=2.92p ps=16.1u pd=16.1u  ; 1 uA fixed, 123 um2 for the I/Q gain match
+Xmf2 ig2 pbias vdd vdd sg13_hv_pmos w=7.68u l=16u ng=1 as=2.92p ad=2.92p ps=16.1u pd=16.1u
+Xmv1 stail1 pbias vdd vdd sg13_hv_pmos w=10u l=16u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u  ; 1.3 uA steered, so that every mismatch sample of the ring still starts
+Xmv2 stail2 pbias vdd vdd sg13_hv_pmos w=10u l=16u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 Xms1a ig1 filter stail1 stail1 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u  ; fully steered 0.5 V either side of the reference
 Xms1b vss steer stail1 stail1 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
 Xms2a ig2 filter stail2 stail2 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u

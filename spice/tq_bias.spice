@@ -18,51 +18,51 @@ Xr1 emit2 vss vss rppd w=1u l=113u  ; delta V_BE over 29.4 kohm sets 2 uA
 Xw1 pgate vss cparasitic c=30f  ; gate line of every mirror
 
 * 4 against 36 unit npn keep sigma(delta V_BE) near 2.4 %
-Xq1a base base vss vss npn13G2 Nx=1
-Xq1b base base vss vss npn13G2 Nx=1
-Xq1c base base vss vss npn13G2 Nx=1
-Xq1d base base vss vss npn13G2 Nx=1
-Xq2a coll2 base emit2 vss npn13G2 Nx=1
-Xq2b coll2 base emit2 vss npn13G2 Nx=1
-Xq2c coll2 base emit2 vss npn13G2 Nx=1
-Xq2d coll2 base emit2 vss npn13G2 Nx=1
-Xq2e coll2 base emit2 vss npn13G2 Nx=1
-Xq2f coll2 base emit2 vss npn13G2 Nx=1
-Xq2g coll2 base emit2 vss npn13G2 Nx=1
-Xq2h coll2 base emit2 vss npn13G2 Nx=1
-Xq2i coll2 base emit2 vss npn13G2 Nx=1
-Xq2j coll2 base emit2 vss npn13G2 Nx=1
-Xq2k coll2 base emit2 vss npn13G2 Nx=1
-Xq2l coll2 base emit2 vss npn13G2 Nx=1
-Xq2m coll2 base emit2 vss npn13G2 Nx=1
-Xq2n coll2 base emit2 vss npn13G2 Nx=1
-Xq2o coll2 base emit2 vss npn13G2 Nx=1
-Xq2p coll2 base emit2 vss npn13G2 Nx=1
-Xq2q coll2 base emit2 vss npn13G2 Nx=1
-Xq2r coll2 base emit2 vss npn13G2 Nx=1
-Xq2s coll2 base emit2 vss npn13G2 Nx=1
-Xq2t coll2 base emit2 vss npn13G2 Nx=1
-Xq2u coll2 base emit2 vss npn13G2 Nx=1
-Xq2v coll2 base emit2 vss npn13G2 Nx=1
-Xq2w coll2 base emit2 vss npn13G2 Nx=1
-Xq2x coll2 base emit2 vss npn13G2 Nx=1
-Xq2y coll2 base emit2 vss npn13G2 Nx=1
-Xq2z coll2 base emit2 vss npn13G2 Nx=1
-Xq2aa coll2 base emit2 vss npn13G2 Nx=1
-Xq2ab coll2 base emit2 vss npn13G2 Nx=1
-Xq2ac coll2 base emit2 vss npn13G2 Nx=1
-Xq2ad coll2 base emit2 vss npn13G2 Nx=1
-Xq2ae coll2 base emit2 vss npn13G2 Nx=1
-Xq2af coll2 base emit2 vss npn13G2 Nx=1
-Xq2ag coll2 base emit2 vss npn13G2 Nx=1
-Xq2ah coll2 base emit2 vss npn13G2 Nx=1
-Xq2ai coll2 base emit2 vss npn13G2 Nx=1
-Xq2aj coll2 base emit2 vss npn13G2 Nx=1
+Xq1a base base vss vss npn13G2 Nx=1 selft=0
+Xq1b base base vss vss npn13G2 Nx=1 selft=0
+Xq1c base base vss vss npn13G2 Nx=1 selft=0
+Xq1d base base vss vss npn13G2 Nx=1 selft=0
+Xq2a coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2b coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2c coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2d coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2e coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2f coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2g coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2h coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2i coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2j coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2k coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2l coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2m coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2n coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2o coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2p coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2q coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2r coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2s coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2t coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2u coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2v coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2w coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2x coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2y coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2z coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2aa coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2ab coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2ac coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2ad coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2ae coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2af coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2ag coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2ah coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2ai coll2 base emit2 vss npn13G2 Nx=1 selft=0
+Xq2aj coll2 base emit2 vss npn13G2 Nx=1 selft=0
 
 * CASCODE BIAS
 Xm4 casc pgate vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 Xmcb casc casc cascfoot vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u  ; four times the cascode current density, holds coll2 about 0.1 V above V_BE
-Xq4 cascfoot cascfoot vss vss npn13G2 Nx=1
+Xq4 cascfoot cascfoot vss vss npn13G2 Nx=1 selft=0
 
 * START-UP
 Xm5 sense pgate vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
@@ -75,7 +75,7 @@ Xmkick pgate kick base vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76
 * V_BE OVER R
 Xm6 vbegate pgate vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 Xmc3 vbegate casc vbecoll vss sg13_hv_nmos w=1u l=1u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xqa vbecoll vbebase vss vss npn13G2 Nx=1
+Xqa vbecoll vbebase vss vss npn13G2 Nx=1 selft=0
 Xmf ctat vbegate vbebase vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 Xr2 vbebase vss vss rppd w=0.5u l=542u  ; V_BE over 280 kohm, 2.4 uA
 Xmv1 ctat ctat vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u

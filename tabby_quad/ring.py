@@ -48,6 +48,7 @@ def deck(name, code, temp, vdd, body):
 .include {ROOT}/spice/tq_core.spice
 .include {ROOT}/spice/tq_top.spice
 .include {ROOT}/benches/ring_fixture.sp
+.include {ROOT}/benches/gen/op_hints.inc
 .param code={code}
 Vsup vsrc 0 {{vdd}}
 Rsup vsrc vdd 1

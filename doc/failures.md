@@ -30,3 +30,7 @@ Each entry gives what failed, the cause and the fix.
 ## Integration
 
 - **One closed-loop transient took over 20 minutes.** The I_F mirror was written as 219 separate unit MOS and the step was capped at 5 ns, so 250 us cost about 50,000 steps at 9 to 12 ms each. Fix: units of one drain became one device of that many fingers (the kit's MOS mismatch scales with total W*L, so the draw is the same), and the closed-loop benches step at 10 ns.
+- **Operating points failed in some mismatch samples.** The kit's npn13G2 self-heating network starts from zero current, where its temperature limiter receives NaN, and gmin and source stepping then fail (samples 8, 23 and 50 of the 50-sample ol run). Fix: every npn13G2 instance runs with selft=0. At the few microamps here a device warms by well under 1 K, so the figures move by far less than their margins. gmin is 1e-10 S and the ring benches start Newton from the tt operating point (benches/gen/op_hints.inc, a nodeset only).
+- **I/Q amplitude match 0.35 dB at mean+3 sigma (limit 0.2 dB), first attempt.** The gain stage's 16 um2 I_G mirror gave about 1.3 % gain mismatch a stage. Fix: 289 um2 mirror and 123 um2 AGC outputs, which gave 0.22 dB (ol, 50 samples, schematic).
+- **I/Q amplitude match 0.22 dB, second attempt.** The servo nulled the ring node pair by current into the gain stage's loads, so the gain pair carried whatever offset the all-pass stage ahead handed it (about 6 mV sigma), and its gain fell with the square of that split. Fix: the servo trims the gain stage's input followers instead (new ports adjp/adjn on tq_gain), so the pair runs balanced. Result 0.074 dB amplitude match and 0.29 degree phase error at mean+3 sigma (ol, 50 samples at tt, schematic).
+- **Some mismatch samples had no start-up margin.** The full-I_G loop gain spread by 0.5 dB sigma and one sample sat at -0.02 dB. Fix: 1.3 uA steered in the AGC, full-I_G loop gain 2.2 dB nominal and 1.13 dB at the lowest of 50 samples.
