@@ -25,6 +25,8 @@ let idd0 = -i(vsup)*1e6
 echo "idd_start_ua = $&idd0"
 tran 10n 150u 60u 10n
 write osc.raw
+rusage accept
+rusage trantime
 let steps = length(time)
 echo "saved_points = $&steps"
 .endc

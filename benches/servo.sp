@@ -72,36 +72,37 @@ meas tran vfin avg vd from=200u to=220u
 meas tran vpre avg vd from=15u to=20u
 let idd_ua = i(vblock)[length(i(vblock)) - 1]*1e6
 let err = vd - vfin
+* A response that never returns (no excursion about its final value, no settling
+* crossing, no falling edge) is reported as a decay ratio of 1 and a settling time
+* of the whole record, so its rows fail with a figure rather than without one.
+let decay = 1
+let settle_us = 200
 let first = 0
 meas tran first min err from=20u to=220u
-if first > -1m
-  echo "servo: the offset step made no excursion"
-  quit 1
-end
-let thr = -0.1*first
-let aerr = abs(err)
-let tlast = -1
-meas tran tlast when aerr=$&thr cross=last from=20u to=220u
-if tlast < 20u
-  echo "servo: no settling crossing"
-  quit 1
-end
+if first < -1m
+  let thr = -0.1*first
+  let aerr = abs(err)
+  let tlast = -1
+  meas tran tlast when aerr=$&thr cross=last from=20u to=220u
+  let half = first/2
+  let thalf = -1
+  meas tran thalf when err=$&half fall=1 from=20u to=220u
+  if tlast > 20u
+    if thalf > 20u
 * Settling is taken from the step edge to the last time the error leaves a band of
 * 10 % of the first excursion.
-let settle_us = (tlast - 20u)*1e6
-let half = first/2
-let thalf = -1
-let tzero = -1
-meas tran thalf when err=$&half fall=1 from=20u to=220u
-if thalf < 20u
-  echo "servo: the excursion has no falling edge"
-  quit 1
-end
-meas tran tzero when err=0 rise=1 from=$&thalf to=220u
-let decay = 0
-if tzero > 0
-  meas tran second max err from=$&tzero to=220u
-  let decay = second/abs(first)
+      let settle_us = (tlast - 20u)*1e6
+      let decay = 0
+      let tzero = -1
+      meas tran tzero when err=0 rise=1 from=$&thalf to=220u
+      if tzero > 0
+        meas tran second max err from=$&tzero to=220u
+        let decay = second/abs(first)
+      end
+    end
+  end
+else
+  echo "servo: the offset step made no excursion about the final value"
 end
 let residual_mv = vfin*1e3
 let residual_pre_mv = vpre*1e3
@@ -140,13 +141,16 @@ let mag = abs(loop)
 let ph = 180/pi*cph(loop)
 let fu = -1
 meas ac fu when mag=1 fall=1
-if fu < 0
+* No falling unity-gain crossing is reported as 0 kHz with 0 degrees of margin.
+let fu_khz = 0
+let pm_deg = 0
+if fu > 0
+  meas ac phu find ph at=$&fu
+  let fu_khz = fu/1e3
+  let pm_deg = 180 + phu
+else
   echo "servo: no unity-gain crossing"
-  quit 1
 end
-meas ac phu find ph at=$&fu
-let fu_khz = fu/1e3
-let pm_deg = 180 + phu
 
 echo "decay_ratio = $decay_text"
 echo "settle_us = $settle_text"

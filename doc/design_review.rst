@@ -20,8 +20,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - S2
      - The DC-coupled ring has a DC loop gain near -1, so every offset reaches the Q1/Q2 bases. With 5 to 8 mV a stage the phase error reaches 0.32 degree sigma.
      - S
-     - A DC servo per stage (tq_servo) nulls the ring node pair ahead of each stage, leaving only the Q1/Q2 split.
-     - ol over 50 mismatch samples (phase_err_mc); one recorded bench run of the ring wired without servos (doc/runs.md)
+     - A DC servo per stage (tq_servo) nulls the ring node pair ahead of each stage, leaving only the Q1/Q2 split. It acts on the input followers of the gain stage that drives the pair, so that gain pair runs balanced too.
+     - ol over 50 mismatch samples (phase_err_mc); the recorded run of a ring wired without servos is pending (no_servo_run)
    * - S3
      - Collectors facing vdd reach 1.9 to 2.8 V V_CE, above the 1.5 V limit, and the model's avalanche moves the PTAT ratio with vdd.
      - S
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A plain emitter-coupled rectifier gives about 5 mV of full scale, so instance mismatch moves the amplitude by 25 to 30 % sigma.
      - S
      - A degenerated npn transconductor ahead of a full-wave current rectifier.
-     - amplitude at every corner; a recorded closed-loop run over a few mismatch samples (doc/runs.md)
+     - amplitude at every corner; the closed-loop run over a few mismatch samples is pending (mc_closed_loop)
    * - S6
      - The fast corner trims near code 1, where half an LSB is 0.86 %, which leaves no room for the open-loop to closed-loop offset.
      - S
@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A 1:8 pair of single instances gives 5.1 % sigma of delta V_BE, beyond the trim margin.
      - M
      - Unit arrays with sigma at most 2.5 %.
-     - not built yet: the model's share of parts that trim (pending)
+     - not built yet: the model's share of parts that trim (pending, model)
    * - M7
      - The gain stage's loads alone put 30 to 39 nV/rtHz at the all-pass input.
      - M
@@ -85,10 +85,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R1
      - A servo with cp and cn swapped is unstable with a 50 to 160 us time constant, yet its operating point still solves with the offset nulled, so short settled benches do not show it.
      - S
-     - A closed-loop servo bench with an offset current step, held to a decay ratio of at most 0.25, as a row of the project's own configuration.
-     - servo (decay_ratio)
+     - A closed-loop servo bench around a real gain stage with an offset current step, held to a decay ratio of at most 0.25 and a unity-gain frequency of at least 8 kHz at every corner, as rows of the project's own configuration.
+     - servo (servo_stability, servo_bandwidth)
    * - R2
      - A 1 kHz servo leaves about 44 % of a 2 sigma offset at 150 us, which the DC-coupled detectors read as signal, so the amplitude sits 11 % low.
      - S
-     - The servo loop runs near 10 kHz.
-     - servo (fu_khz, settle_us); start-up with a planted offset is pending
+     - The servo loop crosses over at about 20 kHz at tt (servo bench), and it powers up balanced because its integrator hangs on its own steering reference.
+     - servo (servo_bandwidth); the start-up bench with a planted 3 sigma offset is pending (servo_startup_offset)

@@ -34,7 +34,7 @@ Xm11 rs rs vss vss sg13_hv_nmos w=7.5u l=2u ng=1 as=2.85p ad=2.85p ps=15.76u pd=
 * sensed nodes is zero apart from mismatch (well under 2 uA).
 Xm12 cp int sa vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 Xm13 cn ref sb vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-Xrs sa sb vss rppd w=0.5u l=2140u  ; 1.1 Mohm degeneration, 10 kHz through a gain stage's followers
+Xrs sa sb vss rppd w=0.5u l=2140u  ; 1.1 Mohm degeneration, about 20 kHz through a gain stage's followers
 Xm14 sa ib vss vss sg13_hv_nmos w=7.5u l=2u ng=1 as=2.85p ad=2.85p ps=15.76u pd=15.76u  ; 1.5 uA
 Xm15 sb ib vss vss sg13_hv_nmos w=7.5u l=2u ng=1 as=2.85p ad=2.85p ps=15.76u pd=15.76u
 Xm16 cp pb vdd vdd sg13_hv_pmos w=7.5u l=2u ng=1 as=2.85p ad=2.85p ps=15.76u pd=15.76u  ; 1.5 uA

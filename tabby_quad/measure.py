@@ -175,21 +175,39 @@ def check_quadrature(fit, limit_deg):
 # ENVELOPE
 
 def cycle_envelope(t, v):
-    """Peak-to-peak of each cycle between rising crossings of the mid level, at the cycle's centre."""
+    """Peak-to-peak of the fundamental in each cycle between rising crossings of the mid level.
+
+    Each cycle gets its own least-squares sine at the frequency its crossings give, so
+    broadband noise on the record does not inflate the envelope as a max - min would.
+    """
     t, (v,) = check_record(t, v)
     centred = v - np.median(v)
     edges = rising_crossings(t, centred)
     if edges.size < 3:
         raise MeasureError("record holds fewer than two cycles")
-    index = np.searchsorted(t, edges)
     times, pp = [], []
-    for k0, k1, e0, e1 in zip(index[:-1], index[1:], edges[:-1], edges[1:]):
-        segment = v[k0:k1]
-        if segment.size < 2:
+    for e0, e1 in zip(edges[:-1], edges[1:]):
+        keep = (t >= e0) & (t <= e1)
+        if keep.sum() < 8:
             continue
+        tc = t[keep] - e0
+        weights = np.sqrt(_trapezoid_weights(tc))
+        omega = 2 * np.pi / (e1 - e0)
+        (c,), _ = _solve(tc, weights, omega, 1, (v[keep],))
         times.append(0.5 * (e0 + e1))
-        pp.append(segment.max() - segment.min())
+        pp.append(2.0 * np.hypot(c[1], c[2]))
+    if not pp:
+        raise MeasureError("no cycle has enough points")
     return np.array(times), np.array(pp)
+
+
+def running_mean(x, count):
+    """Mean of each run of count neighbours, placed at the run's centre."""
+    x = np.asarray(x, dtype=float)
+    if count < 1 or x.size < count:
+        raise MeasureError(f"{x.size} values for a running mean of {count}")
+    kernel = np.ones(count) / count
+    return np.convolve(x, kernel, mode="valid")
 
 
 def settle_time(t, x, final, tolerance=0.05, t0=0.0):

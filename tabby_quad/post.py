@@ -113,14 +113,24 @@ def osc(folder):
     return figures
 
 
+ENVELOPE_CYCLES = 5  # envelope averaged over this many cycles, well inside the loop's settling
+
+
 def startup_time(t, vi, vq, t0, final_cycles=20):
+    """Later of I and Q to reach and stay within 5 % of the final amplitude.
+
+    The per-cycle envelope is averaged over ENVELOPE_CYCLES cycles first, because
+    the bench's seeded noise moves single cycles by a few percent.
+    """
     times = []
     for v in (vi, vq):
         centres, pp = measure.cycle_envelope(t, v)
-        if pp.size < final_cycles + 2:
+        if pp.size < final_cycles + ENVELOPE_CYCLES:
             raise MeasureError("too few cycles to judge the start-up")
+        smooth = measure.running_mean(pp, ENVELOPE_CYCLES)
+        at = measure.running_mean(centres, ENVELOPE_CYCLES)
         final = float(np.mean(pp[-final_cycles:]))
-        times.append(measure.settle_time(centres, pp, final, 0.05, t0))
+        times.append(measure.settle_time(at, smooth, final, 0.05, t0))
     return measure.latest(times)
 
 

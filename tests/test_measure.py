@@ -147,3 +147,9 @@ def test_decay_ratio_is_zero_without_overshoot_and_ignores_ripple():
     assert measure.decay_ratio(t, x, 1.0, floor=3e-4) == 0.0
     with pytest.raises(MeasureError):
         measure.decay_ratio(t, np.ones_like(t), 1.0, floor=1e-3)
+
+
+def test_running_mean():
+    assert np.allclose(measure.running_mean([1, 2, 3, 4, 5], 3), [2, 3, 4])
+    with pytest.raises(MeasureError):
+        measure.running_mean([1, 2], 3)

@@ -54,3 +54,26 @@ def test_predicted_code_scales_with_the_mirror():
     assert ring.predicted_code(16, (57 + 16) / (57 + 15) * 1e6) == 15
     assert ring.predicted_code(16, 0.8e6) == 31
     assert ring.predicted_code(16, 1.3e6) == 0
+
+
+def growing_pair(tau_i, tau_q, final=0.1, freq=1e6, stop=150e-6):
+    t = np.linspace(0, stop, int(stop * freq * 100) + 1)
+    w = 2 * np.pi * freq
+    vi = 0.5 * final * (1 - np.exp(-t / tau_i)) * np.cos(w * t)
+    vq = 0.5 * final * (1 - np.exp(-t / tau_q)) * np.sin(w * t)
+    return t, vi, vq
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_time_takes_the_later_channel(order):
+    slow, fast = 10e-6, 4e-6
+    tau_i, tau_q = (slow, fast) if order == 1 else (fast, slow)
+    t, vi, vq = growing_pair(tau_i, tau_q)
+    # 5 % band of an exponential approach: tau ln 20, plus half the 5-cycle average
+    assert post.startup_time(t, vi, vq, 0.0) == pytest.approx(slow * np.log(20), abs=3e-6)
+
+
+def test_startup_time_fails_without_oscillation():
+    t = np.linspace(0, 150e-6, 15001)
+    with pytest.raises(MeasureError):
+        post.startup_time(t, np.zeros_like(t), np.zeros_like(t), 0.0)
