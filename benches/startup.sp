@@ -3,15 +3,16 @@
 .include $ROOT/spice/tq_top.spice
 .include $ROOT/benches/ring_fixture.sp
 .param code=16
-.param steady=0
-.param t_en=10u
+.param en_late=0
+.param t_en=40u
 
 * SUPPLY AND ENABLE
-* steady=0: vdd ramps 0 to vdd in 10 us and en follows it. steady=1: vdd is
-* steady and en rises at t_en with a 10 ns edge.
-Vsup vsrc 0 pwl(0 {vdd*steady} 10u {vdd})
+* vdd ramps 0 to vdd in 10 us. en_late=0: en follows the ramp. en_late=1: en stays
+* low until t_en, 30 us into a steady supply, then rises with a 10 ns edge. Both
+* cases start from the all-zero state, whose operating point always solves.
+Vsup vsrc 0 pwl(0 0 10u {vdd})
 Rsup vsrc vdd 1
-Ven ensrc 0 pwl(0 0 10u {vdd*(1-steady)} {t_en+10n} {vdd})
+Ven ensrc 0 pwl(0 0 10u {vdd*(1-en_late)} {t_en} {vdd*(1-en_late)} {t_en+10n} {vdd})
 Ren ensrc en 1k
 
 * DEVICE NOISE
@@ -26,10 +27,10 @@ Inoise xdut.a xdut.b dc 0 trrandom(2 50n 0 28n 0)
 .control
 set filetype=binary
 echo "t0_ramp_us = 0"
-echo "t0_en_us = 10"
+echo "t0_en_us = 40"
 tran 10n 200u 0 10n
 write startup_ramp.raw
-alterparam steady=1
+alterparam en_late=1
 reset
 tran 10n 200u 0 10n
 write startup_en.raw
