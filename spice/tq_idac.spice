@@ -1,5 +1,5 @@
 .subckt tq_idac vdd vss trim0 trim1 trim2 trim3 trim4 ipf if1 if2
-.param nref=27  ; reference fingers, I_U = ipf / nref
+.param nref=25  ; reference fingers, I_U = ipf / nref; 25 puts tt near code 14 and both corners inside the code range
 
 * REFERENCE
 Xref ipf ipf vss vss sg13_hv_nmos w={nref*0.6u} l=14u ng={nref} as={nref*0.23p} ad={nref*0.23p} ps={nref*1.96u} pd={nref*1.96u}  ; unit fingers, V_ov near 0.3 V
