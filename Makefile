@@ -47,6 +47,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: gen
+	@echo "Open items (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
 test: pytest signoff

@@ -16,7 +16,31 @@ All circuits are hand-written ngspice subcircuits in spice/, one block a file, o
 
 ## Results
 
-RESULTS
+The figures below come from one whole `signoff run` (`make test` in a fresh clone, 2026-12-23), on the schematic with estimated wire loads at every corner. The drawn core is not built, so no figure is from an extracted layout yet. The verdict of that run was SIGNOFF PASS on the locked rows and the project's own rows, with the open items of signoff/pending (the layout, the model's yield, the crossings and more) still to do. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs).
+
+| row | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| frequency after trim at 27 C, 3.3 V (code) | +/-1 % | +0.40 % (14) | -0.47 % (29) | +0.40 % (0) |
+| frequency drift, code held, -40/105 C and 3.0/3.6 V | +/-5 % | -1.46 to +1.38 % | -2.35 to +0.54 % | -1.41 to +1.33 % |
+| I/Q phase error, closed loop at code 16 | +/-0.3 deg (tt), +/-1 deg | 0.0003 deg | 0.0005 deg | 0.0003 deg |
+| phase error, open loop, mean +/- 3 sigma of 50 samples | +/-1 deg (stretch 0.5) | -0.28 to +0.27 deg | | |
+| I/Q amplitude match, mean +/- 3 sigma of 50 samples | +/-0.2 dB | -0.073 to +0.074 dB | | |
+| amplitude, I and Q | 85 to 115 mVpp | 98.9 | 100.8 | 99.1 |
+| THD, I / Q | at most 1 % | 0.19 / 0.19 % | 0.28 / 0.27 % | 0.12 / 0.12 % |
+| start-up to within 5 %, supply ramp / en edge | at most 150 us | 39.9 / 36.1 us | 62.4 / 53.2 us | 28.6 / 23.0 us |
+| supply current | at most 300 uA (tt) | 233.5 uA | 178.8 uA | 304.8 uA |
+| largest npn13G2 V_CE | at most 1.5 V | 0.93 V | 1.17 V | 0.75 V |
+| I_F trim at code 0 / 31 against mid-code | -20 / +20 % | -21.38 / +21.38 % | same | same |
+| largest code step | at most 1.4 % | 1.379 % | 1.379 % | 1.379 % |
+| PTAT cell start-up / decay ratio | 20 us / 0.25 | 5.4 us / 0 | 6.2 us / 0 | 4.7 us / 0 |
+| amplitude loop decay ratio after a 0.3 V supply step | at most 0.25 | 0.09 | 0 | 0.15 |
+| model frequency against the closed loop | +/-2 % | +0.46 % | +0.86 % | +0.22 % |
+| offset servo decay ratio / residual / unity gain | 0.25 / 2 mV / 8 kHz | 0.016 / 0.20 mV / 21.4 kHz | 0.009 / 0.20 mV / 17.3 kHz | 0.024 / 0.20 mV / 26.3 kHz |
+| noise at one all-pass input, 1 MHz (stretch, .noise estimate) | at most 30 nV/rtHz | 96.5 nV/rtHz | | |
+
+The stretch noise row is missed. It rose from 74 to 96.5 nV/rtHz when the servo correction moved to the gain stage's followers (both .noise estimates at tt); its split by source is not analysed yet. The closed-loop frequency at code 16 is 1.031 MHz at tt, 0.854 MHz at slow_cold and 1.253 MHz at fast_hot. The supply current at fast_hot is above 300 uA, which the specification does not bound there.
+
+The osc run at tt (the same signoff run) took 15,085 accepted steps and 117 s of transient analysis on one thread, for 150 us at a 10 ns step limit, twice the plan's 5 ns (see the simulation notes). Each start-up case took about 32,300 steps for 200 us, each trim or drift frequency run 100 us at a 10 ns limit (about 10,000 steps). These are inside the budgets of 60,000, 80,000 and 25,000 steps. The whole signoff run took 18 minutes of wall time and 109 minutes of CPU on 8 cores, of which the faults took 17 s.
 
 ## Ports
 
@@ -56,10 +80,12 @@ make test                             # pytest, then signoff run on every config
 
 - ngspice (45 here), with the IHP SG13G2 kit under PDK_ROOT (models compiled for ngspice with OSDI).
 - Python 3 with numpy, scipy, matplotlib and pytest.
-- `signoff`, the project's sign-off command. Its last line decides: only SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which every run prints.
+- `signoff`, the project's sign-off command. Its last line decides: only SIGNOFF PASS is signed off. What is not met or not built yet stands in signoff/pending, which `make test` prints ahead of the run.
 
 ## Simulation notes
 
 - Every npn13G2 runs with selft=0. The kit's self-heating network returns NaN from a zero-current start, and some mismatch samples then had no operating point. At these currents a device warms by well under 1 K.
-- The ring benches step with gear integration at 10 ns at most. Trapezoidal integration rang and took about four times the steps.
+- The ring benches step with gear integration at 10 ns at most. The first settled run, at 5 ns with trapezoidal integration and an I_F mirror of 219 separate devices, had not finished after 20 minutes, and trapezoidal integration took about four times the steps of gear on the same record. At 100 points a cycle the integration error should move both stages alike, so into the frequency rather than the I/Q phase; a comparison against a 5 ns run has not been made.
+- The ring benches start Newton from the tt operating point (benches/gen/op_hints.inc, nodesets only, rewritten by `make hints`), and gmin is 1e-10 S. Without them some mismatch samples found no operating point.
+- The start-up bench injects seeded Gaussian current noise (trrandom) between the I nodes, sized from the noise bench, because ngspice's devices are silent in a transient. Its envelope is the fitted fundamental of each cycle, averaged over five cycles.
 - The open-loop bench does not cut the ring. It injects a test current into one ring node pair at a time at the balanced operating point, so each stage's response is the ratio of the two pairs' voltages with every real load in place. The amplitude loop sits at full I_G there, because the operating point has no signal.
