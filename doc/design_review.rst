@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A dV/dt start-up stays off when en rises at a steady vdd, and an operating point can converge to zero current.
      - M
      - Static start-up, an en case in the start-up bench, and no figure from a bench whose bias is below 90 % of its final value at t = 0.
-     - startup (en rising 30 us into a steady supply), bias (startup_en_us), osc and ol (start check on the supply current)
+     - startup (en rising 30 us into a steady supply), bias (startup_en_us), osc (no figure when the supply current at t = 0 is below 90 % of its final value)
    * - M2
      - A PTAT load current moved V_L from 0.35 V to 0.57 V over temperature.
      - M
