@@ -40,7 +40,7 @@ The figures below come from one whole `signoff run` (`make test` in a fresh clon
 
 The stretch noise row is missed. It rose from 74 to 96.5 nV/rtHz when the servo correction moved to the gain stage's followers (both .noise estimates at tt); its split by source is not analysed yet. The closed-loop frequency at code 16 is 1.031 MHz at tt, 0.854 MHz at slow_cold and 1.253 MHz at fast_hot. The supply current at fast_hot is above 300 uA, which the specification does not bound there.
 
-The osc run at tt (the same signoff run) took 15,085 accepted steps and 117 s of transient analysis on one thread, for 150 us at a 10 ns step limit, twice the plan's 5 ns (see the simulation notes). Each start-up case took about 32,300 steps for 200 us, each trim or drift frequency run 100 us at a 10 ns limit (about 10,000 steps). These are inside the budgets of 60,000, 80,000 and 25,000 steps. The whole signoff run took 19 minutes of wall time and 116 minutes of CPU on 8 cores, of which the faults took 23 s.
+The osc run at tt (the same signoff run) took 15,085 accepted steps and 117 s of transient analysis on one thread, for 150 us at a 10 ns step limit, twice the plan's 5 ns (see the simulation notes). Each start-up case took about 32,300 steps for 200 us, each trim or drift frequency run is 100 us at a 10 ns limit, about 10,000 steps (not counted in those runs). These are inside the budgets of 60,000, 80,000 and 25,000 steps. The whole signoff run took 19 minutes of wall time and 116 minutes of CPU on 8 cores, of which the faults took 23 s.
 
 ## Ports
 
