@@ -53,8 +53,8 @@ Xwi1 inp 0 cparasitic c=20f  ; input wiring
 Xwi2 inn 0 cparasitic c=20f
 
 * STAGES
-X1 vdd1 0 inp inn ig1 ib1 p1 n1 tq_gain
-X2 vdd2 0 inp inn ig2 ib2 p2 n2 tq_gain
+X1 vdd1 0 inp inn ig1 ib1 adjp1 adjn1 p1 n1 tq_gain  ; follower sources left to the stage alone, no servo here
+X2 vdd2 0 inp inn ig2 ib2 adjp2 adjn2 p2 n2 tq_gain
 
 * LOADS
 * The next all-pass attenuator (40 k + 20 k + 40 k) and the ring wiring
