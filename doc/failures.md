@@ -38,3 +38,4 @@ Each entry gives what failed, the cause and the fix.
 - **Start-up figure ruled by noise, not settling.** The seeded noise moved single-cycle amplitudes by about 4 %, so a max - min envelope left the 5 % band late in the record. Fix: the envelope is the least-squares fundamental of each cycle, averaged over five cycles.
 - **The en case had no operating point at slow_cold.** With en low at a steady supply every current is off and the high-impedance nodes float, so gmin and source stepping failed. Fix: both cases start from the all-zero state and ramp vdd; in the en case en rises 30 us into a steady supply.
 - **Amplitude loop rang after a supply step (decay ratio 0.36 at tt, then 0.30 at fast_hot).** The loop filter's zero sat at 120 kHz, above the crossover. Fix: 20 pF and then 32 pF in the zero branch, zero near 23 kHz; decay ratios 0, 0 and 0.10 at tt, slow_cold and fast_hot (agc, schematic).
+- **gain_ac bench broke when tq_gain gained adjp/adjn.** Its two instances kept the old port list, and CI did not show it because no row runs that bench. Found in the crossings run. Fix: the instances name their own follower-source nodes.
