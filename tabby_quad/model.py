@@ -31,15 +31,6 @@ ATTENUATION = 0.2
 AMPLITUDE_PP = 0.100   # ring node pair, differential
 CODE = 16
 
-BLOCKS = """Iinj_i xdut.a xdut.b dc 0 ac 1u
-.save v(xdut.a) v(xdut.b) v(xdut.m) v(xdut.n) v(xdut.g1) v(xdut.f1)
-.control
-set filetype=binary
-ac lin 121 0.6meg 1.6meg
-write blocks.raw
-.endc"""
-
-
 def fit_allpass(f, response):
     """tau and excess delay of a first-order all-pass from its phase."""
     phase = np.unwrap(np.angle(response))
@@ -91,8 +82,9 @@ def model_frequency(tau, t_apf, t_gain, temp_c, code=CODE):
 
 
 def block_responses(folder, temp, vdd):
-    ring.simulate(folder, "model_blocks", ring.deck("model_blocks", CODE, temp, vdd, BLOCKS))
-    run = read_raw(folder / "blocks.raw")
+    """All-pass and gain-stage responses of stage 1, from the ol bench's first sweep."""
+    ring.simulate(folder, "model_blocks", ring.bench_deck("model_blocks", "ol.sp", CODE, temp, vdd))
+    run = read_raw(folder / "ol_i.raw")
     f = np.real(run["frequency"])
     ring_i = run["v(xdut.a)"] - run["v(xdut.b)"]
     allpass = run["v(xdut.g1)"] - run["v(xdut.f1)"]

@@ -66,10 +66,10 @@ def deck_text(folder):
 
 
 def vce_max(folder, vectors, top="tq_top", instance="xdut", bindings=None):
-    devices = netlist.npn_devices(netlist.parse_subcircuits(deck_text(folder)), top, instance)
+    subcircuits = netlist.parse_subcircuits(deck_text(folder))
+    devices = netlist.npn_devices(subcircuits, top, instance)
     if bindings is None:
-        ports = netlist.parse_subcircuits(deck_text(folder))[top][0]
-        bindings = {p: ("0" if p == "vss" else p) for p in ports}
+        bindings = {p: ("0" if p == "vss" else p) for p in subcircuits[top][0]}
     devices = netlist.bind_ports(devices, bindings)
     if not devices:
         raise MeasureError(f"no npn13G2 under {instance}")

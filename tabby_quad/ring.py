@@ -6,6 +6,7 @@ the corner's temperature and supply and prints freq_dev_pct.
 """
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -67,18 +68,18 @@ tran 10n 100u 50u 10n
 write {name}.raw
 .endc"""
 
-OPEN_LOOP = """Iinj_i xdut.a xdut.b dc 0 ac 1u
-Iinj_q xdut.m xdut.n dc 0 ac 0
-.save v(xdut.a) v(xdut.b) v(xdut.m) v(xdut.n)
-.control
-set filetype=binary
-ac lin 401 0.5meg 1.7meg
-write ol_i.raw
-alter @iinj_i[acmag] = 0
-alter @iinj_q[acmag] = 1u
-ac lin 401 0.5meg 1.7meg
-write ol_q.raw
-.endc"""
+def bench_deck(name, bench, code, temp, vdd):
+    """A plain bench deck of benches/ run at this corner, temperature, supply and code."""
+    body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
+    body, count = re.subn(r"^\.param code=\d+$", f".param code={code}", body, flags=re.M)
+    if count != 1:
+        raise MeasureError(f"benches/{bench} has no single .param code line")
+    return f"""* {name}
+{corner_header()}
+.temp {temp}
+.param vdd={vdd}
+.include {environment("SIGNOFF_NETLIST")}
+{body}"""
 
 
 def simulate(folder, name, text):
@@ -107,7 +108,7 @@ def closed_loop_freq(folder, code, temp, vdd):
 
 
 def open_loop_freq(folder, code, temp, vdd):
-    simulate(folder, "ol_seed", deck("ol_seed", code, temp, vdd, OPEN_LOOP))
+    simulate(folder, "ol_seed", bench_deck("ol_seed", "ol.sp", code, temp, vdd))
     freq = post.f180(*post.stage_responses(folder))[0]
     print(f"open loop code {code}: f180 {freq * 1e-6:.5f} MHz", file=sys.stderr)
     return freq

@@ -12,12 +12,12 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_ascii_record():
-    vectors = read_raw(CASES / "small_ascii.raw")
+    vectors = read_raw(CASES / "small_ascii_raw.txt")
     assert np.allclose(vectors["time"], [0, 1e-9, 2e-9])
     assert np.allclose(vectors["v(ip)"], [1e-3, 2e-3, 3e-3])
 
 
-@pytest.mark.parametrize("name", ["garbled_ascii.raw", "short_ascii.raw", "missing.raw"])
+@pytest.mark.parametrize("name", ["garbled_ascii_raw.txt", "short_ascii_raw.txt", "missing_raw.txt"])
 def test_bad_ascii_record_fails(name):
     with pytest.raises(MeasureError):
         read_raw(CASES / name)
