@@ -29,13 +29,13 @@ Each entry gives what failed, the cause and the fix.
 
 ## Integration
 
-- **One closed-loop transient took over 20 minutes.** The I_F mirror was written as 219 separate unit MOS and the step was capped at 5 ns, so 250 us cost about 50,000 steps at 9 to 12 ms each. Fix: units of one drain became one device of that many fingers (the kit's MOS mismatch scales with total W*L, so the draw is the same), and the closed-loop benches step at 10 ns.
+- **One closed-loop transient took over 20 minutes.** The I_F mirror was written as 219 separate unit MOS and the step was capped at 5 ns, so 250 us cost about 50,000 steps at 9 to 12 ms each. Fix: units of one drain became one device of that many fingers (the kit's MOS mismatch scales with total W*L, so the draw is the same), and the closed-loop benches step at 10 ns with gear integration, since trapezoidal integration took about four times the steps on the same 60 us record (ngspice runs of the osc deck at tt, schematic).
 - **Operating points failed in some mismatch samples.** The kit's npn13G2 self-heating network starts from zero current, where its temperature limiter receives NaN, and gmin and source stepping then fail (samples 8, 23 and 50 of the 50-sample ol run). Fix: every npn13G2 instance runs with selft=0. At the few microamps here a device warms by well under 1 K, so the figures move by far less than their margins. gmin is 1e-10 S and the ring benches start Newton from the tt operating point (benches/gen/op_hints.inc, a nodeset only).
 - **I/Q amplitude match 0.35 dB at mean+3 sigma (limit 0.2 dB), first attempt.** The gain stage's 16 um2 I_G mirror gave about 1.3 % gain mismatch a stage. Fix: 289 um2 mirror and 123 um2 AGC outputs, which gave 0.22 dB (ol, 50 samples, schematic).
-- **I/Q amplitude match 0.22 dB, second attempt.** The servo nulled the ring node pair by current into the gain stage's loads, so the gain pair carried whatever offset the all-pass stage ahead handed it (about 6 mV sigma), and its gain fell with the square of that split. Fix: the servo trims the gain stage's input followers instead (new ports adjp/adjn on tq_gain), so the pair runs balanced. Result 0.074 dB amplitude match and 0.29 degree phase error at mean+3 sigma (ol, 50 samples at tt, schematic).
-- **Some mismatch samples had no start-up margin.** The full-I_G loop gain spread by 0.5 dB sigma and one sample sat at -0.02 dB. Fix: 1.3 uA steered in the AGC, full-I_G loop gain 2.2 dB nominal and 1.13 dB at the lowest of 50 samples.
-- **Start-up missed 150 us at tt (160 to 197 us).** The servo integrator powered up at 0 V, a full correction current off balance, and its 0.25 uA OTA slewed back for about 50 us while the DC-coupled detectors read the 40 mV ring offset as amplitude and held the gain down. Fix: the integrator capacitor hangs on the steering reference (see the servo entries). Start-up then took 31 us (ramp) and 25 us (en) at tt.
+- **I/Q amplitude match 0.22 dB, second attempt.** The servo nulled the ring node pair by current into the gain stage's loads, so the gain pair carried whatever offset the all-pass stage ahead handed it (about 6 mV sigma), and its gain fell with the square of that split. Fix: the servo trims the gain stage's input followers instead (new ports adjp/adjn on tq_gain), so the pair runs balanced. Result 0.074 dB amplitude match and 0.29 degree phase error at mean+3 sigma (ol, 50 samples at tt, schematic); the last whole signoff run gives 0.074 dB and 0.28 degree.
+- **Some mismatch samples had no start-up margin.** The full-I_G loop gain spread by 0.5 dB sigma and one sample sat at -0.02 dB. Fix: 1.3 uA steered in the AGC, full-I_G loop gain 2.2 dB nominal and 1.13 dB at the lowest of 50 samples (ol at tt, schematic, before I_U was raised).
+- **Start-up missed 150 us at tt (160 to 197 us).** The servo integrator powered up at 0 V, a full correction current off balance, and its 0.25 uA OTA slewed back for about 50 us while the DC-coupled detectors read the 40 mV ring offset as amplitude and held the gain down. Fix: the integrator capacitor hangs on the steering reference (see the servo entries). Start-up then took 31 us (ramp) and 25 us (en) at tt (startup bench, schematic, before the en case below); the last whole signoff run gives 39.9 and 36.1 us.
 - **Start-up figure ruled by noise, not settling.** The seeded noise moved single-cycle amplitudes by about 4 %, so a max - min envelope left the 5 % band late in the record. Fix: the envelope is the least-squares fundamental of each cycle, averaged over five cycles.
 - **The en case had no operating point at slow_cold.** With en low at a steady supply every current is off and the high-impedance nodes float, so gmin and source stepping failed. Fix: both cases start from the all-zero state and ramp vdd; in the en case en rises 30 us into a steady supply.
-- **Amplitude loop rang after a supply step (decay ratio 0.36 at tt, then 0.30 at fast_hot).** The loop filter's zero sat at 120 kHz, above the crossover. Fix: 20 pF and then 32 pF in the zero branch, zero near 23 kHz; decay ratios 0, 0 and 0.10 at tt, slow_cold and fast_hot (agc, schematic).
+- **Amplitude loop rang after a supply step (decay ratio 0.36 at tt, then 0.30 at fast_hot).** The loop filter's zero sat at 120 kHz, above the crossover. Fix: 20 pF and then 32 pF in the zero branch, zero near 23 kHz; decay ratios 0, 0 and 0.10 at tt, slow_cold and fast_hot (agc bench, schematic); 0.09, 0 and 0.15 in the last whole signoff run, after I_U was raised.
 - **gain_ac bench broke when tq_gain gained adjp/adjn.** Its two instances kept the old port list, and CI did not show it because no row runs that bench. Found in the crossings run. Fix: the instances name their own follower-source nodes.
