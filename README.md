@@ -16,7 +16,7 @@ All circuits are hand-written ngspice subcircuits in spice/, one block a file, o
 
 ## Results
 
-The figures below come from one whole `signoff run` (`make test` in a fresh clone, 2026-12-23), on the schematic with estimated wire loads at every corner. The drawn core is not built, so no figure is from an extracted layout yet. The verdict of that run was SIGNOFF PASS on the locked rows and the project's own rows, with the open items of signoff/pending (the layout, the model's yield, the crossings and more) still to do. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs).
+The figures below come from the last whole `signoff run` (`make test` in a fresh clone, 2026-12-23), on the schematic with estimated wire loads at every corner. The drawn core is not built, so no figure is from an extracted layout yet. The verdict of that run was SIGNOFF PASS on the locked rows and the project's own rows, with the open items of signoff/pending (the layout, the model's yield, the crossings and more) still to do. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -34,13 +34,13 @@ The figures below come from one whole `signoff run` (`make test` in a fresh clon
 | largest code step | at most 1.4 % | 1.379 % | 1.379 % | 1.379 % |
 | PTAT cell start-up / decay ratio | 20 us / 0.25 | 5.4 us / 0 | 6.2 us / 0 | 4.7 us / 0 |
 | amplitude loop decay ratio after a 0.3 V supply step | at most 0.25 | 0.09 | 0 | 0.15 |
-| model frequency against the closed loop | +/-2 % | +0.46 % | +0.86 % | +0.22 % |
+| model frequency against the closed loop | +/-2 % | +0.46 % | +0.87 % | +0.23 % |
 | offset servo decay ratio / residual / unity gain | 0.25 / 2 mV / 8 kHz | 0.016 / 0.20 mV / 21.4 kHz | 0.009 / 0.20 mV / 17.3 kHz | 0.024 / 0.20 mV / 26.3 kHz |
 | noise at one all-pass input, 1 MHz (stretch, .noise estimate) | at most 30 nV/rtHz | 96.5 nV/rtHz | | |
 
 The stretch noise row is missed. It rose from 74 to 96.5 nV/rtHz when the servo correction moved to the gain stage's followers (both .noise estimates at tt); its split by source is not analysed yet. The closed-loop frequency at code 16 is 1.031 MHz at tt, 0.854 MHz at slow_cold and 1.253 MHz at fast_hot. The supply current at fast_hot is above 300 uA, which the specification does not bound there.
 
-The osc run at tt (the same signoff run) took 15,085 accepted steps and 117 s of transient analysis on one thread, for 150 us at a 10 ns step limit, twice the plan's 5 ns (see the simulation notes). Each start-up case took about 32,300 steps for 200 us, each trim or drift frequency run is 100 us at a 10 ns limit, about 10,000 steps (not counted in those runs). These are inside the budgets of 60,000, 80,000 and 25,000 steps. The whole signoff run took 19 minutes of wall time and 116 minutes of CPU on 8 cores, of which the faults took 23 s.
+The osc run at tt (the same signoff run) took 15,085 accepted steps and 114 s of transient analysis on one thread, for 150 us at a 10 ns step limit, twice the plan's 5 ns (see the simulation notes). Each start-up case took about 32,300 steps for 200 us, each trim or drift frequency run is 100 us at a 10 ns limit, about 10,000 steps (not counted in those runs). These are inside the budgets of 60,000, 80,000 and 25,000 steps. That whole signoff run took 16 minutes of wall time and 94 minutes of CPU on 8 cores, of which the faults took 15 s.
 
 ## Ports
 
