@@ -16,30 +16,47 @@ ATFLAG = $(if $(AT),--at $(subst $(space),$(comma),$(AT)))
 comma := ,
 space := $(subst ,, )
 
-GEN := benches/gen/npn_tq_top.inc
+MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS    := build/layout/tq_core.gds
+EXTRACTED := build/extracted/tq_core.merged.spice
 
-.PHONY: all gen hints bench trim test pytest signoff layout clean
+.PHONY: all gds extracted hints bench trim test pytest signoff layout clean
 
-all: gen
+all: extracted
 
-gen: $(GEN)
+# The drawn core, written by its Magic script (a few seconds); every configuration
+# that lists tq_core simulates its extraction.
+gds: $(GDS)
 
-benches/gen/npn_tq_top.inc: $(wildcard spice/*.spice) tabby_quad/netlist.py
+$(GDS): layout/tq_core.tcl layout/idac.tcl layout/apf_pair.tcl
 	mkdir -p $(dir $@)
-	$(PYTHON) -m tabby_quad.netlist saves tq_top xdut vdd=vdd,vss=0,en=en,trim0=trim0,trim1=trim1,trim2=trim2,trim3=trim3,trim4=trim4,ip=ip,in=in,qp=qp,qn=qn $(sort $(wildcard spice/*.spice)) > $@.tmp
+	rm -f $@
+	LAYOUT_OUT=$(dir $@) $(MAGIC) layout/tq_core.tcl < /dev/null > build/layout/tq_core.log 2>&1 || (tail -20 build/layout/tq_core.log; exit 1)
+	test -s $@
+
+# The ring benches simulate the extracted core with its parallel mirror units merged
+# (m = N) and its shorted dummies dropped: 169 devices instead of 525, so a settled
+# osc run takes about a quarter of the time. signoff checks the file against the
+# schematic and against Magic's capacitance.
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) tabby_quad/reduce.py
+	mkdir -p $(dir $@)
+	signoff sim $(CORE) core --corner tt --samples 0 --out build/pex > build/pex.log 2>&1 || (tail -20 build/pex.log; exit 1)
+	$(PYTHON) -m tabby_quad.reduce build/pex/netlists/tq_core.spice tq_core > $@.tmp
 	mv $@.tmp $@
 
 # Start values for the ring benches' operating point, from the tt operating point.
 # Rerun after a change that moves the ring's nodes by more than a few tenths of a volt.
-hints:
+hints: extracted
 	signoff sim $(CONFIG) ophint --corner tt --out build/ophint
 	$(PYTHON) -m tabby_quad.hints build/ophint/spec/ophint/tt/op.raw $(sort $(wildcard spice/*.spice)) > benches/gen/op_hints.inc.tmp
 	mv benches/gen/op_hints.inc.tmp benches/gen/op_hints.inc
 
-bench: gen
+bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(SIMCORNER) $(ATFLAG)
 
-trim: gen
+trim: extracted
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) trim --corner $$corner | grep -E "^trim " ; \
 	done
@@ -47,16 +64,17 @@ trim: gen
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gen
+signoff: extracted
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-# The I_F mirror part of the core, drawn alone (the all-pass pair and the assembly are not drawn yet)
-layout:
-	mkdir -p build/layout
-	LAYOUT_OUT=build/layout magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/check_idac.tcl
+# The drawn core: its DRC and LVS through signoff, its extraction, and the committed picture.
+layout: gds
+	signoff run $(CORE) --only drc,lvs
+	signoff extract $(CORE) tq_core
+	$(PYTHON_EXE) layout/render.py $(GDS) doc/layout.png
 
 test: pytest signoff
 

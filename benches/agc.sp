@@ -1,5 +1,4 @@
 * agc: settled ring, supply step of 0.3 V in 1 us, envelope response
-.include $ROOT/spice/tq_core.spice
 .include $ROOT/spice/tq_top.spice
 .include $ROOT/benches/ring_fixture.sp
 .include $ROOT/benches/gen/op_hints.inc

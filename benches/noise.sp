@@ -1,5 +1,4 @@
 * noise: one all-pass stage with its attenuator, fed by GAIN2 and loaded by GAIN1
-.include $ROOT/spice/tq_core.spice
 
 Vsup vsrc 0 {vdd}
 Rsup vsrc vdd 1

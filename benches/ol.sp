@@ -1,5 +1,4 @@
 * ol: open-loop response of the two stages at the balanced operating point
-.include $ROOT/spice/tq_core.spice
 .include $ROOT/spice/tq_top.spice
 .include $ROOT/benches/ring_fixture.sp
 .include $ROOT/benches/gen/op_hints.inc

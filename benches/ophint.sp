@@ -1,5 +1,4 @@
 * ophint: operating point of the ring at code 16, for the start values of the ring benches
-.include $ROOT/spice/tq_core.spice
 .include $ROOT/spice/tq_top.spice
 .include $ROOT/benches/ring_fixture.sp
 .param code=16

@@ -1,9 +1,8 @@
 * osc: closed loop from a kick, settled
-.include $ROOT/spice/tq_core.spice
 .include $ROOT/spice/tq_top.spice
 .include $ROOT/benches/ring_fixture.sp
 .include $ROOT/benches/gen/op_hints.inc
-.include $ROOT/benches/gen/npn_tq_top.inc
+* NPN SAVES (the osc command writes here a .save line for each npn13G2 node of the simulated netlist)
 .param code=16
 
 Vsup vsrc 0 {vdd}

@@ -1,5 +1,4 @@
 * startup: supply ramp with seeded noise, then en rising at a steady supply
-.include $ROOT/spice/tq_core.spice
 .include $ROOT/spice/tq_top.spice
 .include $ROOT/benches/ring_fixture.sp
 .param code=16

@@ -1,4 +1,5 @@
 .subckt tq_apf vdd vss inp inn if ib outp outn
+* Drawn as part of tq_core (layout/apf_pair.tcl): no estimated wire loads, the extraction has them.
 
 * INPUT ATTENUATOR
 Xra1 inp ra vss rppd w=1u l=77u  ; 20 kohm unit, two in series per side
@@ -74,12 +75,4 @@ Xm1 ib ib vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.7
 Xm2 lp ib vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 Xm3 ln ib vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 Xm4 t ib vss vss sg13_hv_nmos w=65u l=2u ng=1 as=24.7p ad=24.7p ps=130.76u pd=130.76u  ; 13 uA, weak inversion at slow_cold
-
-* WIRE LOADS (ESTIMATED)
-Xw1 ap vss cparasitic c=10f
-Xw2 an vss cparasitic c=10f
-Xw3 d vss cparasitic c=20f
-Xw4 e vss cparasitic c=20f
-Xw5 outp vss cparasitic c=20f
-Xw6 outn vss cparasitic c=20f
 .ends tq_apf

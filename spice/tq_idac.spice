@@ -1,10 +1,10 @@
 .subckt tq_idac vdd vss trim0 trim1 trim2 trim3 trim4 ipf if1 if2
+* Drawn as part of tq_core (layout/idac.tcl): no estimated wire loads, the extraction has them.
 
 * REFERENCE
 * Units of 0.85 x 79 um run near 0.6 V of V_ov, and their 67 um2 hold the code step under
 * mismatch: the MSB transition sums 31 unit errors.
 Xref ipf ipf vss vss sg13_hv_nmos w=21.25u l=79u ng=25 as=8.075p ad=8.075p ps=61.5u pd=61.5u  ; 25 unit fingers, I_U = ipf / 25
-Xw1 ipf vss cparasitic c=50f  ; gate line across both unit arrays
 
 * TRIM INVERTERS
 Xi0p trimb0 trim0 vdd vdd sg13_hv_pmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
@@ -91,9 +91,4 @@ Xu2g3 group2_3 ipf vss vss sg13_hv_nmos w=6.8u l=79u ng=8 as=2.584p ad=2.584p ps
 Xs2g4on if2 bit4 group2_4 vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 Xs2g4off vdd trimb4 group2_4 vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 Xu2g4 group2_4 ipf vss vss sg13_hv_nmos w=13.6u l=79u ng=16 as=5.168p ad=5.168p ps=39.36u pd=39.36u  ; 16 unit fingers
-
-* OUTPUT WIRES
-Xw2 if1 vss cparasitic c=20f
-Xw3 if2 vss cparasitic c=20f
-
 .ends tq_idac

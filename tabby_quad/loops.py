@@ -156,14 +156,6 @@ Iz 0 y dc 0 ac 0
                                    voltage_off="alter vz acmag=0", current_on="alter iz acmag=1")
 
 
-def core_include():
-    """The schematic core, unless signoff's netlist holds the drawn one."""
-    cells = Path(ring.environment("SIGNOFF_NETLIST")).read_text()
-    if re.search(r"^\.subckt\s+tq_core\s", cells, re.I | re.M):
-        return ""
-    return f".include {ROOT}/spice/tq_core.spice"
-
-
 def ring_deck(servo, name):
     """The ring at its balanced operating point, one servo's outputs opened."""
     instance, (node_p, node_n) = SERVOS[servo]
@@ -187,7 +179,6 @@ def ring_deck(servo, name):
     body = f"""* {name}: loop gain of {servo} in the ring
 .include {ring.environment("SIGNOFF_HEADER")}
 .include {ring.environment("SIGNOFF_NETLIST")}
-{core_include()}
 {chr(10).join(out)}
 .param code=16
 {fixture}

@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, post
+from . import measure, netlist, post
 from .measure import MeasureError
 from .rawfile import read_raw
 
@@ -50,6 +50,28 @@ def corner_header():
     return "\n".join(kept)
 
 
+NPN_SAVES = "* NPN SAVES (the osc command writes here a .save line for each npn13G2 node of the simulated netlist)"
+
+
+def npn_saves(cells):
+    """.save lines for the collector and emitter of every npn13G2 under the bench's xdut.
+
+    They come from the netlist that is simulated (CELLS, signoff's netlist of the
+    cells, with the drawn core as extracted) and spice/tq_top.spice, so that the
+    V_CE probe of the osc bench finds every device's nodes in the record.
+    """
+    text = Path(cells).read_text() + "\n" + (ROOT / "spice" / "tq_top.spice").read_text()
+    subcircuits = netlist.parse_subcircuits(text)
+    bindings = {port: ("0" if port == "vss" else port) for port in subcircuits["tq_top"][0]}
+    devices = netlist.bind_ports(netlist.npn_devices(subcircuits, "tq_top", "xdut"), bindings)
+    expected = netlist.npn_count(text, "tq_top")
+    if len(devices) != expected:
+        raise MeasureError(f"{len(devices)} npn13G2 found under tq_top, the netlist has {expected}")
+    if not devices:
+        raise MeasureError("no npn13G2 under tq_top")
+    return f"* {len(devices)} npn13G2 under xdut\n" + "\n".join(netlist.save_lines(devices))
+
+
 def bench_deck(name, bench, code, temp, vdd, control=None):
     """A plain bench deck of benches/ run at this corner, temperature, supply and code.
 
@@ -59,6 +81,8 @@ def bench_deck(name, bench, code, temp, vdd, control=None):
     body, count = re.subn(r"^\.param code=\d+$", f".param code={code}", body, flags=re.M)
     if count != 1:
         raise MeasureError(f"benches/{bench} has no single .param code line")
+    if NPN_SAVES in body:
+        body = body.replace(NPN_SAVES, npn_saves(environment("SIGNOFF_NETLIST")))
     if control is not None:
         body, count = re.subn(r"^\.control$.*?^\.endc$", lambda _: control, body, flags=re.M | re.S)
         if count != 1:

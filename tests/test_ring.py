@@ -60,7 +60,8 @@ def corner_files(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.lib models.lib mos_tt\n.temp 27\n.param vdd=3.3\n")
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
+    cells = [path for path in sorted((ring.ROOT / "spice").glob("*.spice")) if path.name != "tq_top.spice"]
+    netlist.write_text("* cells\n" + "\n".join(path.read_text() for path in cells))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     return tmp_path
@@ -106,3 +107,17 @@ def test_command_without_its_run_folder_fails(monkeypatch, capsys):
     assert ring.main(["ring", "osc"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
     assert ring.main(["ring", "servo"]) == 2
+
+
+def test_osc_deck_saves_every_npn_node_of_the_simulated_netlist(corner_files):
+    text = ring.bench_deck("osc_run", "osc.sp", 14, -40.0, 3.0)
+    assert ring.NPN_SAVES not in text
+    assert "* 216 npn13G2 under xdut" in text
+    assert ".save v(xdut.xcore.xapf1.e)" in text
+
+
+def test_npn_saves_fail_on_a_netlist_without_the_core(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n" + (ring.ROOT / "spice" / "tq_gain.spice").read_text())
+    with pytest.raises(MeasureError):
+        ring.npn_saves(cells)
