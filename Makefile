@@ -18,11 +18,10 @@ space := $(subst ,, )
 
 MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS    := build/layout/tq_core.gds
-EXTRACTED := build/extracted/tq_core.merged.spice
 
-.PHONY: all gds extracted hints bench trim test pytest signoff layout clean
+.PHONY: all gds hints bench trim test pytest signoff layout clean
 
-all: extracted
+all: gds
 
 # The drawn core, written by its Magic script (a few seconds); every configuration
 # that lists tq_core simulates its extraction.
@@ -34,29 +33,17 @@ $(GDS): layout/tq_core.tcl layout/idac.tcl layout/apf_pair.tcl
 	LAYOUT_OUT=$(dir $@) $(MAGIC) layout/tq_core.tcl < /dev/null > build/layout/tq_core.log 2>&1 || (tail -20 build/layout/tq_core.log; exit 1)
 	test -s $@
 
-# The ring benches simulate the extracted core with its parallel mirror units merged
-# (m = N) and its shorted dummies dropped: 169 devices instead of 525, so a settled
-# osc run takes about a quarter of the time. signoff checks the file against the
-# schematic and against Magic's capacitance.
-extracted: $(EXTRACTED)
-
-$(EXTRACTED): $(GDS) tabby_quad/reduce.py
-	mkdir -p $(dir $@)
-	signoff sim $(CORE) core --corner tt --samples 0 --out build/pex > build/pex.log 2>&1 || (tail -20 build/pex.log; exit 1)
-	$(PYTHON) -m tabby_quad.reduce build/pex/netlists/tq_core.spice tq_core > $@.tmp
-	mv $@.tmp $@
-
 # Start values for the ring benches' operating point, from the tt operating point.
 # Rerun after a change that moves the ring's nodes by more than a few tenths of a volt.
-hints: extracted
+hints: gds
 	signoff sim $(CONFIG) ophint --corner tt --out build/ophint
 	$(PYTHON) -m tabby_quad.hints build/ophint/spec/ophint/tt/op.raw $(sort $(wildcard spice/*.spice)) > benches/gen/op_hints.inc.tmp
 	mv benches/gen/op_hints.inc.tmp benches/gen/op_hints.inc
 
-bench: extracted
+bench: gds
 	signoff sim $(CONFIG) $(BENCH) --corner $(SIMCORNER) $(ATFLAG)
 
-trim: extracted
+trim: gds
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) trim --corner $$corner | grep -E "^trim " ; \
 	done
@@ -64,7 +51,7 @@ trim: extracted
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: extracted
+signoff: gds
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	signoff run $(CORE)

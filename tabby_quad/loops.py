@@ -138,7 +138,7 @@ def bias_deck(probe, name):
                        f"ps=4.76u pd=4.76u\nVm{o} {o} {o}_load 0" for o in outputs)
     body = f"""* {name}: loop gain of the bias cell
 .include {ring.environment("SIGNOFF_HEADER")}
-.include {ring.environment("SIGNOFF_NETLIST")}
+{ring.cells_include()}
 {copy}
 Vsup vsrc 0 {{vdd}}
 Rsup vsrc vdd 1
@@ -178,7 +178,7 @@ def ring_deck(servo, name):
         raise MeasureError("benches/ring_fixture.sp has no single Xdut tq_top line")
     body = f"""* {name}: loop gain of {servo} in the ring
 .include {ring.environment("SIGNOFF_HEADER")}
-.include {ring.environment("SIGNOFF_NETLIST")}
+{ring.cells_include()}
 {chr(10).join(out)}
 .param code=16
 {fixture}

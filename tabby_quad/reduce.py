@@ -119,6 +119,30 @@ def subcircuit(text, cell):
     return lines[start[0]], lines[start[0] + 1:end], lines[end]
 
 
+def drawn(body):
+    """True when every instance of the body is a kit device, as in an extraction."""
+    for line in body:
+        if line[:1].lower() != "x":
+            continue
+        plain = [w for w in line.split()[1:] if "=" not in w]
+        if not plain or plain[-1].lower() not in TERMINALS:
+            return False
+    return True
+
+
+def reduce_netlist(text, cell):
+    """TEXT with the extracted subcircuit CELL reduced; a schematic CELL stays as it is."""
+    head, body, tail = subcircuit(text, cell)
+    if not drawn(body):
+        return text, None
+    reduced, dropped, merged = reduce(body)
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line == head)
+    end = next(k for k in range(start + 1, len(lines)) if lines[k] == tail)
+    note = f"* {cell}: {dropped} shorted dummies dropped, {merged} parallel MOS units merged"
+    return "\n".join(lines[:start] + [note, head] + reduced + [tail] + lines[end + 1:]) + "\n", (dropped, merged)
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: python3 -m tabby_quad.reduce PEX CELL", file=sys.stderr)

@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, netlist, post
+from . import measure, netlist, post, reduce
 from .measure import MeasureError
 from .rawfile import read_raw
 
@@ -40,6 +40,25 @@ def environment(name):
 
 def corner():
     return float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD"))
+
+
+def cells_include():
+    """The .include of signoff's netlist, with the drawn core's parallel units merged.
+
+    A closed-loop transient of the merged core takes a little over half the time of
+    Magic's netlist, with the same figures at nominal. Under mismatch the kit draws
+    a width error per instance, which a merged group of m units would take m times
+    over, so a run with mismatch models keeps Magic's netlist as it is.
+    """
+    cells = Path(environment("SIGNOFF_NETLIST"))
+    if "_mismatch" in Path(environment("SIGNOFF_HEADER")).read_text():
+        return f".include {cells}"
+    text, counts = reduce.reduce_netlist(cells.read_text(), "tq_core")
+    if counts is None:
+        return f".include {cells}"
+    merged = Path(environment("SIGNOFF_DIR")) / "cells_merged.spice"
+    merged.write_text(text)
+    return f".include {merged}"
 
 
 def corner_header():
@@ -91,7 +110,7 @@ def bench_deck(name, bench, code, temp, vdd, control=None):
 {corner_header()}
 .temp {temp}
 .param vdd={vdd}
-.include {environment("SIGNOFF_NETLIST")}
+{cells_include()}
 {body}"""
 
 

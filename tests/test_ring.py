@@ -121,3 +121,30 @@ def test_npn_saves_fail_on_a_netlist_without_the_core(tmp_path):
     cells.write_text("* cells\n" + (ring.ROOT / "spice" / "tq_gain.spice").read_text())
     with pytest.raises(MeasureError):
         ring.npn_saves(cells)
+
+
+def test_drawn_core_is_merged_at_nominal(corner_files, monkeypatch):
+    cells = corner_files / "cells.spice"
+    cells.write_text((CASES / "reduce_core.spice").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(corner_files))
+    line = ring.cells_include()
+    merged = corner_files / "cells_merged.spice"
+    assert line == f".include {merged}"
+    text = merged.read_text()
+    assert "* tq_core: 2 shorted dummies dropped, 2 parallel MOS units merged" in text
+    assert "m=3" in text and "X4 " not in text
+
+
+def test_drawn_core_stays_whole_under_mismatch(corner_files, monkeypatch):
+    cells = corner_files / "cells.spice"
+    cells.write_text((CASES / "reduce_core.spice").read_text())
+    header = corner_files / "header.spice"
+    header.write_text("* tt\n.lib models.lib mos_tt_mismatch\n.temp 27\n.param vdd=3.3\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(corner_files))
+    assert ring.cells_include() == f".include {cells}"
+    assert not (corner_files / "cells_merged.spice").exists()
+
+
+def test_schematic_core_is_included_as_it_is(corner_files, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(corner_files))
+    assert ring.cells_include() == f".include {corner_files / 'cells.spice'}"

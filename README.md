@@ -12,7 +12,7 @@ tabby-quad is a 1 MHz sine quadrature oscillator IP on IHP SG13G2 for a microcon
    ip,in          [BIAS: PTAT, static start-up, ZTAT]   qp,qn
 ```
 
-All circuits are hand-written ngspice subcircuits in spice/, one block a file, on the kit's npn13G2, sg13_hv MOS, rppd and cap_cmim. Every figure below is from the schematic with estimated wire loads; the drawn core is not built yet.
+All circuits are hand-written ngspice subcircuits in spice/, one block a file, on the kit's npn13G2, sg13_hv MOS, rppd and cap_cmim. The core (the I_F mirror and both all-pass stages, tq_core) is drawn, and every bench that uses it simulates its extraction; the other blocks are simulated as schematics with estimated wire loads.
 
 ## Results
 
@@ -44,6 +44,14 @@ The stretch noise row is missed. It rose from 74 to 96.5 nV/rtHz when the servo 
 
 The osc run at tt (the same signoff run) took 15,085 accepted steps and 114 s of transient analysis on one thread, for 150 us at a 10 ns step limit, twice the plan's 5 ns (see the simulation notes). Each start-up case took about 32,300 steps for 200 us, each trim or drift frequency run is 100 us at a 10 ns limit, about 10,000 steps (not counted in those runs). These are inside the budgets of 60,000, 80,000 and 25,000 steps. That whole signoff run took 16 minutes of wall time and 94 minutes of CPU on 8 cores, of which the faults took 15 s.
 
+## Layout
+
+![tq_core](doc/layout.png)
+
+tq_core is drawn by a Magic script, layout/tq_core.tcl, which places the kit's device generators (sg13_hv MOS, rppd, cap_cmim) and the kit's own npn13G2 cell, and draws each wire. It is 467 x 474 um (2.21e5 um2). The I_F mirror (layout/idac.tcl) sits below: 345 units of 0.85 x 79 um in five columns, the reference units in the middle and each code group split over mirrored positions about the array's centre, so that if1 and if2 see the same gradient, with a dummy column on each side and dummies at both ends of the centre column. The two all-pass stages (layout/apf_pair.tcl) sit above as mirror images of each other: their Q1/Q2 pairs and diode stacks share one common-centroid npn array with dummy columns, and the four 5 pF capacitors form a cross, each stage holding two opposite corners. if1 and if2 cross a 20 um channel on equal-layer runs to the stages' tails.
+
+`make layout` writes the GDS under build/layout, runs DRC and LVS through signoff, extracts the core and renders doc/layout.png. Every bench that uses the core simulates Magic's extraction as signoff makes it. The closed-loop command benches (tabby_quad/ring.py and loops.py) run at nominal, and there they merge the parallel mirror units of one drain into one device (m = N) and drop the shorted dummies (tabby_quad/reduce.py). That keeps every net and capacitor and the figures, and nearly halves the run time of a closed-loop transient. A run with mismatch models keeps Magic's netlist whole, because the kit draws a width error per instance, which a merged group would take m times over.
+
 ## Ports
 
 | port | direction | function |
@@ -73,10 +81,11 @@ Block ports follow the plan, with one change: tq_gain has two more ports, adjp a
 ```
 make bench CORNER=tt TEMP=27          # one bench at one corner (BENCH=osc by default)
 make trim                             # the 5-bit code at each corner
+make layout                           # the drawn core: GDS, DRC, LVS, extraction, picture
 make test                             # pytest, then signoff run on every configuration
 ```
 
-`make bench` takes CORNER as the process letter (tt, ss, ff), which selects the corner tt, slow_cold or fast_hot of signoff/tabby_quad.toml; TEMP and VDD move that corner's temperature and supply. `make test` is the test command of the project, and .ci/run calls it after installing the Python packages. `make gen` rewrites the bench include of npn13G2 nets, and `make hints` rewrites the start values of the ring benches' operating point.
+`make bench` takes CORNER as the process letter (tt, ss, ff), which selects the corner tt, slow_cold or fast_hot of signoff/tabby_quad.toml; TEMP and VDD move that corner's temperature and supply. Every simulating target first writes the core's GDS (`make gds`, a few seconds). `make test` is the test command of the project, and .ci/run calls it after installing the Python packages. `make hints` rewrites the start values of the ring benches' operating point.
 
 ## Tools
 
