@@ -18,10 +18,11 @@ space := $(subst ,, )
 
 MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS    := build/layout/tq_core.gds
+EXTRACTED := build/extracted/tq_core.annotated.spice
 
-.PHONY: all gds hints bench trim test pytest signoff layout clean
+.PHONY: all gds extracted hints bench trim test pytest signoff layout clean
 
-all: gds
+all: extracted
 
 # The drawn core, written by its Magic script (a few seconds); every configuration
 # that lists tq_core simulates its extraction.
@@ -33,17 +34,28 @@ $(GDS): layout/tq_core.tcl layout/idac.tcl layout/apf_pair.tcl
 	LAYOUT_OUT=$(dir $@) $(MAGIC) layout/tq_core.tcl < /dev/null > build/layout/tq_core.log 2>&1 || (tail -20 build/layout/tq_core.log; exit 1)
 	test -s $@
 
+# Magic's extraction of the core with selft=0 back on every npn13G2, which the
+# schematics give each instance and the extraction drops. signoff checks it against
+# the schematic and Magic's own capacitance before any bench simulates it.
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) tabby_quad/extracted.py
+	mkdir -p $(dir $@)
+	signoff sim $(CORE) core --corner tt --samples 0 --out build/pex > build/pex.log 2>&1 || (tail -20 build/pex.log; exit 1)
+	$(PYTHON) -m tabby_quad.extracted build/pex/netlists/tq_core.spice tq_core > $@.tmp
+	mv $@.tmp $@
+
 # Start values for the ring benches' operating point, from the tt operating point.
 # Rerun after a change that moves the ring's nodes by more than a few tenths of a volt.
-hints: gds
+hints: extracted
 	signoff sim $(CONFIG) ophint --corner tt --out build/ophint
 	$(PYTHON) -m tabby_quad.hints build/ophint/spec/ophint/tt/op.raw $(sort $(wildcard spice/*.spice)) > benches/gen/op_hints.inc.tmp
 	mv benches/gen/op_hints.inc.tmp benches/gen/op_hints.inc
 
-bench: gds
+bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(SIMCORNER) $(ATFLAG)
 
-trim: gds
+trim: extracted
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) trim --corner $$corner | grep -E "^trim " ; \
 	done
@@ -51,7 +63,7 @@ trim: gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds
+signoff: extracted
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	signoff run $(CORE)

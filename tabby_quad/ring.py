@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, netlist, post, reduce
+from . import extracted, measure, netlist, post
 from .measure import MeasureError
 from .rawfile import read_raw
 
@@ -53,7 +53,7 @@ def cells_include():
     cells = Path(environment("SIGNOFF_NETLIST"))
     if "_mismatch" in Path(environment("SIGNOFF_HEADER")).read_text():
         return f".include {cells}"
-    text, counts = reduce.reduce_netlist(cells.read_text(), "tq_core")
+    text, counts = extracted.reduce_netlist(cells.read_text(), "tq_core")
     if counts is None:
         return f".include {cells}"
     merged = Path(environment("SIGNOFF_DIR")) / "cells_merged.spice"

@@ -125,7 +125,7 @@ def test_npn_saves_fail_on_a_netlist_without_the_core(tmp_path):
 
 def test_drawn_core_is_merged_at_nominal(corner_files, monkeypatch):
     cells = corner_files / "cells.spice"
-    cells.write_text((CASES / "reduce_core.spice").read_text())
+    cells.write_text((CASES / "extracted_core.spice").read_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(corner_files))
     line = ring.cells_include()
     merged = corner_files / "cells_merged.spice"
@@ -137,7 +137,7 @@ def test_drawn_core_is_merged_at_nominal(corner_files, monkeypatch):
 
 def test_drawn_core_stays_whole_under_mismatch(corner_files, monkeypatch):
     cells = corner_files / "cells.spice"
-    cells.write_text((CASES / "reduce_core.spice").read_text())
+    cells.write_text((CASES / "extracted_core.spice").read_text())
     header = corner_files / "header.spice"
     header.write_text("* tt\n.lib models.lib mos_tt_mismatch\n.temp 27\n.param vdd=3.3\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(corner_files))

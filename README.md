@@ -50,7 +50,7 @@ The osc run at tt (the same signoff run) took 15,085 accepted steps and 114 s of
 
 tq_core is drawn by a Magic script, layout/tq_core.tcl, which places the kit's device generators (sg13_hv MOS, rppd, cap_cmim) and the kit's own npn13G2 cell, and draws each wire. It is 467 x 474 um (2.21e5 um2). The I_F mirror (layout/idac.tcl) sits below: 345 units of 0.85 x 79 um in five columns, the reference units in the middle and each code group split over mirrored positions about the array's centre, so that if1 and if2 see the same gradient, with a dummy column on each side and dummies at both ends of the centre column. The two all-pass stages (layout/apf_pair.tcl) sit above as mirror images of each other: their Q1/Q2 pairs and diode stacks share one common-centroid npn array with dummy columns, and the four 5 pF capacitors form a cross, each stage holding two opposite corners. if1 and if2 cross a 20 um channel on equal-layer runs to the stages' tails.
 
-`make layout` writes the GDS under build/layout, runs DRC and LVS through signoff, extracts the core and renders doc/layout.png. Every bench that uses the core simulates Magic's extraction as signoff makes it. The closed-loop command benches (tabby_quad/ring.py and loops.py) run at nominal, and there they merge the parallel mirror units of one drain into one device (m = N) and drop the shorted dummies (tabby_quad/reduce.py). That keeps every net and capacitor and the figures, and nearly halves the run time of a closed-loop transient. A run with mismatch models keeps Magic's netlist whole, because the kit draws a width error per instance, which a merged group would take m times over.
+`make layout` writes the GDS under build/layout, runs DRC and LVS through signoff, extracts the core and renders doc/layout.png. Every bench that uses the core simulates Magic's extraction, with selft=0 added to each npn13G2 as in the schematics (`make extracted`, tabby_quad/extracted.py); signoff checks that file against the schematic and Magic's capacitance. The closed-loop command benches (tabby_quad/ring.py and loops.py) run at nominal, and there they merge the parallel mirror units of one drain into one device (m = N) and drop the shorted dummies (tabby_quad/extracted.py). That keeps every net and capacitor and the figures, and nearly halves the run time of a closed-loop transient. A run with mismatch models keeps Magic's netlist whole, because the kit draws a width error per instance, which a merged group would take m times over.
 
 ## Ports
 
@@ -85,7 +85,7 @@ make layout                           # the drawn core: GDS, DRC, LVS, extractio
 make test                             # pytest, then signoff run on every configuration
 ```
 
-`make bench` takes CORNER as the process letter (tt, ss, ff), which selects the corner tt, slow_cold or fast_hot of signoff/tabby_quad.toml; TEMP and VDD move that corner's temperature and supply. Every simulating target first writes the core's GDS (`make gds`, a few seconds). `make test` is the test command of the project, and .ci/run calls it after installing the Python packages. `make hints` rewrites the start values of the ring benches' operating point.
+`make bench` takes CORNER as the process letter (tt, ss, ff), which selects the corner tt, slow_cold or fast_hot of signoff/tabby_quad.toml; TEMP and VDD move that corner's temperature and supply. Every simulating target first writes the core's GDS and its annotated extraction (`make gds`, `make extracted`, about a minute). `make test` is the test command of the project, and .ci/run calls it after installing the Python packages. `make hints` rewrites the start values of the ring benches' operating point.
 
 ## Tools
 
