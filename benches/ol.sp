@@ -1,7 +1,6 @@
 * ol: open-loop response of the two stages at the balanced operating point
 .include $ROOT/spice/tq_top.spice
 .include $ROOT/benches/ring_fixture.sp
-.include $ROOT/benches/gen/op_hints.inc
 .param code=16
 
 Vsup vsrc 0 {vdd}

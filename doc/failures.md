@@ -45,6 +45,7 @@ Each entry gives what failed, the cause and the fix.
 - **The extracted core made a settled osc run 3.6 times slower.** Magic's netlist of the drawn core holds every mirror unit as its own device and every dummy, 525 devices against about 110 in the schematic, so the same 15,068 steps took 412 s of transient analysis instead of 114 s (osc at tt, extracted core, full extraction). Fix: the closed-loop command benches take the extraction with the parallel units of one drain merged (m = N, mean junction figures, so the same junction area) and the shorted dummies dropped, and every net and capacitor stays. That run took 232 s with the same figures to the printed digit (phase error -0.0296 deg, 97.85 mVpp). The rest of the cost is the larger bias cell and the start of the record, not the layout: the first 20 us of the same deck took 32 s on the schematic core and 34 s on the merged extraction.
 - **The merged extraction overstated the I/Q phase spread.** With the merged netlist given to signoff for every bench, the 50-sample ol run at tt gave a phase error of -0.455 to +0.442 deg at mean -/+ 3 sigma (sigma 0.149 deg), against 0.085 deg sigma for the core alone on Magic's netlist. Cause: the kit draws a width error of 3 nm per instance, so a group merged into m = 58 units took 0.35 % of current error where 58 separate units average it to 0.05 %, about 0.12 deg of phase-error sigma. Fix: signoff simulates Magic's netlist, and only the nominal closed-loop command benches merge, never a run with mismatch models.
 - **Mismatch samples of the ring lost their operating point on the extracted core.** Sample 30 of the 50-sample ol run at tt hung in source stepping after "The temperature limiting function received NaN", the failure that selft=0 had cured on the schematic: Magic's netlist keeps no instance parameter, so every drawn npn13G2 ran with the kit's default selft=1. Fix: `make extracted` writes Magic's netlist with selft=0 added to each npn13G2 and nothing else changed, and signoff simulates that file (its `extracted` key), after checking it against the schematic and Magic's capacitance.
+- **The 50-sample ol run took 53 CPU-minutes on the extracted core.** Each sample's three operating points went through dynamic gmin stepping from the tt nodesets, about 27 s each, where Newton from no nodeset converged in 8 s. Fix: the ol deck takes no nodesets. The same 50 samples gave the same figures to the printed digit in 31 CPU-minutes (ol at tt, extracted core).
 - **gain_ac bench broke when tq_gain gained adjp/adjn.** Its two instances kept the old port list, and CI did not show it because no row runs that bench. Found in the crossings run. Fix: the instances name their own follower-source nodes.
 
 ## Measurement code
