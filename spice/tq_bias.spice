@@ -136,11 +136,11 @@ Xmv2 ctat ctat vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd
 Xw2 ctat vss cparasitic c=10f  ; gate line of the ZTAT outputs
 
 * PTAT OUTPUTS
-Xoipfa ipf pgate vdd vdd sg13_hv_pmos w=3.91u l=8u ng=1 as=1.49p ad=1.49p ps=8.58u pd=8.58u  ; 3.91 um against the core's 4 um sets the centre of the trim range
-Xoipfb ipf pgate vdd vdd sg13_hv_pmos w=3.91u l=8u ng=1 as=1.49p ad=1.49p ps=8.58u pd=8.58u
-Xoipfc ipf pgate vdd vdd sg13_hv_pmos w=3.91u l=8u ng=1 as=1.49p ad=1.49p ps=8.58u pd=8.58u
-Xoipfd ipf pgate vdd vdd sg13_hv_pmos w=3.91u l=8u ng=1 as=1.49p ad=1.49p ps=8.58u pd=8.58u
-Xoipfe ipf pgate vdd vdd sg13_hv_pmos w=3.91u l=8u ng=1 as=1.49p ad=1.49p ps=8.58u pd=8.58u
+Xoipfa ipf pgate vdd vdd sg13_hv_pmos w=4.03u l=8u ng=1 as=1.53p ad=1.53p ps=8.82u pd=8.82u  ; 4.03 um against the core's 4 um centres the trim range on the extracted core
+Xoipfb ipf pgate vdd vdd sg13_hv_pmos w=4.03u l=8u ng=1 as=1.53p ad=1.53p ps=8.82u pd=8.82u
+Xoipfc ipf pgate vdd vdd sg13_hv_pmos w=4.03u l=8u ng=1 as=1.53p ad=1.53p ps=8.82u pd=8.82u
+Xoipfd ipf pgate vdd vdd sg13_hv_pmos w=4.03u l=8u ng=1 as=1.53p ad=1.53p ps=8.82u pd=8.82u
+Xoipfe ipf pgate vdd vdd sg13_hv_pmos w=4.03u l=8u ng=1 as=1.53p ad=1.53p ps=8.82u pd=8.82u
 Xoiba1a iba1 pgate vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 Xoiba1b iba1 pgate vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 Xoiba2a iba2 pgate vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
