@@ -16,33 +16,32 @@ All circuits are hand-written ngspice subcircuits in spice/, one block a file, o
 
 ## Results
 
-The table below predates the resized I_F mirror and bias cell, the loop probes, the servo filter change and the trim-code benches. No whole run of the present design has finished cleanly yet; the figures of this change, each with its run, are in doc/design_review.rst (R3 to R7) and doc/failures.md.
-
-The figures below come from the last whole `signoff run` (`make test` in a fresh clone, 2026-12-23), on the schematic with estimated wire loads at every corner. The drawn core is not built, so no figure is from an extracted layout yet. The verdict of that run was SIGNOFF PASS on the locked rows and the project's own rows, with the open items of signoff/pending (the layout, the model's yield, the crossings and more) still to do. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs).
+The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME (commit 869f841, 2026-12-23), except where a line says otherwise. The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads. The block benches (bias, idac, servo) simulate their block's schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| frequency after trim at 27 C, 3.3 V (code) | +/-1 % | +0.40 % (14) | -0.47 % (29) | +0.40 % (0) |
-| frequency drift, code held, -40/105 C and 3.0/3.6 V | +/-5 % | -1.46 to +1.38 % | -2.35 to +0.54 % | -1.41 to +1.33 % |
-| I/Q phase error, closed loop at code 16 | +/-0.3 deg (tt), +/-1 deg | 0.0003 deg | 0.0005 deg | 0.0003 deg |
-| phase error, open loop, mean +/- 3 sigma of 50 samples | +/-1 deg (stretch 0.5) | -0.28 to +0.27 deg | | |
-| I/Q amplitude match, mean +/- 3 sigma of 50 samples | +/-0.2 dB | -0.073 to +0.074 dB | | |
-| amplitude, I and Q | 85 to 115 mVpp | 98.9 | 100.8 | 99.1 |
-| THD, I / Q | at most 1 % | 0.19 / 0.19 % | 0.28 / 0.27 % | 0.12 / 0.12 % |
-| start-up to within 5 %, supply ramp / en edge | at most 150 us | 39.9 / 36.1 us | 62.4 / 53.2 us | 28.6 / 23.0 us |
-| supply current | at most 300 uA (tt) | 233.5 uA | 178.8 uA | 304.8 uA |
-| largest npn13G2 V_CE | at most 1.5 V | 0.93 V | 1.17 V | 0.75 V |
-| I_F trim at code 0 / 31 against mid-code | -20 / +20 % | -21.38 / +21.38 % | same | same |
-| largest code step | at most 1.4 % | 1.379 % | 1.379 % | 1.379 % |
-| PTAT cell start-up / decay ratio | 20 us / 0.25 | 5.4 us / 0 | 6.2 us / 0 | 4.7 us / 0 |
-| amplitude loop decay ratio after a 0.3 V supply step | at most 0.25 | 0.09 | 0 | 0.15 |
-| model frequency against the closed loop | +/-2 % | +0.46 % | +0.87 % | +0.23 % |
-| offset servo decay ratio / residual / unity gain | 0.25 / 2 mV / 8 kHz | 0.016 / 0.20 mV / 21.4 kHz | 0.009 / 0.20 mV / 17.3 kHz | 0.024 / 0.20 mV / 26.3 kHz |
-| noise at one all-pass input, 1 MHz (stretch, .noise estimate) | at most 30 nV/rtHz | 96.5 nV/rtHz | | |
+| frequency after trim at 27 C, 3.3 V (code) | +/-1 % | -0.17 % (14) | +0.09 % (30) | -0.18 % (0) |
+| I/Q phase error, closed loop at the trim seed code | +/-0.3 deg (tt), +/-1 deg | -0.030 deg (14) | -0.032 deg (29) | -0.028 deg (0) |
+| phase error, open loop, mean -/+ 3 sigma of 50 samples | +/-1 deg (stretch 0.5) | -0.265 to +0.225 deg | | |
+| phase error, core alone, mean -/+ 3 sigma of 50 samples (tq_core) | +/-1 deg | -0.291 to +0.221 deg | | |
+| I/Q amplitude match, mean -/+ 3 sigma of 50 samples | +/-0.2 dB | -0.085 to +0.070 dB | | |
+| amplitude, I and Q | 85 to 115 mVpp | 97.9 | 99.5 | 97.7 |
+| THD, I / Q | at most 1 % | 0.22 / 0.21 % | 0.27 / 0.25 % | 0.19 / 0.18 % |
+| supply current | at most 300 uA (tt) | 241.0 uA | 185.1 uA | 313.6 uA |
+| largest npn13G2 V_CE | at most 1.5 V | 0.93 V | 1.18 V | 0.75 V |
+| I_F trim at code 0 / 31 against mid-code | -20 / +20 % | -21.09 / +21.09 % | same | same |
+| largest code step | at most 1.4 % | 1.361 % | 1.361 % | 1.361 % |
+| PTAT cell start-up / decay ratio | 20 us / 0.25 | 5.7 us / 0 | 6.8 us / 0 | 5.1 us / 0 |
+| V_BE/R loop phase margin, delta-V_BE loop gain margin | 45 deg, 6 dB | 87.9 deg, 10.05 dB | 88.3 deg, 10.01 dB | 87.4 deg, 10.10 dB |
+| offset servo decay ratio / residual / unity gain, alone | 0.25 / 2 mV / 8 kHz | 0 / 0.20 mV / 22.1 kHz | 0 / 0.20 mV / 17.8 kHz | 0 / 0.20 mV / 27.2 kHz |
+| offset servo in the ring, phase margin / unity gain | 45 deg / 8 kHz | 52.3 deg / 15.4 kHz | 54.2 deg / 11.1 kHz | 50.1 deg / 21.3 kHz |
+| noise at one all-pass input, 1 MHz (stretch, .noise estimate) | at most 30 nV/rtHz | 96.4 nV/rtHz | | |
+| frequency drift, code held, -40/105 C and 3.0/3.6 V | +/-5 % | -1.79 to +0.54 % | -1.57 to +0.84 % | -1.76 to +0.48 % |
+| amplitude loop decay ratio after a 0.3 V supply step | at most 0.25 | 0.04 | 0.16 | 0 |
+| start-up to within 5 %, supply ramp / en edge | at most 150 us | 41.2 / 34.9 us | 59.9 / 53.4 us | 27.7 / 24.3 us |
+The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 V gives, which is the trimmed code at tt and fast_hot and one code below it at slow_cold (29 against 30). The model row (model_freq) is not met: the model command stops with an error since the benches changed, and it is on signoff/pending with the stretch noise row and the parts not built yet. The supply current at fast_hot is above 300 uA, which the specification does not bound there.
 
-The stretch noise row is missed. It rose from 74 to 96.5 nV/rtHz when the servo correction moved to the gain stage's followers (both .noise estimates at tt); its split by source is not analysed yet. The closed-loop frequency at code 16 is 1.031 MHz at tt, 0.854 MHz at slow_cold and 1.253 MHz at fast_hot. The supply current at fast_hot is above 300 uA, which the specification does not bound there.
-
-The osc run at tt (the same signoff run) took 15,085 accepted steps and 114 s of transient analysis on one thread, for 150 us at a 10 ns step limit, twice the plan's 5 ns (see the simulation notes). Each start-up case took about 32,300 steps for 200 us, each trim or drift frequency run is 100 us at a 10 ns limit, about 10,000 steps (not counted in those runs). These are inside the budgets of 60,000, 80,000 and 25,000 steps. That whole signoff run took 16 minutes of wall time and 94 minutes of CPU on 8 cores, of which the faults took 15 s.
+That run's verdicts: tq_core SIGNOFF PASS (DRC 65 s, LVS 30 s, extraction 28 s, the core rows 161 s, the layout fault 40 s), tabby_quad SIGNOFF OPEN with model_freq as its one open item, and 145 pytest tests passed. The whole .ci/run took 65 minutes of wall time (3908 s) on 8 cores that other simulation jobs shared at the time (load 9 to 13), so it is over the 30-minute aim; the tabby_quad spec check alone took 60 minutes, most of it in the drift bench (twelve trim searches) and the start-up bench. No run on an idle machine has been timed.
 
 ## Layout
 
