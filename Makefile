@@ -82,7 +82,7 @@ test: pytest signoff
 # of supply and temperature. Start-up runs at two of the passive crossings only,
 # because each run costs about twenty minutes of one core. signoff sim fails on
 # a missed row too; the other runs still go on, and the target fails at the end.
-CROSSINGS := signoff/crossings.toml
+CROSSINGS := sweeps/crossings.toml
 CROSSING_JOBS := 3
 CROSSING_BLOCKS := bias idac apf_ac servo gain_ac agc_det buf_ac
 PASSIVE_CORNERS := ss_bcs_cold_3v0,ss_bcs_cold_3v6,ss_bcs_hot_3v0,ss_bcs_hot_3v6,ff_wcs_cold_3v0,ff_wcs_cold_3v6,ff_wcs_hot_3v0,ff_wcs_hot_3v6

@@ -6,10 +6,10 @@ The locked corners pair each transistor extreme with the passives, supply and te
 |---|---|---|---|---|---|
 | slow_cold at 3.6 V | ss | wcs | -40 C | 3.6 V | signoff/tabby_quad.toml, `--at vdd=3.6` |
 | fast_hot at 3.0 V | ff | bcs | 105 C | 3.0 V | signoff/tabby_quad.toml, `--at vdd=3.0` |
-| ss_bcs_{cold,hot}_{3v0,3v6} | ss | bcs | -40 and 105 C | 3.0 and 3.6 V | signoff/crossings.toml |
-| ff_wcs_{cold,hot}_{3v0,3v6} | ff | wcs | -40 and 105 C | 3.0 and 3.6 V | signoff/crossings.toml |
+| ss_bcs_{cold,hot}_{3v0,3v6} | ss | bcs | -40 and 105 C | 3.0 and 3.6 V | sweeps/crossings.toml |
+| ff_wcs_{cold,hot}_{3v0,3v6} | ff | wcs | -40 and 105 C | 3.0 and 3.6 V | sweeps/crossings.toml |
 
-signoff/crossings.toml holds the eight passive crossings as its own corners, with the library, the drawn core and the benches of signoff/tabby_quad.toml. It includes nothing locked. Its rows are copies of those rows of tabby_quad that these benches feed, with the same limits, so that each run prints its verdicts. `make crossings` runs every case.
+sweeps/crossings.toml holds the eight passive crossings as its own corners, with the library, the drawn core and the benches of signoff/tabby_quad.toml. It includes nothing locked. Its rows are copies of those rows of tabby_quad that these benches feed, with the same limits, so that each run prints its verdicts. `make crossings` runs every case.
 
 ## Runs
 
@@ -19,9 +19,9 @@ Every figure below is from one of these runs, made on 2026-12-23 from this tree 
 |---|---|---|
 | S1 | `signoff sim signoff/tabby_quad.toml startup osc bias idac apf_ac servo gain_ac agc_det buf_ac --corner slow_cold --at vdd=3.6 -j 3 --out build/crossings/slow_cold_3v6` | extracted |
 | S2 | `signoff sim signoff/tabby_quad.toml startup osc bias idac apf_ac servo gain_ac agc_det buf_ac --corner fast_hot --at vdd=3.0 -j 3 --out build/crossings/fast_hot_3v0` | extracted |
-| P1 | `signoff sim signoff/crossings.toml osc bias idac apf_ac servo gain_ac agc_det buf_ac --corner ss_bcs_cold_3v0,ss_bcs_cold_3v6,ss_bcs_hot_3v0,ss_bcs_hot_3v6,ff_wcs_cold_3v0,ff_wcs_cold_3v6,ff_wcs_hot_3v0,ff_wcs_hot_3v6 -j 3 --out build/crossings/passives` | extracted |
-| P2 | `signoff sim signoff/crossings.toml startup --corner ff_wcs_cold_3v0,ff_wcs_hot_3v0 -j 3 --out build/crossings/passives_startup` | extracted |
-| P3 | `signoff sim signoff/crossings.toml trim --corner ss_bcs_cold_3v0,ff_wcs_cold_3v0 -j 3 --out build/crossings/passives_trim` | extracted |
+| P1 | `signoff sim sweeps/crossings.toml osc bias idac apf_ac servo gain_ac agc_det buf_ac --corner ss_bcs_cold_3v0,ss_bcs_cold_3v6,ss_bcs_hot_3v0,ss_bcs_hot_3v6,ff_wcs_cold_3v0,ff_wcs_cold_3v6,ff_wcs_hot_3v0,ff_wcs_hot_3v6 -j 3 --out build/crossings/passives` | extracted |
+| P2 | `signoff sim sweeps/crossings.toml startup --corner ff_wcs_cold_3v0,ff_wcs_hot_3v0 -j 3 --out build/crossings/passives_startup` | extracted |
+| P3 | `signoff sim sweeps/crossings.toml trim --corner ss_bcs_cold_3v0,ff_wcs_cold_3v0 -j 3 --out build/crossings/passives_trim` | extracted |
 | T | `signoff sim signoff/tabby_quad.toml trim osc --corner tt,slow_cold,fast_hot -j 3 --out build/crossings/reference` | extracted |
 | X | `signoff sim signoff/tabby_quad.toml trim --corner tt --schematic -j 1 --out build/crossings/schematic_trim` | schematic |
 | V | a one-off script over the osc records of S1, S2, P1 and T, not part of the project | as its run |
@@ -200,4 +200,4 @@ apf_ac drives I_F from a fixed PTAT source that does not follow rppd, so its f90
 
 Each osc run took 15,021 to 15,161 accepted steps and 199 to 296 s of transient analysis on one thread. Each start-up case took 32,291 to 32,864 steps (the points of its record, which starts at t = 0). Both are inside the budgets of 60,000 and 80,000. `make crossings` took 87 minutes of wall time and 155 minutes of CPU, three ngspice processes at most, on a machine shared with other jobs. S1 took 21 minutes, S2 16, P1 18, P2 25 and P3 7. S1 and S2 last as long as their start-up runs.
 
-`make crossings` exits non-zero at present, because signoff sim fails on a missed row. P2 and P3 fail on the misses above. S2 fails on the idd row alone, which it judges at fast_hot and 3.0 V because `--corner` replaces the row's own corner list, so S2 will fail until that row is left out of the run or the case moves into signoff/crossings.toml.
+`make crossings` exits non-zero at present, because signoff sim fails on a missed row. P2 and P3 fail on the misses above. S2 fails on the idd row alone, which it judges at fast_hot and 3.0 V because `--corner` replaces the row's own corner list, so S2 will fail until that row is left out of the run or the case moves into sweeps/crossings.toml.
