@@ -20,7 +20,7 @@ MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 GDS    := build/layout/tq_core.gds
 EXTRACTED := build/extracted/tq_core.annotated.spice
 
-.PHONY: all gds extracted hints bench trim test pytest signoff layout clean
+.PHONY: all gds extracted hints bench trim model test pytest signoff layout clean
 
 all: extracted
 
@@ -58,6 +58,27 @@ bench: extracted
 trim: extracted
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) trim --corner $$corner | grep -E "^trim " ; \
+	done
+
+# The model at every corner, with its 500-sample yields drawn from a 50-sample
+# mismatch run of the ol, idac and bias benches at tt. Records go to build/model/CORNER/.
+MODEL_JOBS := 3
+MODEL_CORNERS := tt slow_cold fast_hot
+MODEL_MC := build/model/mc
+
+$(MODEL_MC).txt: $(EXTRACTED) $(wildcard spice/*.spice) benches/ol.sp benches/idac.sp benches/bias.sp
+	mkdir -p $(dir $@)
+	signoff sim $(CONFIG) ol idac bias --corner tt --samples 50 -j $(MODEL_JOBS) --out $(MODEL_MC) > $@.tmp 2>&1 || (tail -20 $@.tmp; exit 1)
+	mv $@.tmp $@
+
+model: $(MODEL_MC).txt
+	@for corner in $(MODEL_CORNERS); do \
+	  MODEL_MISMATCH=$(CURDIR)/$(MODEL_MC)/spec MODEL_RUN="make model (signoff sim model --corner $$corner)" \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model/run_$$corner > build/model/run_$$corner.txt 2>&1 \
+	    || { tail -20 build/model/run_$$corner.txt; exit 1; }; \
+	  mkdir -p build/model/$$corner; \
+	  cp build/model/run_$$corner/spec/model/$$corner/model.json build/model/run_$$corner/spec/model/$$corner/samples.csv build/model/$$corner/ || exit 1; \
+	  grep -E "^model $$corner:" build/model/run_$$corner.txt; \
 	done
 
 pytest:

@@ -103,6 +103,18 @@ echo "if_code0_ua = $&if_code0_ua"
 echo "if_code31_ua = $&if_code31_ua"
 echo "match_pct = $&match_pct"
 echo "idd_code14_ua = $&idd_code14_ua"
+let ratio_code16_pct = ratio[16]
+echo "ratio_code16_pct = $&ratio_code16_pct"
+
+* EVERY CODE
+let code = 0
+while code < 32
+  let value1 = current1[code] / 1u
+  let value2 = current2[code] / 1u
+  echo "if1_code{$&code}_ua = $&value1"
+  echo "if2_code{$&code}_ua = $&value2"
+  let code = code + 1
+end
 .endc
 
 .end

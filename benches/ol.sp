@@ -13,7 +13,7 @@ Ren ensrc en 1k
 Iinj_i xdut.a xdut.b dc 0 ac 1u
 Iinj_q xdut.m xdut.n dc 0 ac 0
 
-.save v(xdut.a) v(xdut.b) v(xdut.m) v(xdut.n) v(xdut.g1) v(xdut.f1) i(vsup)
+.save v(xdut.a) v(xdut.b) v(xdut.m) v(xdut.n) v(xdut.g1) v(xdut.f1) v(xdut.g2) v(xdut.f2) i(vsup)
 
 .control
 set filetype=binary

@@ -24,6 +24,7 @@ CODES = range(32)
 SEED_CODE = 16
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
+STEP_MARGIN = 0.001  # of the target, against the mirror's binary step error
 
 # Lines of an ngspice log that void a run. A failed measure is also reported on
 # an "Error: measure NAME" line, which is let through for the names a caller expects.
@@ -94,12 +95,14 @@ def npn_saves(cells):
 def bench_deck(name, bench, code, temp, vdd, control=None):
     """A plain bench deck of benches/ run at this corner, temperature, supply and code.
 
-    control, when given, takes the place of the deck's own .control section.
+    code None leaves a deck without a trim code as it is. control, when given,
+    takes the place of the deck's own .control section.
     """
     body = (ROOT / "benches" / bench).read_text().split("\n", 1)[1].replace("$ROOT", str(ROOT))
-    body, count = re.subn(r"^\.param code=\d+$", f".param code={code}", body, flags=re.M)
-    if count != 1:
-        raise MeasureError(f"benches/{bench} has no single .param code line")
+    if code is not None:
+        body, count = re.subn(r"^\.param code=\d+$", f".param code={code}", body, flags=re.M)
+        if count != 1:
+            raise MeasureError(f"benches/{bench} has no single .param code line")
     if NPN_SAVES in body:
         body = body.replace(NPN_SAVES, npn_saves(environment("SIGNOFF_NETLIST")))
     if control is not None:
@@ -146,15 +149,17 @@ def simulate(folder, name, text, may_fail=()):
 
 FREQUENCY_RUN = """.control
 set filetype=binary
+{saves}
 tran 10n 100u 50u 10n
 write {name}.raw
 .endc"""
 
 
-def closed_loop_freq(folder, code, temp, vdd):
-    """Frequency of the osc deck's ring at this code, from a 100 us run."""
+def closed_loop_run(folder, code, temp, vdd, saves=()):
+    """The osc deck's ring at this code over 100 us: the quadrature fit and the record."""
     name = f"ring_code{code}_{temp:g}C_{vdd:g}V".replace("-", "m").replace(".", "p")
-    simulate(folder, name, bench_deck(name, "osc.sp", code, temp, vdd, FREQUENCY_RUN.format(name=name)))
+    control = FREQUENCY_RUN.format(name=name, saves=f"save {' '.join(saves)}" if saves else "")
+    simulate(folder, name, bench_deck(name, "osc.sp", code, temp, vdd, control))
     vectors = read_raw(Path(folder) / f"{name}.raw")
     t = post.vector(vectors, "time")
     if t[-1] < 99.9e-6:
@@ -163,7 +168,12 @@ def closed_loop_freq(folder, code, temp, vdd):
     vq = post.vector(vectors, "v(qp)") - post.vector(vectors, "v(qn)")
     fit = measure.fit_quadrature(t, vi, vq, cycles=25)
     print(f"closed loop code {code} at {temp:g} C {vdd:g} V: {fit.freq_hz * 1e-6:.5f} MHz", file=sys.stderr)
-    return fit.freq_hz
+    return fit, vectors
+
+
+def closed_loop_freq(folder, code, temp, vdd):
+    """Frequency of the osc deck's ring at this code, from a 100 us run."""
+    return closed_loop_run(folder, code, temp, vdd)[0].freq_hz
 
 
 def open_loop_freq(folder, code, temp, vdd):
@@ -184,17 +194,32 @@ def seed_code(folder):
     return predicted_code(SEED_CODE, open_loop_freq(folder, SEED_CODE, TRIM_TEMP, TRIM_VDD))
 
 
+def settled(code, freq):
+    """True when no neighbour of CODE can come nearer the target than FREQ does.
+
+    One code moves f by about 1 / (FIXED_UNITS + code). STEP_MARGIN covers the
+    binary weights' own step error, so the neighbour is run whenever it might win.
+    """
+    return abs(freq / TARGET_HZ - 1) <= 0.5 / (FIXED_UNITS + code) - STEP_MARGIN
+
+
 def trim_search(folder):
-    """Open-loop seed at 27 C and 3.3 V, then closed-loop runs of the code and its neighbour."""
+    """Open-loop seed at 27 C and 3.3 V, then closed-loop runs of the code and its neighbour.
+
+    The search stops after the first closed-loop run when that run settles it,
+    which saves one or two 100 us transients of every trim and drift job.
+    """
     seed = seed_code(folder)
     runs = {seed: closed_loop_freq(folder, seed, TRIM_TEMP, TRIM_VDD)}
     refined = predicted_code(seed, runs[seed])
+    if refined == seed and settled(seed, runs[seed]):
+        return seed, runs[seed]
     if refined != seed:
         runs[refined] = closed_loop_freq(folder, refined, TRIM_TEMP, TRIM_VDD)
     latest = refined
     step = -1 if runs[latest] > TARGET_HZ else 1
     neighbour = latest + step
-    if neighbour in CODES and neighbour not in runs:
+    if neighbour in CODES and neighbour not in runs and not settled(latest, runs[latest]):
         runs[neighbour] = closed_loop_freq(folder, neighbour, TRIM_TEMP, TRIM_VDD)
     best = min(runs, key=lambda c: abs(runs[c] - TARGET_HZ))
     return best, runs[best]

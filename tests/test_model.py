@@ -1,14 +1,24 @@
 import numpy as np
 import pytest
 
-from tabby_quad import model
+import records
+from tabby_quad import model, post
 from tabby_quad.measure import MeasureError
+
+TAU0 = 1 / (2 * np.pi * 1e6)
+BAND = np.linspace(0.5e6, 1.7e6, 241)
 
 
 def allpass(f, tau, delay):
     s = 2j * np.pi * f
     return (1 - s * tau) / (1 + s * tau) * np.exp(-s * delay)
 
+
+def stage(tau=TAU0, theta=0.0, delay=0.0, gain_db=0.0):
+    return model.Stage(tau, theta, delay, BAND, np.full(BAND.size, gain_db))
+
+
+# FITS
 
 def test_allpass_fit_recovers_tau_and_delay():
     f = np.linspace(0.6e6, 1.6e6, 121)
@@ -23,21 +33,142 @@ def test_allpass_fit_rejects_a_low_pass():
         model.fit_allpass(f, 1 / (1 + 2j * np.pi * f * 160e-9))
 
 
-def test_delay_fit():
+def test_excess_fit_recovers_flat_phase_and_delay():
     f = np.linspace(0.6e6, 1.6e6, 121)
-    assert model.fit_delay(f, 5.5 * np.exp(-2j * np.pi * f * 6e-9)) == pytest.approx(6e-9, rel=1e-6)
+    theta, delay = model.fit_excess(f, -5.5 * np.exp(1j * (0.03 - 2 * np.pi * f * 6e-9)))
+    assert theta == pytest.approx(0.03 + np.pi, rel=1e-6) or theta == pytest.approx(0.03 - np.pi, rel=1e-6)
+    assert delay == pytest.approx(6e-9, rel=1e-6)
 
+
+def test_excess_fit_rejects_a_pole_in_the_band():
+    f = np.linspace(0.5e6, 1.7e6, 121)
+    with pytest.raises(MeasureError, match="flat phase"):
+        model.fit_excess(f, 5.5 / (1 + 2j * np.pi * f / 1.2e6))
+
+
+def test_fitted_stages_from_the_ol_records(tmp_path):
+    records.ol_stage_runs(tmp_path, 150e-9, 155e-9, attenuation=0.2, gains=(5.0, 5.5), delay=6e-9, theta=-0.02)
+    stages, attenuation = model.fit_stages(tmp_path)
+    assert [s.tau for s in stages] == pytest.approx([150e-9, 155e-9], rel=1e-6)
+    assert [s.delay for s in stages] == pytest.approx([6e-9, 6e-9], rel=1e-4)
+    assert [s.theta for s in stages] == pytest.approx([-0.02, -0.02], abs=1e-6)
+    assert attenuation == pytest.approx(0.2, rel=1e-6)
+    assert stages[1].gain(1e6) - stages[0].gain(1e6) == pytest.approx(20 * np.log10(5.5 / 5.0), abs=1e-6)
+    # the model's ring and the ol bench's own f180 agree, and so do the phase errors
+    freq, phase1, phase2, _, _ = post.f180(*post.stage_responses(tmp_path))
+    ring_freq, phase_err, _ = model.quadrature(stages)
+    assert ring_freq == pytest.approx(freq, rel=1e-4)
+    assert phase_err == pytest.approx(0.5 * (phase2 - phase1), abs=2e-3)
+
+
+def test_fitted_stages_need_both_all_pass_outputs(tmp_path):
+    records.ol_runs(tmp_path)
+    with pytest.raises(MeasureError, match="g1"):
+        model.fit_stages(tmp_path)
+
+
+# RING
 
 def test_ring_frequency_of_ideal_stages():
-    tau = 1 / (2 * np.pi * 1e6)
-    assert model.ring_frequency(tau, 0.0) == pytest.approx(1e6, rel=1e-6)
-    # a delay lowers the frequency, and a longer tau lowers it in proportion
-    assert model.ring_frequency(tau, 5e-9) < 1e6
-    assert model.ring_frequency(2 * tau, 0.0) == pytest.approx(0.5e6, rel=1e-6)
+    assert model.ring_frequency([stage(), stage()]) == pytest.approx(1e6, rel=1e-6)
+    assert model.ring_frequency([stage(), stage()], scale=2.0) == pytest.approx(0.5e6, rel=1e-6)
+    assert model.ring_frequency([stage(delay=5e-9), stage()]) < 1e6
+    assert model.ring_frequency([stage(theta=0.01), stage()]) > 1e6
 
 
-def test_amplitude_factor_is_small_and_grows_with_amplitude():
-    small = model.amplitude_factor(27.0, 0.05)
-    large = model.amplitude_factor(27.0, 0.10)
-    assert 1.0 < small < large < 1.01
-    assert model.amplitude_factor(-40.0) > model.amplitude_factor(105.0)
+@pytest.mark.parametrize("epsilon", [0.01, -0.01])
+def test_phase_error_is_half_the_stage_difference(epsilon):
+    # tau1 = tau0 (1 - e), tau2 = tau0 (1 + e): phase1 = -90 + e rad, phase2 = -90 - e rad
+    stages = [stage(tau=TAU0 * (1 - epsilon)), stage(tau=TAU0 * (1 + epsilon))]
+    freq, phase_err, amp_match = model.quadrature(stages)
+    assert freq == pytest.approx(1e6, rel=1e-3)
+    assert phase_err == pytest.approx(-np.degrees(epsilon), rel=1e-3)
+    assert amp_match == 0.0
+
+
+def test_amplitude_match_is_half_the_gain_difference_in_both_orders():
+    assert model.quadrature([stage(gain_db=15.0), stage(gain_db=15.2)])[2] == pytest.approx(0.1)
+    assert model.quadrature([stage(gain_db=15.2), stage(gain_db=15.0)])[2] == pytest.approx(-0.1)
+
+
+def test_amplitude_factor():
+    # 100 mVpp through 1:5 over 2 x 25.85 mV: x = 0.1934, y = x / sqrt 2, 1 / (1 - y^2 / 4)
+    assert model.amplitude_factor(0.1, 0.2, 0.02585) == pytest.approx(1.00470, abs=2e-5)
+    assert model.amplitude_factor(0.05, 0.2, 0.02585) < model.amplitude_factor(0.1, 0.2, 0.02585)
+    assert model.amplitude_factor(0.1, 0.2, 0.0200) > model.amplitude_factor(0.1, 0.2, 0.0300)
+
+
+def test_sweep_follows_the_currents():
+    currents = (58 + np.arange(32)) * 0.2e-6
+    frequencies = model.sweep([stage(), stage()], currents, 1.0)
+    assert frequencies[16] == pytest.approx(1e6, rel=1e-6)
+    assert frequencies[0] == pytest.approx(1e6 * 58 / 74, rel=1e-6)
+    assert frequencies[31] == pytest.approx(1e6 * 89 / 74, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_takes_the_nearest_code_and_the_largest_step(order):
+    frequencies = np.array([0.97e6, 0.985e6, 1.004e6, 1.012e6, 1.02e6])[::order]
+    code, residual, step = model.pick(frequencies)
+    assert frequencies[code] == 1.004e6 and residual == pytest.approx(0.4)
+    assert step == pytest.approx(100 * 0.019 / 1.004)
+
+
+# RECORDS
+
+def idac_log(path, skip=None):
+    lines = [f"if{k}_code{c}_ua = {14.0 * (58 + c) / 74 + 0.01 * k}"
+             for c in range(32) for k in (1, 2) if (c, k) != skip]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_idac_currents_are_the_mean_of_both_outputs(tmp_path):
+    currents = model.idac_currents(idac_log(tmp_path / "idac.log"))
+    assert currents.size == 32
+    assert currents[16] == pytest.approx(14.015e-6, rel=1e-9)
+    assert currents[0] == pytest.approx((14.0 * 58 / 74 + 0.015) * 1e-6, rel=1e-9)
+
+
+def test_idac_currents_need_every_code(tmp_path):
+    with pytest.raises(MeasureError, match="if2_code7_ua"):
+        model.idac_currents(idac_log(tmp_path / "idac.log", skip=(7, 2)))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_statistics_take_the_worse_side(sign):
+    values = sign * np.array([0.1, 0.2, 0.3, 0.4, 1.5])
+    result = model.statistics(values, 1.0)
+    sigma = np.std(values, ddof=1)
+    assert result["mean"] == pytest.approx(sign * 0.5)
+    assert result["mean_plus_3sigma"] == pytest.approx(0.5 + 3 * sigma)
+    assert result["share_within"] == pytest.approx(0.8)
+
+
+def test_trim_share():
+    frequencies = 1e6 * (58 + np.arange(32)) / 72
+    assert model.trim_share(frequencies, 0.0, 1.0) == 1.0
+    assert model.trim_share(frequencies * 1.5, 0.0, 1.0) == 0.0
+    # code 31 lands on target, so only parts less than 1 % slow trim: P(z > -0.5) = 0.69
+    share = model.trim_share(frequencies * 72 / 89, 0.02, 1.0)
+    assert 0.64 < share < 0.74
+
+
+def test_row_limit_reads_the_specification():
+    assert model.row_limit("phase_err_mc") == 1.0
+    assert model.row_limit("amp_match_mc") == 0.2
+    with pytest.raises(MeasureError, match="nokit_row"):
+        model.row_limit("nokit_row")
+
+
+def test_draws_keep_the_covariance():
+    generator = np.random.default_rng(3)
+    deviations = generator.normal(0.0, [0.01, 0.02], (400, 2))
+    draws = model.draw(deviations, count=20000, seed=5)
+    assert np.std(draws, axis=0) == pytest.approx(np.std(deviations, axis=0, ddof=1), rel=0.03)
+    assert np.array_equal(draws, model.draw(deviations, count=20000, seed=5))
+
+
+def test_mismatch_records_must_be_there(tmp_path):
+    with pytest.raises(MeasureError, match="fewer than two"):
+        model.sample_folders(tmp_path, "ol")

@@ -222,3 +222,39 @@ def test_predicted_code_scales_with_the_mirror():
     assert ring.predicted_code(0, 1e6 / 1.2) == 12
     assert ring.predicted_code(16, 0.8e6) == 31
     assert ring.predicted_code(16, 1.3e6) == 0
+
+
+def test_settled_holds_only_inside_half_a_step():
+    # half a step at code 14 is 0.5 / 72 = 0.694 %, less the 0.1 % margin
+    assert ring.settled(14, 0.9983e6) and ring.settled(14, 1.0017e6)
+    assert ring.settled(14, 1.0059e6) and not ring.settled(14, 1.0060e6)
+    assert ring.settled(14, 0.9941e6) and not ring.settled(14, 0.9940e6)
+    assert not ring.settled(0, 1.0077e6) and ring.settled(0, 1.0076e6)
+
+
+def fake_ring(monkeypatch, base_code, base_freq):
+    """A ring whose f scales with FIXED_UNITS + code, with a record of the codes run."""
+    runs = []
+
+    def freq(folder, code, temp, vdd):
+        runs.append(code)
+        return base_freq * (ring.FIXED_UNITS + code) / (ring.FIXED_UNITS + base_code)
+
+    monkeypatch.setattr(ring, "closed_loop_freq", freq)
+    return runs
+
+
+@pytest.mark.parametrize("seed, runs_expected", [(14, [14]), (13, [13, 14]), (15, [15, 14])])
+def test_trim_search_stops_once_settled(monkeypatch, seed, runs_expected):
+    runs = fake_ring(monkeypatch, 14, 0.9983e6)
+    monkeypatch.setattr(ring, "seed_code", lambda folder: seed)
+    assert ring.trim_search(None)[0] == 14
+    assert runs == runs_expected
+
+
+def test_trim_search_runs_the_neighbour_near_half_a_step(monkeypatch):
+    # code 14 sits 0.65 % high, so code 13 (0.73 % low) is run and loses
+    runs = fake_ring(monkeypatch, 14, 1.0065e6)
+    monkeypatch.setattr(ring, "seed_code", lambda folder: 14)
+    code, freq = ring.trim_search(None)
+    assert runs == [14, 13] and code == 14 and freq == pytest.approx(1.0065e6)

@@ -80,13 +80,13 @@ def test_bench_deck_sets_code_corner_and_keeps_the_bench(corner_files):
 
 
 def test_frequency_run_takes_the_osc_deck_with_its_own_analysis(corner_files):
-    control = ring.FREQUENCY_RUN.format(name="ring_code3")
+    control = ring.FREQUENCY_RUN.format(name="ring_code3", saves="save v(xdut.a)")
     text = ring.bench_deck("ring_code3", "osc.sp", 3, 27.0, 3.3, control)
     bench = (ring.ROOT / "benches" / "osc.sp").read_text()
     for line in bench.splitlines():
         if line.startswith(("Vsup", "Rsup", "Ven", "Ren", "Ikick", ".save")):
             assert line in text
-    assert "write ring_code3.raw" in text
+    assert "write ring_code3.raw" in text and "save v(xdut.a)" in text
     assert "write osc.raw" not in text
     assert text.count(".control") == 1 and text.count(".endc") == 1
 
@@ -94,6 +94,11 @@ def test_frequency_run_takes_the_osc_deck_with_its_own_analysis(corner_files):
 def test_bench_deck_without_a_code_line_fails(corner_files):
     with pytest.raises(MeasureError, match="code"):
         ring.bench_deck("servo", "servo.sp", 14, 27.0, 3.3)
+
+
+def test_bench_deck_without_a_code_keeps_the_deck(corner_files):
+    text = ring.bench_deck("npn_vt", "npn_vt.sp", None, -40.0, 3.0)
+    assert ".temp -40.0\n.param vdd=3.0\n" in text and "nvt_mv" in text
 
 
 def test_deck_figures_are_the_echoed_numbers(tmp_path):

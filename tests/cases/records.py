@@ -175,3 +175,32 @@ def startup_run(folder, tau_ramp=8e-6, tau_en=6e-6, t_en=40e-6, running_before_e
         })
     (folder / "run.log").write_text(f"t0_ramp_us = 0\nt0_en_us = {t_en * 1e6:g}\n")
     return folder
+
+
+def ol_stage_runs(folder, tau1, tau2, attenuation=0.2, gains=(5.7, 5.7), delay=5e-9, theta=-0.02):
+    """The ol bench's two sweeps with each stage's all-pass output (g, f) recorded too.
+
+    Each all-pass carries the attenuation and half the delay, each gain stage a flat
+    phase THETA and the other half; the crossing sits in stage 2's gain stage.
+    """
+    f = np.linspace(0.5e6, 1.7e6, 241)
+    s = 2j * np.pi * f
+    excess = np.exp(-s * delay / 2)
+    apf = [attenuation * (1 - s * tau) / (1 + s * tau) * excess for tau in (tau1, tau2)]
+    amp = [gain * np.exp(1j * theta) * excess for gain in gains]
+    vi = 1e-3 * np.exp(0.3j) * np.ones_like(f)
+    out1 = apf[0] * vi
+    write_raw(Path(folder) / "ol_i.raw", {
+        "frequency": f + 0j,
+        "v(xdut.a)": 1.0 + 0.5 * vi, "v(xdut.b)": 1.0 - 0.5 * vi,
+        "v(xdut.g1)": 0.5 * out1, "v(xdut.f1)": -0.5 * out1,
+        "v(xdut.m)": 0.5 * amp[0] * out1, "v(xdut.n)": -0.5 * amp[0] * out1,
+    }, binary=False, plotname="AC Analysis")
+    vq = 1e-3 * np.exp(-1.1j) * np.ones_like(f)
+    out2 = apf[1] * vq
+    write_raw(Path(folder) / "ol_q.raw", {
+        "frequency": f + 0j,
+        "v(xdut.m)": 0.5 * vq, "v(xdut.n)": -0.5 * vq,
+        "v(xdut.g2)": 0.5 * out2, "v(xdut.f2)": -0.5 * out2,
+        "v(xdut.a)": -0.5 * amp[1] * out2, "v(xdut.b)": 0.5 * amp[1] * out2,
+    }, binary=False, plotname="AC Analysis")
