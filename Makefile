@@ -20,7 +20,7 @@ MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 GDS    := build/layout/tq_core.gds
 EXTRACTED := build/extracted/tq_core.annotated.spice
 
-.PHONY: all gds extracted hints bench trim test pytest signoff layout clean
+.PHONY: all gds extracted hints bench trim noise test pytest signoff layout clean
 
 all: extracted
 
@@ -59,6 +59,11 @@ trim: extracted
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) trim --corner $$corner | grep -E "^trim " ; \
 	done
+
+# The noise bench at tt and its split by source (doc/noise.md)
+noise: extracted
+	signoff sim $(CONFIG) noise --corner tt --out build/noise/tt
+	$(PYTHON) -m tabby_quad.noise_split --devices 4 build/noise/tt/spec/noise/tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -43,12 +43,24 @@ Xwn n 0 cparasitic c=50f
 Itest a b dc 0 ac 1u
 
 .control
-noise v(g1, f1) itest lin 3 0.99meg 1.01meg
+noise v(g1, f1) itest lin 3 0.99meg 1.01meg 1
 ac lin 3 0.99meg 1.01meg
 let gain = abs((v(g1) - v(f1)) / (v(xcore.xapf1.ap) - v(xcore.xapf1.an)))
 let g = gain[1]
 let vn = noise1.onoise_spectrum[1] / g * 1e9
 echo "gain_apf = $&g"
 echo "vn_nv_rthz = $&vn"
+
+* SPLIT RECORD
+* The points-per-summary argument above keeps each device's density in noise1.
+* The stage gain is copied in through a variable, because a let that names a
+* vector of another plot fails in batch mode.
+set gain_list = ( $&gain )
+setplot noise1
+let gain_apf = vector(3)
+let gain_apf[0] = $gain_list[1]
+let gain_apf[1] = $gain_list[2]
+let gain_apf[2] = $gain_list[3]
+write noise_split.raw all
 .endc
 .end
