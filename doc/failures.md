@@ -30,6 +30,7 @@ Each entry gives what failed, the cause and the fix.
 - **Low V_CE under the cascodes at fast_hot.** The buffer's 4 um cascodes left its followers at 0.40 V. Fix: 20 um and 16 um cascodes, 0.52 V and 0.42 V.
 - **Gain bench overdrive.** The first gain bench drove 40 mVpp instead of 20 mVpp, so THD read 0.78 %. Fix: 5 mV a side, 0.19 %.
 - **Detector offset about 0.8 mV sigma** against the 0.4 mV target, from three-instance estimates in agc_det. Not fixed yet: larger copy mirrors are the next step.
+- **Noise at the all-pass input 96.4 nV/rtHz against the 30 nV/rtHz stretch limit.** The GAIN2 input followers run at 2.27 uA, so their sources sit near 50 kohm, and the current noise of the follower bias and of the offset servo's undegenerated 1.5 uA sinks and sources lands there. The servo gives 40.9 % of the output noise power and the gain stage 35.8 % (make noise, .noise estimate). Not fixed: doc/noise.md estimates that 8 uA followers would take the figure to about 52 nV/rtHz, and that the rest would need the core scaled beyond the 300 uA supply current.
 
 ## Integration
 
