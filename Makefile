@@ -20,7 +20,7 @@ MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic
 GDS    := build/layout/tq_core.gds
 EXTRACTED := build/extracted/tq_core.annotated.spice
 
-.PHONY: all gds extracted hints bench trim noise test pytest signoff layout clean
+.PHONY: all gds extracted hints bench trim noise datasheet test pytest signoff layout clean
 
 all: extracted
 
@@ -64,6 +64,16 @@ trim: extracted
 noise: extracted
 	signoff sim $(CONFIG) noise --corner tt --out build/noise/tt
 	$(PYTHON) -m tabby_quad.noise_split --devices 4 build/noise/tt/spec/noise/tt
+
+# The datasheet from the records that runs left: a signoff run (SIGNOFF_RUN, a run or a
+# signoff sim --out folder) and the model (MODEL_RUN). It simulates nothing. signoff's
+# records name no commit, so RUN_COMMIT says which commit made them.
+SIGNOFF_RUN ?= build/signoff/tabby_quad
+MODEL_RUN   ?= build/model
+RUN_COMMIT  ?= $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) -m tabby_quad.datasheet --signoff $(SIGNOFF_RUN) --model $(MODEL_RUN) --commit "$(RUN_COMMIT)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests

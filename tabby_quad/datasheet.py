@@ -1,0 +1,739 @@
+"""Datasheet of tabby-quad, written from the records that signoff and the model left."""
+
+import argparse
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import CubicSpline
+
+from . import measure, noise_split, post
+from .measure import MeasureError
+from .rawfile import read_raw
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNER_TEXT = {
+    "tt": "tt, 3.3 V, 27 C",
+    "slow_cold": "ss MOS, wcs passives and npn13G2, 3.0 V, -40 C",
+    "fast_hot": "ff MOS, bcs passives and npn13G2, 3.6 V, 105 C",
+}
+MODEL_KEYS = ("corner", "run", "commit", "source", "freq_err_pct", "code", "residual_pct",
+              "largest_step_pct", "sweep", "phase_err_deg", "amp_match_db", "trim_share")
+STAT_KEYS = ("samples", "mean", "sigma", "mean_plus_3sigma", "share_within")
+CODES = 32
+MODEL_SAMPLES = 500
+OL_SAMPLES = 50
+
+SPECTRUM_CYCLES = 50
+SPECTRUM_POINTS = 64  # per cycle, on the uniform grid the transient is interpolated to
+HARMONICS = 5
+ENVELOPE_CYCLES = post.ENVELOPE_CYCLES
+STAT_TOLERANCE = 0.01  # model.json against its own samples, in sigma
+
+# benches that simulate the drawn core as extracted, with the other blocks as schematics
+CORE_BENCHES = {"osc", "startup", "agc", "ol", "noise", "trim", "drift", "loops", "servo_ring"}
+
+
+# RECORDS
+
+def need(path):
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    return path
+
+
+def read_values(path):
+    """Rows of signoff's values.csv: row, where, value, unit, netlist."""
+    rows = []
+    with open(need(path), newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path}: header is not row,where,value,unit,netlist")
+        for number, line in enumerate(reader, start=2):
+            if None in line.values() or None in line:
+                raise MeasureError(f"{path}: line {number} has the wrong number of fields")
+            try:
+                value = float(line["value"])
+            except ValueError as error:
+                raise MeasureError(f"{path}: line {number}: value '{line['value']}' is not a number") from error
+            rows.append({**line, "value": value})
+    if not rows:
+        raise MeasureError(f"{path} holds no values")
+    return rows
+
+
+def read_table(path):
+    """Lines of signoff's table.md as dicts by header."""
+    lines = [line.strip() for line in need(path).read_text().splitlines() if line.strip().startswith("|")]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    if "Row" not in header or "Status" not in header or "Limit" not in header:
+        raise MeasureError(f"{path}: table header lacks Row, Limit or Status")
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(header):
+            raise MeasureError(f"{path}: line '{line}' has {len(cells)} cells for {len(header)} columns")
+        rows.append(dict(zip(header, cells)))
+    return rows
+
+
+def read_limits(path):
+    try:
+        data = tomllib.loads(need(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    specs = data.get("spec")
+    if not specs:
+        raise MeasureError(f"{path} holds no [[spec]] rows")
+    return specs
+
+
+def read_pending(path):
+    rows = []
+    for line in need(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise MeasureError(f"{path}: row '{key}' has no reason")
+        rows.append((key, reason.strip()))
+    return rows
+
+
+def check_statistics(stats, name, path):
+    if not isinstance(stats, dict) or set(STAT_KEYS) - set(stats):
+        raise MeasureError(f"{path}: {name} must hold {', '.join(STAT_KEYS)}")
+    for key in STAT_KEYS:
+        if not isinstance(stats[key], (int, float)) or not np.isfinite(stats[key]):
+            raise MeasureError(f"{path}: {name}.{key} is not a number")
+
+
+def read_model(folder, corner):
+    """The model's record of one corner, model.json with its samples.csv."""
+    path = need(Path(folder) / corner / "model.json")
+    try:
+        model = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not isinstance(model, dict):
+        raise MeasureError(f"{path} is not a JSON object")
+    missing = [key for key in MODEL_KEYS if key not in model]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    if model["corner"] != corner:
+        raise MeasureError(f"{path} is for corner {model['corner']}, not {corner}")
+    if model["source"] != "model":
+        raise MeasureError(f"{path}: source is {model['source']}, not model")
+    for key in ("freq_err_pct", "code", "residual_pct", "largest_step_pct", "trim_share"):
+        if not isinstance(model[key], (int, float)) or not np.isfinite(model[key]):
+            raise MeasureError(f"{path}: {key} is not a number")
+    sweep = np.asarray(model["sweep"], dtype=float) if isinstance(model["sweep"], list) else None
+    if sweep is None or sweep.shape != (CODES, 2) or not np.all(np.isfinite(sweep)):
+        raise MeasureError(f"{path}: sweep must be {CODES} [code, freq_hz] pairs")
+    if not np.array_equal(sweep[:, 0], np.arange(CODES)):
+        raise MeasureError(f"{path}: sweep codes are not 0 to {CODES - 1} in order")
+    model["sweep"] = sweep
+    for name in ("phase_err_deg", "amp_match_db"):
+        check_statistics(model[name], name, path)
+    model["samples_table"] = read_samples(Path(folder) / corner / "samples.csv")
+    for column, name in enumerate(("phase_err_deg", "amp_match_db")):
+        found = statistics(model["samples_table"][:, column])
+        stated = model[name]
+        if (abs(found["mean"] - stated["mean"]) > STAT_TOLERANCE * found["sigma"] + 1e-12
+                or abs(found["sigma"] - stated["sigma"]) > STAT_TOLERANCE * found["sigma"] + 1e-12
+                or int(stated["samples"]) != MODEL_SAMPLES):
+            raise MeasureError(f"{path}: {name} does not match samples.csv "
+                               f"(mean {found['mean']:.4g}, sigma {found['sigma']:.4g})")
+    return model
+
+
+def read_samples(path):
+    lines = need(path).read_text().splitlines()
+    if not lines or lines[0].strip() != "phase_err_deg,amp_match_db":
+        raise MeasureError(f"{path}: header is not phase_err_deg,amp_match_db")
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            values.append([float(fields[0]), float(fields[1])])
+        except ValueError as error:
+            raise MeasureError(f"{path}: line {number} '{line}' is not two numbers") from error
+    table = np.array(values)
+    if table.shape != (MODEL_SAMPLES, 2):
+        raise MeasureError(f"{path} holds {len(values)} samples, not {MODEL_SAMPLES}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return table
+
+
+def log_figures(path):
+    """The 'name = number' lines of a run's log, by name."""
+    figures = {}
+    for name, text in re.findall(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", need(path).read_text(errors="replace"), re.M):
+        try:
+            figures.setdefault(name, []).append(float(text))
+        except ValueError:
+            continue
+    return figures
+
+
+def one_figure(path, name):
+    figures = log_figures(path).get(name, [])
+    if len(figures) != 1:
+        raise MeasureError(f"{path} prints {name} {len(figures)} times, not once")
+    return figures[0]
+
+
+def parse_run_folder(name):
+    """tt_temp_-40.0_vdd_3.0_sample_3 gives ('tt', {'temp': -40.0, 'vdd': 3.0}, 3)."""
+    corner = next((c for c in sorted(CORNERS, key=len, reverse=True) if name == c or name.startswith(c + "_")), None)
+    if corner is None:
+        raise MeasureError(f"run folder {name} names no corner")
+    words = name[len(corner):].strip("_").split("_") if name != corner else []
+    if len(words) % 2:
+        raise MeasureError(f"run folder {name} is not corner and key/value pairs")
+    params, sample = {}, None
+    for key, text in zip(words[::2], words[1::2]):
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise MeasureError(f"run folder {name}: {key} value '{text}' is not a number") from error
+        if key == "sample":
+            sample = int(value)
+        else:
+            params[key] = value
+    return corner, params, sample
+
+
+def runs(spec, bench):
+    """(corner, params, sample, folder) of each run of BENCH under spec/."""
+    folder = Path(spec) / bench
+    if not folder.is_dir():
+        raise MeasureError(f"{folder} is missing: no run of {bench} in the records")
+    found = [(*parse_run_folder(path.name), path) for path in sorted(folder.iterdir()) if path.is_dir()]
+    if not found:
+        raise MeasureError(f"{folder} holds no run")
+    return found
+
+
+def nominal_run(spec, bench, corner):
+    matches = [path for c, params, sample, path in runs(spec, bench) if c == corner and sample is None]
+    if len(matches) != 1:
+        raise MeasureError(f"{len(matches)} nominal runs of {bench} at {corner} in {spec}")
+    return matches[0]
+
+
+# MEASUREMENTS
+
+def spectrum(t, v, cycles=SPECTRUM_CYCLES, points=SPECTRUM_POINTS):
+    """Spectrum of the last whole cycles of v, in dB against its fundamental.
+
+    The record is interpolated (cubic spline) onto a uniform grid of exactly
+    `cycles` periods of the fitted frequency and windowed (four-term Blackman-Harris), so neither
+    the transient's uneven steps nor a part cycle leaks into the harmonics.
+    """
+    t, (v,) = measure.check_record(t, v)
+    fit = measure.fit_quadrature(t, v, v, cycles=cycles)
+    freq = fit.freq_hz
+    span = cycles / freq
+    if t[-1] - span < t[0]:
+        raise MeasureError(f"record holds fewer than {cycles} cycles")
+    count = cycles * points
+    grid = t[-1] - span + np.arange(count) * (span / count)
+    samples = CubicSpline(t, v)(grid)
+    samples = samples - np.mean(samples)
+    n = np.arange(count)
+    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * n / count) + 0.14128 * np.cos(4 * np.pi * n / count)
+              - 0.01168 * np.cos(6 * np.pi * n / count))
+    amplitude = np.abs(np.fft.rfft(samples * window))
+    bins = np.fft.rfftfreq(count, d=span / count)
+    fundamental = amplitude[cycles]
+    if fundamental <= 0:
+        raise MeasureError("the record has no fundamental")
+    level = 20 * np.log10(np.maximum(amplitude, 1e-12 * fundamental) / fundamental)
+    return bins, level, freq
+
+
+def harmonic_levels(bins, level, freq, count=HARMONICS):
+    """dBc of harmonics 2..count, each the peak within one bin of k f."""
+    step = bins[1] - bins[0]
+    found = []
+    for k in range(2, count + 1):
+        near = np.abs(bins - k * freq) <= 1.5 * step
+        if not near.any():
+            raise MeasureError(f"harmonic {k} is outside the spectrum")
+        found.append((k, float(np.max(level[near]))))
+    return found
+
+
+def envelope(t, v, t0=0.0):
+    """Smoothed per-cycle peak-to-peak of v, as the start-up bench judges it, against time from t0."""
+    centres, pp = measure.cycle_envelope(t, v)
+    if pp.size < ENVELOPE_CYCLES:
+        raise MeasureError(f"{pp.size} cycles, fewer than {ENVELOPE_CYCLES}")
+    return measure.running_mean(centres, ENVELOPE_CYCLES) - t0, measure.running_mean(pp, ENVELOPE_CYCLES)
+
+
+def statistics(values):
+    """Count, mean, sample sigma and the mean -/+ 3 sigma bounds."""
+    x = np.asarray(values, dtype=float)
+    if x.ndim != 1 or x.size < 2:
+        raise MeasureError(f"{x.size} samples, too few for a sigma")
+    if not np.all(np.isfinite(x)):
+        raise MeasureError("a sample is not a finite number")
+    mean = float(np.mean(x))
+    sigma = float(np.std(x, ddof=1))
+    return {"samples": int(x.size), "mean": mean, "sigma": sigma,
+            "low": mean - 3 * sigma, "high": mean + 3 * sigma, "worst": abs(mean) + 3 * sigma}
+
+
+def share_within(values, limit):
+    x = np.asarray(values, dtype=float)
+    return float(np.mean(np.abs(x) <= limit))
+
+
+# FIGURES OF THE RUNS
+
+def ol_samples(spec):
+    """Phase error and amplitude match of every mismatch sample of the ol bench at tt."""
+    found = sorted((sample, path) for corner, params, sample, path in runs(spec, "ol")
+                   if corner == "tt" and sample is not None and not params)
+    if len(found) != OL_SAMPLES:
+        raise MeasureError(f"{len(found)} mismatch samples of ol at tt in {spec}, not {OL_SAMPLES}")
+    table = [[one_figure(path / "post.log", "phase_err_deg"), one_figure(path / "post.log", "amp_match_db")]
+             for _, path in found]
+    return np.array(table)
+
+
+def trimmed_points(spec, values):
+    """(code, freq_err_pct) of the closed-loop trim at each corner."""
+    points = {}
+    for corner in CORNERS:
+        matches = [path for c, params, sample, path in runs(spec, "trim") if c == corner and sample is None]
+        if len(matches) != 1:
+            raise MeasureError(f"{len(matches)} trim runs at {corner} in {spec}")
+        log = matches[0] / "command.log"
+        code = one_figure(log, "code")
+        error = one_figure(log, "freq_err_pct")
+        listed = [row["value"] for row in values if row["row"] == "freq_trimmed" and row["where"].split()[0] == corner]
+        if len(listed) != 1 or abs(listed[0] - error) > 1e-3 + 1e-4 * abs(error):
+            raise MeasureError(f"trim at {corner}: the log gives {error:.4g} %, values.csv {listed}")
+        points[corner] = (int(code), error)
+    return points
+
+
+def drift_points(spec):
+    """freq_dev_pct with the code held, by corner, temperature and supply."""
+    points = {}
+    for corner, params, sample, path in runs(spec, "drift"):
+        if sample is not None:
+            continue
+        if set(params) != {"temp", "vdd"}:
+            raise MeasureError(f"drift run {path.name} is not at a temperature and a supply")
+        points.setdefault(corner, []).append((params["temp"], params["vdd"], one_figure(path / "command.log", "freq_dev_pct")))
+    for corner in CORNERS:
+        if len(points.get(corner, [])) != 4:
+            raise MeasureError(f"{len(points.get(corner, []))} drift runs at {corner}, not 4")
+        points[corner].sort()
+    return points
+
+
+def startup_record(spec):
+    folder = nominal_run(spec, "startup", "tt")
+    vectors = read_raw(folder / "startup_ramp.raw")
+    t = post.vector(vectors, "time")
+    vi = post.vector(vectors, "v(ip)") - post.vector(vectors, "v(in)")
+    vq = post.vector(vectors, "v(qp)") - post.vector(vectors, "v(qn)")
+    t0 = post.log_value(folder / "startup.log", "t0_ramp_us") * 1e-6
+    return envelope(t, vi, t0), envelope(t, vq, t0)
+
+
+def spectrum_record(spec):
+    folder = nominal_run(spec, "osc", "tt")
+    vectors = read_raw(folder / "osc.raw")
+    t = post.vector(vectors, "time")
+    vi = post.vector(vectors, "v(ip)") - post.vector(vectors, "v(in)")
+    return spectrum(t, vi)
+
+
+# PLOTS
+
+def plots(folder, models, trimmed, ol, start, spec_i, drift):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    style = {"tt": "C0", "slow_cold": "C1", "fast_hot": "C3"}
+    names = []
+
+    def save(figure, name):
+        figure.tight_layout()
+        figure.savefig(folder / name, dpi=80)
+        plt.close(figure)
+        names.append(name)
+
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        sweep = models[corner]["sweep"]
+        axes.plot(sweep[:, 0], sweep[:, 1] * 1e-6, color=style[corner], label=f"{corner}, model")
+        code, error = trimmed[corner]
+        axes.plot(code, 1 + error / 100, "o", color=style[corner], mfc="none", label=f"{corner}, trimmed (transistors)")
+    axes.axhspan(0.99, 1.01, color="0.9")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("frequency (MHz)")
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, "freq_code.png")
+
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    model_phase = models["tt"]["samples_table"][:, 0]
+    edges = np.linspace(min(model_phase.min(), ol[:, 0].min()), max(model_phase.max(), ol[:, 0].max()), 31)
+    axes.hist(model_phase, bins=edges, density=True, alpha=0.5, label=f"model, {model_phase.size} samples")
+    axes.hist(ol[:, 0], bins=edges, density=True, histtype="step", lw=1.5, color="k",
+              label=f"extracted core (ol), {ol.shape[0]} samples")
+    axes.set_xlabel("phase error at tt (deg)")
+    axes.set_ylabel("density (1/deg)")
+    axes.legend(fontsize=7)
+    save(figure, "phase_hist.png")
+
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for (t, pp), label in zip(start, ("I", "Q")):
+        axes.plot(t * 1e6, pp * 1e3, label=label)
+    axes.set_xlabel("time from the start of the supply ramp (us)")
+    axes.set_ylabel("amplitude (mVpp)")
+    axes.legend(fontsize=7)
+    save(figure, "startup.png")
+
+    bins, level, _ = spec_i
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    keep = bins <= 10e6
+    axes.plot(bins[keep] * 1e-6, level[keep], lw=0.8)
+    axes.set_ylim(max(-140, float(level[keep].min()) - 5), 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("I (dBc)")
+    save(figure, "spectrum.png")
+
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        for vdd, marker in ((min(p[1] for p in drift[corner]), "v"), (max(p[1] for p in drift[corner]), "^")):
+            row = [(temp, dev) for temp, supply, dev in drift[corner] if supply == vdd]
+            axes.plot([r[0] for r in row], [r[1] for r in row], marker=marker, color=style[corner],
+                      label=f"{corner}, {vdd:.1f} V")
+        axes.plot(27, trimmed[corner][1], "o", color=style[corner], mfc="none")
+    axes.axhspan(-5, 5, color="0.93")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("frequency from 1.00 MHz (%)")
+    axes.legend(fontsize=7, ncol=3)
+    save(figure, "drift.png")
+    return names
+
+
+# TEXT
+
+TEMPLATE = """# tabby-quad datasheet
+
+Generated by `make datasheet` (python3 -m tabby_quad.datasheet) from {records}. Do not edit: rerun it after a new run.
+
+tabby-quad is a 1 MHz sine quadrature oscillator on IHP SG13G2. Two fully balanced signal-differencing all-pass stages, each followed by an emitter-degenerated gain stage, form a ring with one inversion. Each all-pass stage subtracts a unity buffer from a low-pass of gain 2, so it gives (1 - s tau)/(1 + s tau) and -90 degrees at omega0 = I_F/(8 n_F V_T C), and the ring nodes ahead of the two stages are I and Q. I_F is a PTAT current times a 5-bit code, which cancels V_T. An amplitude loop holds the ring at 100 mVpp differential, a DC servo per stage nulls the offset of each ring node pair, and emitter followers drive the outputs.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V |
+| en | input | high runs the IP, low turns every current off and resets the amplitude loop |
+| trim0 .. trim4 | input | static CMOS code at vdd level, trim4 the MSB, I_F = I_U (57 + code) |
+| ip, in | output | I, differential, into 2 pF each |
+| qp, qn | output | Q, lagging I by 90 degrees, into 2 pF each |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 3.0 to 3.6 V |
+| temperature | -40 to 105 C |
+| load | 2 pF on each output |
+| trim code | set at 27 C and 3.3 V, then held |
+
+The corners are {corners}.
+
+## Electrical characteristics
+
+Transistor figures come from the signoff records in `{signoff}` ({run}). The benches that use the drawn core simulate Magic's extraction of it (capacitance only), with every other block as its schematic and estimated wire loads. The block benches simulate their block's schematic. Where a row is judged at several temperatures and supplies, or at several outputs, the cell gives the range.
+
+{electrical}
+
+### Model
+
+The error model (tabby_quad/model.py) takes tau, the stage gains and the mismatch sensitivities from block benches at each corner. It gives the 32-code sweep and a 500-sample phase-error yield.
+
+{model_table}
+
+![frequency against code](datasheet/freq_code.png)
+
+The lines are the model's sweep at each corner, the circles the closed-loop trim of the transistors (extracted core).
+
+![phase error](datasheet/phase_hist.png)
+
+{phase_text}
+
+## Trim
+
+The code is picked once, at 27 C and 3.3 V, and then held over temperature and supply.
+
+1. Run the part at code 16 and measure the frequency f16.
+2. Take the code c = round((58 + 16) x 1 MHz / f16 - 58), limited to 0 to 31, since I_F and the frequency scale with 58 + code in units of I_U.
+3. Measure at c and at its neighbour toward 1 MHz, and keep the nearer.
+
+{trim_table}
+
+![drift](datasheet/drift.png)
+
+With the code held, the frequency moves as below (closed loop, extracted core). The open circles are the trimmed points at 27 C and 3.3 V.
+
+{drift_table}
+
+## Supply current
+
+{idd_text}
+
+## Start-up
+
+![start-up](datasheet/startup.png)
+
+{startup_text}
+
+## Spectrum
+
+![spectrum of I](datasheet/spectrum.png)
+
+{spectrum_text}
+
+## Known limits
+
+Each open item of signoff/pending, as listed there:
+
+{pending}
+
+{noise_text}
+
+## Layout
+
+![tq_core](layout.png)
+
+The drawn core (the I_F mirror and both all-pass stages) is 467 x 474 um. `make layout` draws it and renders the picture.
+"""
+
+
+def number(value, digits=3):
+    return f"{value:.{digits}g}" if abs(value) >= 1e-3 or value == 0 else f"{value:.2e}"
+
+
+def cell_text(values):
+    if not values:
+        return ""
+    if len(values) == 1:
+        return number(values[0], 4)
+    if len(values) == 2:
+        return " / ".join(number(v, 4) for v in values)
+    return f"{number(min(values), 4)} to {number(max(values), 4)}"
+
+
+def source_of(spec):
+    bench = spec["figure"].split(".")[0]
+    if bench == "model":
+        return "model against transistors"
+    if bench == "noise":
+        return ".noise estimate, extracted core"
+    if spec.get("samples"):
+        return f"extracted core, {spec['samples']} mismatch samples"
+    if bench in CORE_BENCHES:
+        return "extracted core"
+    return "schematic"
+
+
+def electrical_table(specs, values, table):
+    status = {row["Row"]: row for row in table}
+    lines = ["| row | limit | tt | slow_cold | fast_hot | unit | source | status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for spec in specs:
+        about = spec.get("about", spec["name"])
+        if about not in status:
+            raise MeasureError(f"table.md has no line for row {spec['name']} ('{about}')")
+        cells = []
+        for corner in CORNERS:
+            cells.append(cell_text([row["value"] for row in values
+                                    if row["row"] == spec["name"] and row["where"].split()[0] == corner]))
+        if not any(cells):
+            raise MeasureError(f"values.csv has no value for row {spec['name']}")
+        line = status[about]
+        lines.append(f"| {about} | {line['Limit']} | {' | '.join(cells)} | {spec.get('unit', '')} | "
+                     f"{source_of(spec)} | {line['Status']} |")
+    return "\n".join(lines)
+
+
+def model_table(models):
+    lines = ["| figure | " + " | ".join(CORNERS) + " |", "|---|---|---|---|"]
+    rows = [
+        ("frequency at code 16 against the closed-loop transistors (%)", lambda m: number(m["freq_err_pct"], 3)),
+        ("trim code / residual after trim (%)", lambda m: f"{int(m['code'])} / {number(m['residual_pct'], 3)}"),
+        ("largest code step (%)", lambda m: number(m["largest_step_pct"], 4)),
+        ("phase error, mean / sigma (deg)",
+         lambda m: f"{number(m['phase_err_deg']['mean'], 3)} / {number(m['phase_err_deg']['sigma'], 3)}"),
+        ("phase error, mean + 3 sigma (deg)", lambda m: number(m["phase_err_deg"]["mean_plus_3sigma"], 3)),
+        ("amplitude match, mean + 3 sigma (dB)", lambda m: number(m["amp_match_db"]["mean_plus_3sigma"], 3)),
+        ("share of samples within the phase limit", lambda m: number(m["phase_err_deg"]["share_within"], 3)),
+        ("share of parts that trim within 1 %", lambda m: number(m["trim_share"], 3)),
+    ]
+    for label, text in rows:
+        lines.append(f"| {label} | " + " | ".join(text(models[c]) for c in CORNERS) + " |")
+    lines.append("| run, commit | " + " | ".join(f"{models[c]['run']}, {models[c]['commit']}" for c in CORNERS) + " |")
+    return "Source: model, " + str(MODEL_SAMPLES) + " samples a corner.\n\n" + "\n".join(lines)
+
+
+def pending_text(rows):
+    return "\n".join(f"- **{key}**: {reason}" for key, reason in rows)
+
+
+def noise_text(spec, run):
+    folder = nominal_run(spec, "noise", "tt")
+    cells = need(folder / "cells.spice").read_text(errors="replace")
+    result = noise_split.split(read_raw(folder / "noise_split.raw"), noise_split.core_devices(cells))
+    total = result["total"] ** 2
+    first, second = sorted(noise_split.GROUPS, key=lambda group: -result["powers"][group])[:2]
+    lines = ["| group | share of output noise power | nV/rtHz at the all-pass input |", "|---|---|---|"]
+    for group in noise_split.GROUPS:
+        power = result["powers"][group]
+        lines.append(f"| {group} | {100 * power / total:.1f} % | {np.sqrt(power) / result['gain'] * 1e9:.1f} |")
+    return (f"The spot noise at one all-pass input is {result['total'] / result['gain'] * 1e9:.1f} nV/rtHz at tt "
+            f"against the stretch limit of 30 nV/rtHz (.noise estimate, extracted core with schematic blocks, "
+            f"{run}). Its split by source, from the noise bench's own record:\n\n" + "\n".join(lines) +
+            f"\n\nThe two largest shares are the {first} and the {second}. doc/noise.md gives the hand "
+            "estimate of what 30 nV/rtHz would take.")
+
+
+def write(args):
+    signoff = Path(args.signoff)
+    spec = signoff / "spec"
+    values = read_values(spec / "values.csv")
+    table = read_table(spec / "table.md")
+    specs = read_limits(args.limits)
+    pending = read_pending(args.pending)
+    models = {corner: read_model(args.model, corner) for corner in CORNERS}
+    trimmed = trimmed_points(spec, values)
+    drift = drift_points(spec)
+    ol = ol_samples(spec)
+    start = startup_record(spec)
+    spec_i = spectrum_record(spec)
+    run = f"commit {args.commit}"
+
+    out = Path(args.out)
+    names = plots(out / "datasheet", models, trimmed, ol, start, spec_i, drift)
+    for name in names:
+        size = (out / "datasheet" / name).stat().st_size
+        if size > 100_000:
+            raise MeasureError(f"{name} is {size} bytes, over 100 kB")
+
+    by_row = {}
+    for row in values:
+        by_row.setdefault(row["row"], []).append(row)
+
+    ol_stats = statistics(ol[:, 0])
+    model_stats = statistics(models["tt"]["samples_table"][:, 0])
+    phase_text = (f"Phase error at tt. The model's {model_stats['samples']} samples give a mean of "
+                  f"{model_stats['mean']:.3f} deg and a sigma of {model_stats['sigma']:.3f} deg "
+                  f"({model_stats['low']:.3f} to {model_stats['high']:.3f} deg at 3 sigma). The extracted core's "
+                  f"{ol_stats['samples']} samples of the ol bench give {ol_stats['mean']:.3f} and {ol_stats['sigma']:.3f} deg "
+                  f"({ol_stats['low']:.3f} to {ol_stats['high']:.3f} deg), with "
+                  f"{100 * share_within(ol[:, 0], 1.0):.0f} % of them within 1 deg.")
+
+    trim_lines = ["| corner | code | frequency after trim (%) | source |", "|---|---|---|---|"]
+    for corner in CORNERS:
+        code, error = trimmed[corner]
+        trim_lines.append(f"| {corner} | {code} | {error:+.2f} | extracted core, {run} |")
+
+    drift_lines = ["| corner | temperature (C) | supply (V) | frequency from 1.00 MHz (%) |", "|---|---|---|---|"]
+    for corner in CORNERS:
+        for temp, vdd, dev in drift[corner]:
+            drift_lines.append(f"| {corner} | {temp:g} | {vdd:.1f} | {dev:+.2f} |")
+
+    idd = {corner: [row["value"] for row in by_row.get("idd", []) if row["where"].split()[0] == corner] for corner in CORNERS}
+    if not idd["tt"]:
+        raise MeasureError("values.csv has no supply current (row idd) at tt")
+    idd_text = (f"The supply current, oscillating and settled, is {idd['tt'][0]:.1f} uA at tt against the "
+                f"specification's 300 uA there (osc bench, extracted core, {run}).")
+    others = [f"{c} {idd[c][0]:.1f} uA" for c in CORNERS[1:] if idd[c]]
+    if others:
+        idd_text += " The other corners, which the specification does not bound, give " + " and ".join(others) + "."
+
+    (ti, pi), (tq, pq) = start
+    startup_rows = by_row.get("startup", [])
+    times = {c: [r["value"] for r in startup_rows if r["where"].split()[0] == c] for c in CORNERS}
+    startup_text = (f"The plot shows the envelope of I and Q at tt after the supply ramp (startup bench, averaged "
+                    f"over {ENVELOPE_CYCLES} cycles, extracted core, {run}). They settle at "
+                    f"{np.mean(pi[-20:]) * 1e3:.1f} and {np.mean(pq[-20:]) * 1e3:.1f} mVpp. The start-up row "
+                    f"(supply ramp / en edge, to within 5 % of the final amplitude, at most 150 us) reads "
+                    + ", ".join(f"{' / '.join(f'{t:.1f}' for t in times[c])} us at {c}" for c in CORNERS if times[c])
+                    + ".")
+
+    bins, level, freq = spec_i
+    harmonic_cells = ", ".join(f"H{k} {lvl:.1f} dBc" for k, lvl in harmonic_levels(bins, level, freq))
+    thd = by_row.get("thd", [])
+    thd_tt = [r["value"] for r in thd if r["where"].split()[0] == "tt"]
+    spectrum_text = (f"I at tt over the last {SPECTRUM_CYCLES} cycles of the osc bench (extracted core, {run}), "
+                     f"at {freq * 1e-6:.4f} MHz: {harmonic_cells}. The row THD at tt reads "
+                     f"{' / '.join(f'{v:.2f}' for v in thd_tt)} % for I and Q from the sine fit.")
+
+    text = TEMPLATE.format(
+        records=(f"`{spec}/table.md`, `values.csv` and the run folders there, `{args.model}/{{{','.join(CORNERS)}}}`, "
+                 f"`{args.limits}` and `{args.pending}`. The records were made at commit {args.commit}"),
+        corners="; ".join(f"{c} ({CORNER_TEXT[c]})" for c in CORNERS),
+        signoff=signoff, run=run,
+        electrical=electrical_table(specs, values, table),
+        model_table=model_table(models),
+        phase_text=phase_text,
+        trim_table="\n".join(trim_lines),
+        drift_table="\n".join(drift_lines),
+        idd_text=idd_text,
+        startup_text=startup_text,
+        spectrum_text=spectrum_text,
+        pending=pending_text(pending),
+        noise_text=noise_text(spec, run),
+    )
+    (out / "datasheet.md").write_text(text)
+    return out / "datasheet.md"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m tabby_quad.datasheet")
+    parser.add_argument("--signoff", default="build/signoff/tabby_quad", help="folder of a signoff run or sim")
+    parser.add_argument("--model", default="build/model", help="folder of the model's records, one a corner")
+    parser.add_argument("--limits", default="signoff/tabby_quad.limits.toml")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--commit", required=True, help="commit of the records")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args(argv[1:])
+    if not re.fullmatch(r"[0-9a-f]{7,40}", args.commit):
+        print(f"error: datasheet: commit '{args.commit}' is not a git commit", file=sys.stderr)
+        return 1
+    try:
+        path = write(args)
+    except (MeasureError, OSError) as error:
+        print(f"error: datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,196 @@
+"""A small signoff run and model records with known answers for the datasheet tests."""
+
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+
+from records import write_raw
+
+CASES = Path(__file__).parent
+CORNERS = ("tt", "slow_cold", "fast_hot")
+TRIM = {"tt": (14, -0.17), "slow_cold": (30, 0.09), "fast_hot": (0, -0.18)}
+DRIFT = {(-40.0, 3.0): -1.5, (-40.0, 3.6): -1.2, (105.0, 3.0): 0.4, (105.0, 3.6): 0.6}
+FREQ_HZ = 0.9983e6
+H2, H3 = 1e-3, 1e-2  # harmonics of I against its fundamental, -60 and -40 dBc
+FINAL_PP = 0.1       # start-up envelope, V
+TAU = 10e-6          # start-up envelope time constant
+OL_PHASE = (-0.02, 0.08)  # mean and sigma of the ol samples, deg
+
+LIMITS = """
+[[spec]]
+name = "freq_trimmed"
+figure = "trim.freq_err_pct"
+min = -1.0
+max = 1.0
+unit = "%"
+about = "closed-loop frequency after trim"
+
+[[spec]]
+name = "idd"
+figure = "osc.idd_ua"
+max = 300.0
+unit = "uA"
+corners = ["tt"]
+about = "supply current"
+
+[[spec]]
+name = "thd"
+figure = "osc.thd_pct"
+max = 1.0
+unit = "%"
+about = "THD of I and of Q"
+
+[[spec]]
+name = "startup"
+figure = "startup.time_us"
+max = 150.0
+unit = "us"
+about = "start-up to within 5 %"
+
+[[spec]]
+name = "freq_drift"
+figure = "drift.freq_dev_pct"
+min = -5.0
+max = 5.0
+unit = "%"
+about = "frequency with the code held"
+
+[[spec]]
+name = "noise"
+figure = "noise.vn_nv_rthz"
+max = 30.0
+unit = "nV/rtHz"
+stretch = true
+about = "spot noise at one all-pass input"
+"""
+
+
+def uneven_time(start, stop, step=10e-9, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.6, 1.0, int((stop - start) / (0.6 * step)) + 10)
+    t = start + np.concatenate([[0.0], np.cumsum(steps)])
+    return t[t <= stop]
+
+
+def osc_raw(path):
+    t = uneven_time(60e-6, 150e-6)
+    w = 2 * np.pi * FREQ_HZ
+    vi = 0.05 * (np.cos(w * t) + H2 * np.cos(2 * w * t + 0.4) + H3 * np.cos(3 * w * t - 1.0))
+    vq = 0.05 * np.sin(w * t)
+    write_raw(path, {"time": t, "v(ip)": 1.6 + vi / 2, "v(in)": 1.6 - vi / 2,
+                     "v(qp)": 1.6 + vq / 2, "v(qn)": 1.6 - vq / 2})
+
+
+def startup_raw(path, t0=0.0):
+    t = uneven_time(0.0, 200e-6, step=20e-9)
+    w = 2 * np.pi * FREQ_HZ
+    grow = np.where(t > t0, 1 - np.exp(-(t - t0) / TAU), 0.0) * 0.999 + 0.001
+    vi = 0.5 * FINAL_PP * grow * np.cos(w * t)
+    vq = 0.5 * FINAL_PP * grow * np.sin(w * t)
+    write_raw(path, {"time": t, "v(ip)": 1.6 + vi / 2, "v(in)": 1.6 - vi / 2,
+                     "v(qp)": 1.6 + vq / 2, "v(qn)": 1.6 - vq / 2})
+
+
+def ol_phases(count=50, seed=11):
+    rng = np.random.default_rng(seed)
+    return OL_PHASE[0] + OL_PHASE[1] * rng.standard_normal(count), 0.02 * rng.standard_normal(count)
+
+
+def model_samples(seed):
+    rng = np.random.default_rng(seed)
+    return np.column_stack([0.01 + 0.1 * rng.standard_normal(500), 0.03 * rng.standard_normal(500)])
+
+
+def stats(x, limit):
+    mean, sigma = float(np.mean(x)), float(np.std(x, ddof=1))
+    return {"samples": int(x.size), "mean": mean, "sigma": sigma,
+            "mean_plus_3sigma": abs(mean) + 3 * sigma, "share_within": float(np.mean(np.abs(x) <= limit))}
+
+
+def model_run(folder):
+    for k, corner in enumerate(CORNERS):
+        target = Path(folder) / corner
+        target.mkdir(parents=True, exist_ok=True)
+        samples = model_samples(20 + k)
+        scale = (0.85, 0.82, 1.18)[k]
+        sweep = [[code, scale * (58 + code) / 72 * 1e6] for code in range(32)]
+        record = {"corner": corner, "run": "make model", "commit": "abc1234", "source": "model",
+                  "freq_err_pct": 0.4, "code": TRIM[corner][0], "residual_pct": 0.1, "largest_step_pct": 1.36,
+                  "sweep": sweep, "phase_err_deg": stats(samples[:, 0], 1.0),
+                  "amp_match_db": stats(samples[:, 1], 0.2), "trim_share": 0.99}
+        (target / "model.json").write_text(json.dumps(record))
+        (target / "samples.csv").write_text("phase_err_deg,amp_match_db\n" + "\n".join(
+            f"{p:.9g},{a:.9g}" for p, a in samples) + "\n")
+
+
+def signoff_run(folder):
+    spec = Path(folder) / "spec"
+    spec.mkdir(parents=True, exist_ok=True)
+    values = ["row,where,value,unit,netlist"]
+    for corner in CORNERS:
+        code, error = TRIM[corner]
+        values.append(f"freq_trimmed,{corner} temp=27.0 vdd=3.3,{error},%,schematic")
+        run = spec / "trim" / f"{corner}_temp_27.0_vdd_3.3"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"open loop code 16: f180 0.99 MHz\ncode = {code}\nfreq_err_pct = {error}\n")
+        for (temp, vdd), dev in DRIFT.items():
+            shift = CORNERS.index(corner) * 0.1
+            values.append(f"freq_drift,{corner} temp={temp} vdd={vdd},{dev + shift},%,schematic")
+            run = spec / "drift" / f"{corner}_temp_{temp}_vdd_{vdd}"
+            run.mkdir(parents=True)
+            (run / "command.log").write_text(f"code = {code}\nfreq_dev_pct = {dev + shift}\n")
+        values.append(f"thd,{corner},0.22,%,schematic")
+        values.append(f"thd,{corner},0.21,%,schematic")
+        values.append(f"startup,{corner},41.2,us,schematic")
+        values.append(f"startup,{corner},34.9,us,schematic")
+    values.append("idd,tt,241.0,uA,schematic")
+    values.append("noise,tt,121.655,nV/rtHz,schematic")
+    (spec / "values.csv").write_text("\n".join(values) + "\n")
+
+    table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+             "|---|---|---|---|---|---|---|---|",
+             "| closed-loop frequency after trim | at least -1, at most 1 | -0.18 | % | fast_hot | -0.18 | 0.09 | met on the schematic |",
+             "| supply current | at most 300 | 241 | uA | tt | 241 | 241 | met on the schematic |",
+             "| THD of I and of Q | at most 1 | 0.22 | % | tt | 0.21 | 0.22 | met on the schematic |",
+             "| start-up to within 5 % | at most 150 | 41.2 | us | tt | 34.9 | 41.2 | met on the schematic |",
+             "| frequency with the code held | at least -5, at most 5 | -1.5 | % | tt | -1.5 | 0.8 | met on the schematic |",
+             "| spot noise at one all-pass input | at most 30 | 121.655 | nV/rtHz | tt | 121.655 | 121.655 | missed on the schematic (stretch) |"]
+    (spec / "table.md").write_text("\n".join(table) + "\n")
+
+    osc = spec / "osc" / "tt"
+    osc.mkdir(parents=True)
+    osc_raw(osc / "osc.raw")
+    startup = spec / "startup" / "tt"
+    startup.mkdir(parents=True)
+    startup_raw(startup / "startup_ramp.raw")
+    (startup / "startup.log").write_text("t0_ramp_us = 0\nt0_en_us = 40\n")
+
+    phases, matches = ol_phases()
+    (spec / "ol" / "tt").mkdir(parents=True)
+    (spec / "ol" / "tt" / "post.log").write_text("phase_err_deg = 0.0\namp_match_db = 0.0\n")
+    for sample, (phase, match) in enumerate(zip(phases, matches), start=1):
+        run = spec / "ol" / f"tt_sample_{sample}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text("Note: ngspice log\nidd_start_ua = 240.5\n")
+        (run / "post.log").write_text(f"phase_err_deg = {phase:.9g}\namp_match_db = {match:.9g}\n"
+                                      "f180_mhz = 1.03\nloop_gain_db = 2.09\n")
+
+    noise = spec / "noise" / "tt"
+    noise.mkdir(parents=True)
+    shutil.copy(CASES / "noise_split_raw.txt", noise / "noise_split.raw")
+    shutil.copy(CASES / "noise_core.spice", noise / "cells.spice")
+
+
+def project(folder):
+    """Signoff run, model records, limits and pending of a small project under FOLDER."""
+    folder = Path(folder)
+    signoff_run(folder / "signoff_run")
+    model_run(folder / "model")
+    (folder / "limits.toml").write_text(LIMITS)
+    (folder / "pending").write_text("noise_stretch    the noise stretch row is missed\n"
+                                    "datasheet        make datasheet is new\n")
+    return ["datasheet", "--signoff", str(folder / "signoff_run"), "--model", str(folder / "model"),
+            "--limits", str(folder / "limits.toml"), "--pending", str(folder / "pending"),
+            "--commit", "0123abc", "--out", str(folder / "doc")]
