@@ -35,7 +35,7 @@ ENVELOPE_CYCLES = post.ENVELOPE_CYCLES
 STAT_TOLERANCE = 0.01  # model.json against its own samples, in sigma
 
 # benches that simulate the drawn core as extracted, with the other blocks as schematics
-CORE_BENCHES = {"osc", "startup", "agc", "ol", "noise", "trim", "drift", "loops", "servo_ring"}
+CORE_BENCHES = {"osc", "startup", "agc", "ol", "noise", "trim", "drift", "servo_ring"}
 
 
 # RECORDS
@@ -84,12 +84,17 @@ def read_table(path):
     return rows
 
 
-def read_limits(path):
+def read_specs(path):
+    """[[spec]] rows of a configuration, those of its included files first."""
     try:
         data = tomllib.loads(need(path).read_text())
     except tomllib.TOMLDecodeError as error:
         raise MeasureError(f"{path}: {error}") from error
-    specs = data.get("spec")
+    included = data.get("include", [])
+    specs = []
+    for name in [included] if isinstance(included, str) else included:
+        specs += read_specs(Path(path).parent.parent / name if not Path(name).is_absolute() else name)
+    specs += data.get("spec", [])
     if not specs:
         raise MeasureError(f"{path} holds no [[spec]] rows")
     return specs
@@ -563,22 +568,30 @@ def source_of(spec):
 
 
 def electrical_table(specs, values, table):
+    """One line a row: its figure at each corner, source and signoff's status.
+
+    A row that these records did not run, or that left no value, is listed as such.
+    """
     status = {row["Row"]: row for row in table}
+    known = {spec.get("about", spec["name"]) for spec in specs}
+    stray = [row for row in status if row not in known]
+    if stray:
+        raise MeasureError(f"table.md row '{stray[0]}' is not a row of the configuration")
     lines = ["| row | limit | tt | slow_cold | fast_hot | unit | source | status |",
              "|---|---|---|---|---|---|---|---|"]
     for spec in specs:
         about = spec.get("about", spec["name"])
         if about not in status:
-            raise MeasureError(f"table.md has no line for row {spec['name']} ('{about}')")
+            lines.append(f"| {about} | | | | | {spec.get('unit', '')} | {source_of(spec)} | not run in these records |")
+            continue
         cells = []
         for corner in CORNERS:
             cells.append(cell_text([row["value"] for row in values
                                     if row["row"] == spec["name"] and row["where"].split()[0] == corner]))
-        if not any(cells):
-            raise MeasureError(f"values.csv has no value for row {spec['name']}")
         line = status[about]
+        state = line["Status"] if any(cells) else f"no value: {line['Status']}"
         lines.append(f"| {about} | {line['Limit']} | {' | '.join(cells)} | {spec.get('unit', '')} | "
-                     f"{source_of(spec)} | {line['Status']} |")
+                     f"{source_of(spec)} | {state} |")
     return "\n".join(lines)
 
 
@@ -627,7 +640,7 @@ def write(args):
     spec = signoff / "spec"
     values = read_values(spec / "values.csv")
     table = read_table(spec / "table.md")
-    specs = read_limits(args.limits)
+    specs = read_specs(args.config)
     pending = read_pending(args.pending)
     models = {corner: read_model(args.model, corner) for corner in CORNERS}
     trimmed = trimmed_points(spec, values)
@@ -667,14 +680,13 @@ def write(args):
         for temp, vdd, dev in drift[corner]:
             drift_lines.append(f"| {corner} | {temp:g} | {vdd:.1f} | {dev:+.2f} |")
 
-    idd = {corner: [row["value"] for row in by_row.get("idd", []) if row["where"].split()[0] == corner] for corner in CORNERS}
-    if not idd["tt"]:
-        raise MeasureError("values.csv has no supply current (row idd) at tt")
-    idd_text = (f"The supply current, oscillating and settled, is {idd['tt'][0]:.1f} uA at tt against the "
-                f"specification's 300 uA there (osc bench, extracted core, {run}).")
-    others = [f"{c} {idd[c][0]:.1f} uA" for c in CORNERS[1:] if idd[c]]
-    if others:
-        idd_text += " The other corners, which the specification does not bound, give " + " and ".join(others) + "."
+    idd = {corner: one_figure(nominal_run(spec, "osc", corner) / "command.log", "idd_ua") for corner in CORNERS}
+    listed = [row["value"] for row in by_row.get("idd", []) if row["where"].split()[0] == "tt"]
+    if len(listed) != 1 or abs(listed[0] - idd["tt"]) > 1e-3 * abs(idd["tt"]):
+        raise MeasureError(f"supply current at tt: the osc log gives {idd['tt']:.4g} uA, values.csv {listed}")
+    idd_text = (f"The supply current, oscillating and settled, is {idd['tt']:.1f} uA at tt against the "
+                f"specification's 300 uA there, {idd['slow_cold']:.1f} uA at slow_cold and {idd['fast_hot']:.1f} uA "
+                f"at fast_hot, where the specification gives no limit (osc bench, extracted core, {run}).")
 
     (ti, pi), (tq, pq) = start
     startup_rows = by_row.get("startup", [])
@@ -696,7 +708,7 @@ def write(args):
 
     text = TEMPLATE.format(
         records=(f"`{spec}/table.md`, `values.csv` and the run folders there, `{args.model}/{{{','.join(CORNERS)}}}`, "
-                 f"`{args.limits}` and `{args.pending}`. The records were made at commit {args.commit}"),
+                 f"`{args.config}` and `{args.pending}`. The records were made at commit {args.commit}"),
         corners="; ".join(f"{c} ({CORNER_TEXT[c]})" for c in CORNERS),
         signoff=signoff, run=run,
         electrical=electrical_table(specs, values, table),
@@ -718,7 +730,7 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m tabby_quad.datasheet")
     parser.add_argument("--signoff", default="build/signoff/tabby_quad", help="folder of a signoff run or sim")
     parser.add_argument("--model", default="build/model", help="folder of the model's records, one a corner")
-    parser.add_argument("--limits", default="signoff/tabby_quad.limits.toml")
+    parser.add_argument("--config", default="signoff/tabby_quad.toml", help="configuration of the rows")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--commit", required=True, help="commit of the records")
     parser.add_argument("--out", default="doc")

@@ -229,6 +229,7 @@ def test_datasheet_from_small_records(tmp_path):
         assert f"(datasheet/{name}.png)" in text
     assert "(layout.png)" in text
     assert "| THD of I and of Q | at most 1 | 0.22 / 0.21 |" in text
+    assert "| offset servo decay ratio | at most 0.25 | 0 | 0.01 | 0 |" in text
     assert "H3 -40.0 dBc" in text and "H2 -60.0 dBc" in text
     assert "| offset servo | 43.2 % | 80.0 |" in text
     assert "- **noise_stretch**: the noise stretch row is missed" in text
@@ -243,6 +244,8 @@ def test_datasheet_from_small_records(tmp_path):
     "model/fast_hot/samples.csv",
     "model/tt/model.json",
     "pending",
+    "signoff/limits.toml",
+    "signoff_run/spec/osc/fast_hot/command.log",
 ])
 def test_missing_record_fails(tmp_path, capsys, remove):
     args = records.project(tmp_path)
@@ -260,12 +263,45 @@ def test_truncated_waveform_fails(tmp_path, capsys):
     assert "data ends" in capsys.readouterr().err
 
 
-def test_row_without_value_fails(tmp_path, capsys):
+def test_row_without_value_is_listed(tmp_path):
     args = records.project(tmp_path)
     values = tmp_path / "signoff_run" / "spec" / "values.csv"
     values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("freq_drift,")) + "\n")
+    assert datasheet.main(args) == 0
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "| frequency with the code held | at least -5, at most 5 |  |  |  | % | extracted core | no value: met" in text
+
+
+def test_row_not_run_is_listed(tmp_path):
+    args = records.project(tmp_path)
+    table = tmp_path / "signoff_run" / "spec" / "table.md"
+    table.write_text("\n".join(line for line in table.read_text().splitlines() if "offset servo" not in line) + "\n")
+    assert datasheet.main(args) == 0
+    assert "| offset servo decay ratio | | | | |  | schematic | not run in these records |" in \
+        (tmp_path / "doc" / "datasheet.md").read_text()
+
+
+def test_stray_table_row_fails(tmp_path, capsys):
+    args = records.project(tmp_path)
+    table = tmp_path / "signoff_run" / "spec" / "table.md"
+    table.write_text(table.read_text() + "| a row nobody wrote | at most 1 | 0 | | tt | 0 | 0 | met |\n")
     assert datasheet.main(args) == 1
-    assert "no value for row freq_drift" in capsys.readouterr().err
+    assert "a row nobody wrote" in capsys.readouterr().err
+
+
+def test_supply_current_of_every_corner(tmp_path):
+    args = records.project(tmp_path)
+    assert datasheet.main(args) == 0
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "241.0 uA at tt" in text and "185.1 uA at slow_cold" in text and "313.6 uA at fast_hot" in text
+
+
+def test_supply_current_log_against_values(tmp_path, capsys):
+    args = records.project(tmp_path)
+    log = tmp_path / "signoff_run" / "spec" / "osc" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("idd_ua = 241.0", "idd_ua = 251.0"))
+    assert datasheet.main(args) == 1
+    assert "supply current at tt" in capsys.readouterr().err
 
 
 def test_short_startup_record_fails(tmp_path, capsys):

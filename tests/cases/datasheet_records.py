@@ -17,6 +17,16 @@ H2, H3 = 1e-3, 1e-2  # harmonics of I against its fundamental, -60 and -40 dBc
 FINAL_PP = 0.1       # start-up envelope, V
 TAU = 10e-6          # start-up envelope time constant
 OL_PHASE = (-0.02, 0.08)  # mean and sigma of the ol samples, deg
+IDD_UA = (241.0, 185.1, 313.6)
+
+CONFIG = """include = "signoff/limits.toml"
+
+[[spec]]
+name = "servo_stability"
+figure = "servo.decay_ratio"
+max = 0.25
+about = "offset servo decay ratio"
+"""
 
 LIMITS = """
 [[spec]]
@@ -146,6 +156,8 @@ def signoff_run(folder):
         values.append(f"startup,{corner},41.2,us,schematic")
         values.append(f"startup,{corner},34.9,us,schematic")
     values.append("idd,tt,241.0,uA,schematic")
+    for corner, ratio in zip(CORNERS, (0.0, 0.01, 0.0)):
+        values.append(f"servo_stability,{corner},{ratio},,schematic")
     values.append("noise,tt,121.655,nV/rtHz,schematic")
     (spec / "values.csv").write_text("\n".join(values) + "\n")
 
@@ -156,12 +168,15 @@ def signoff_run(folder):
              "| THD of I and of Q | at most 1 | 0.22 | % | tt | 0.21 | 0.22 | met on the schematic |",
              "| start-up to within 5 % | at most 150 | 41.2 | us | tt | 34.9 | 41.2 | met on the schematic |",
              "| frequency with the code held | at least -5, at most 5 | -1.5 | % | tt | -1.5 | 0.8 | met on the schematic |",
+             "| offset servo decay ratio | at most 0.25 | 0.01 |  | slow_cold | 0 | 0.01 | met on the schematic |",
              "| spot noise at one all-pass input | at most 30 | 121.655 | nV/rtHz | tt | 121.655 | 121.655 | missed on the schematic (stretch) |"]
     (spec / "table.md").write_text("\n".join(table) + "\n")
 
-    osc = spec / "osc" / "tt"
-    osc.mkdir(parents=True)
-    osc_raw(osc / "osc.raw")
+    for corner, idd in zip(CORNERS, IDD_UA):
+        osc = spec / "osc" / corner
+        osc.mkdir(parents=True)
+        (osc / "command.log").write_text(f"code = {TRIM[corner][0]}\nidd_ua = {idd}\nvce_max_v = 0.93\n")
+    osc_raw(spec / "osc" / "tt" / "osc.raw")
     startup = spec / "startup" / "tt"
     startup.mkdir(parents=True)
     startup_raw(startup / "startup_ramp.raw")
@@ -188,9 +203,11 @@ def project(folder):
     folder = Path(folder)
     signoff_run(folder / "signoff_run")
     model_run(folder / "model")
-    (folder / "limits.toml").write_text(LIMITS)
+    (folder / "signoff").mkdir()
+    (folder / "signoff" / "limits.toml").write_text(LIMITS)
+    (folder / "signoff" / "config.toml").write_text(CONFIG)
     (folder / "pending").write_text("noise_stretch    the noise stretch row is missed\n"
                                     "datasheet        make datasheet is new\n")
     return ["datasheet", "--signoff", str(folder / "signoff_run"), "--model", str(folder / "model"),
-            "--limits", str(folder / "limits.toml"), "--pending", str(folder / "pending"),
+            "--config", str(folder / "signoff" / "config.toml"), "--pending", str(folder / "pending"),
             "--commit", "0123abc", "--out", str(folder / "doc")]
