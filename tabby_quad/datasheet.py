@@ -474,7 +474,7 @@ The corners are {corners}.
 
 ## Electrical characteristics
 
-Transistor figures come from the signoff records in `{signoff}` ({run}). The benches that use the drawn core simulate Magic's extraction of it (capacitance only), with every other block as its schematic and estimated wire loads. The block benches simulate their block's schematic. Where a row is judged at several temperatures and supplies, or at several outputs, the cell gives the range.
+Transistor figures come from the signoff records in `{signoff}` ({run}), and the source column names the bench in parentheses. The benches that use the drawn core simulate Magic's extraction of it (capacitance only), with every other block as its schematic and estimated wire loads. The block benches simulate their block's schematic. Where a row is judged at several temperatures and supplies, or at several outputs, the cell gives the range.
 
 {electrical}
 
@@ -557,14 +557,14 @@ def cell_text(values):
 def source_of(spec):
     bench = spec["figure"].split(".")[0]
     if bench == "model":
-        return "model against transistors"
+        return "model against transistors (model)"
     if bench == "noise":
-        return ".noise estimate, extracted core"
+        return ".noise estimate, extracted core (noise)"
     if spec.get("samples"):
-        return f"extracted core, {spec['samples']} mismatch samples"
+        return f"extracted core, {spec['samples']} mismatch samples ({bench})"
     if bench in CORE_BENCHES:
-        return "extracted core"
-    return "schematic"
+        return f"extracted core ({bench})"
+    return f"schematic ({bench})"
 
 
 def electrical_table(specs, values, table):

@@ -269,7 +269,7 @@ def test_row_without_value_is_listed(tmp_path):
     values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("freq_drift,")) + "\n")
     assert datasheet.main(args) == 0
     text = (tmp_path / "doc" / "datasheet.md").read_text()
-    assert "| frequency with the code held | at least -5, at most 5 |  |  |  | % | extracted core | no value: met" in text
+    assert "| frequency with the code held | at least -5, at most 5 |  |  |  | % | extracted core (drift) | no value: met" in text
 
 
 def test_row_not_run_is_listed(tmp_path):
@@ -277,7 +277,7 @@ def test_row_not_run_is_listed(tmp_path):
     table = tmp_path / "signoff_run" / "spec" / "table.md"
     table.write_text("\n".join(line for line in table.read_text().splitlines() if "offset servo" not in line) + "\n")
     assert datasheet.main(args) == 0
-    assert "| offset servo decay ratio | | | | |  | schematic | not run in these records |" in \
+    assert "| offset servo decay ratio | | | | |  | schematic (servo) | not run in these records |" in \
         (tmp_path / "doc" / "datasheet.md").read_text()
 
 
