@@ -414,6 +414,8 @@ def plots(folder, models, trimmed, ol, start, spec_i, drift):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for (t, pp), label in zip(start, ("I", "Q")):
         axes.plot(t * 1e6, pp * 1e3, label=label)
+    final = float(np.mean(start[0][1][-20:])) * 1e3
+    axes.axhspan(0.95 * final, 1.05 * final, color="0.9", label="within 5 % of final")
     axes.set_xlabel("time from the start of the supply ramp (us)")
     axes.set_ylabel("amplitude (mVpp)")
     axes.legend(fontsize=7)

@@ -27,7 +27,7 @@ APF2 and GAIN2 count at about the same weight as APF1, because the path from APF
 
 This section is a hand estimate against the figures above. None of the changes below has been simulated.
 
-The total must fall from 9295 to 900 nV²/Hz, a factor of 10.3 in power. The servo and the gain stage together give 76.7 % of it, and they share one cause. The GAIN2 input followers run at 2.27 uA with a gm of 19.8 uS, so their sources (adjp/adjn) sit at about 50 kohm, and five undegenerated current sources hang on each of those nodes: the follower bias Mpf (10.4 uS) and the servo's 1.5 uA sink and source (M14 through M12, 23.5 uS, and M16, 16.8 uS). These gm values come from an operating point of the same deck at tt, in a scratch run that is not kept. The current noise of about 0.67 pA/rtHz from the servo alone gives 33 nV/rtHz a side at the follower output, 47 nV/rtHz differential and about 51 nV/rtHz at APF1's input, against 61.65 nV/rtHz from the split.
+The total must fall from 9295 to 900 nV²/Hz, a factor of 10.3 in power. The servo and the gain stage together give 76.7 % of it, and they share one cause. The GAIN2 input followers run at 2.27 uA with a gm of 19.8 uS, so their sources (adjp/adjn) sit at about 50 kohm, and three undegenerated current sources hang on each of those nodes: the follower bias Mpf (10.4 uS) and the servo's 1.5 uA sink and source (M14 through M12, 23.5 uS, and M16, 16.8 uS). These gm values come from an operating point of the same deck at tt, in a scratch run that is not kept. The current noise of about 0.67 pA/rtHz from the servo alone gives 33 nV/rtHz a side at the follower output, 47 nV/rtHz differential and about 51 nV/rtHz at APF1's input, against 61.65 nV/rtHz from the split.
 
 The core's own groups (attenuator, low-pass pair, diode loads, tail and mirror, buffer path) add up to 2169 nV²/Hz, or 46.6 nV/rtHz. A silent servo and gain stage would therefore still miss the row, and the core must fall too.
 
@@ -38,7 +38,7 @@ We see two steps, in order of cost.
 
 | step | servo | gain stage | core | total, nV/rtHz | supply current at tt |
 |---|---|---|---|---|---|
-| now (split above) | 61.65 | 57.66 | 46.6 | 96.41 | 241.0 uA |
+| now (split above) | 61.65 | 57.66 | 46.6 | 96.41 | 241.0 uA (README results, commit 869f841) |
 | followers at 8 uA | 7.6 | 21.0 | 46.6 | about 52 | about 264 uA |
 | and core scaled by 5.4 | 7.6 | 21.0 | 20.0 | about 30 | about 545 uA |
 
