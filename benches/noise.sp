@@ -53,8 +53,8 @@ echo "vn_nv_rthz = $&vn"
 
 * SPLIT RECORD
 * The points-per-summary argument above keeps each device's density in noise1.
-* The stage gain is copied in through a variable, because a let that names a
-* vector of another plot fails in batch mode.
+* The stage gain is copied in through a variable, because the name of the AC
+* plot (ac1, ac2) depends on the analyses run ahead of it.
 set gain_list = ( $&gain )
 setplot noise1
 let gain_apf = vector(3)
