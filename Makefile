@@ -12,15 +12,13 @@ corner_slow_cold := slow_cold
 corner_fast_hot := fast_hot
 SIMCORNER = $(or $(corner_$(CORNER)),$(error CORNER must be tt, ss or ff))
 AT = $(strip $(if $(TEMP),temp=$(TEMP)) $(if $(VDD),vdd=$(VDD)))
-ATFLAG = $(if $(AT),--at $(subst $(space),$(comma),$(AT)))
-comma := ,
-space := $(subst ,, )
+ATFLAG = $(foreach setting,$(AT),--at $(setting))
 
 MAGIC   = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS    := build/layout/tq_core.gds
 EXTRACTED := build/extracted/tq_core.annotated.spice
 
-.PHONY: all gds extracted hints bench trim model test pytest signoff layout clean
+.PHONY: all gds extracted hints bench trim model noise datasheet test pytest signoff layout clean
 
 all: extracted
 
@@ -80,6 +78,21 @@ model: $(MODEL_MC).txt
 	  cp build/model/run_$$corner/spec/model/$$corner/model.json build/model/run_$$corner/spec/model/$$corner/samples.csv build/model/$$corner/ || exit 1; \
 	  grep -E "^model $$corner:" build/model/run_$$corner.txt; \
 	done
+
+# The noise bench at tt and its split by source (doc/noise.md)
+noise: extracted
+	signoff sim $(CONFIG) noise --corner tt --out build/noise/tt
+	$(PYTHON) -m tabby_quad.noise_split --devices 4 build/noise/tt/spec/noise/tt
+
+# The datasheet from the records that runs left: a signoff run (SIGNOFF_RUN, a run or a
+# signoff sim --out folder) and the model (MODEL_RECORDS). It simulates nothing. signoff's
+# records name no commit, so RUN_COMMIT says which commit made them.
+SIGNOFF_RUN ?= build/signoff/tabby_quad
+MODEL_RECORDS ?= build/model
+RUN_COMMIT  ?= $(shell git rev-parse --short HEAD)
+
+datasheet:
+	$(PYTHON) -m tabby_quad.datasheet --signoff $(SIGNOFF_RUN) --model $(MODEL_RECORDS) --commit "$(RUN_COMMIT)"
 
 pytest:
 	$(PYTHON) -m pytest -q tests
