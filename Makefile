@@ -97,11 +97,19 @@ datasheet:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The two configurations run side by side, because the core's DRC and LVS are
+# single-threaded; each log is printed whole once both have ended.
 signoff: extracted
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	signoff run $(CORE)
-	signoff run $(CONFIG)
+	@mkdir -p build/logs
+	@echo "signoff run $(CORE) and signoff run $(CONFIG), side by side"
+	@signoff run $(CORE) > build/logs/signoff_core.txt 2>&1 & core=$$!; \
+	signoff run $(CONFIG) > build/logs/signoff_config.txt 2>&1; config=$$?; \
+	wait $$core; core=$$?; \
+	cat build/logs/signoff_core.txt build/logs/signoff_config.txt; \
+	echo "exit status: $(CORE) $$core, $(CONFIG) $$config"; \
+	test $$core -eq 0 && test $$config -eq 0
 
 # The drawn core: its DRC and LVS through signoff, its extraction, and the committed picture.
 layout: gds
