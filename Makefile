@@ -59,14 +59,14 @@ trim: extracted
 	done
 
 # The model at every corner, with its 500-sample yields drawn from a 50-sample
-# mismatch run of the ol, idac and bias benches at tt. Records go to build/model/CORNER/.
+# mismatch run of the ol, idac, bias, apf_ac and gain_ac benches at tt. Records go to build/model/CORNER/.
 MODEL_JOBS := 3
 MODEL_CORNERS := tt slow_cold fast_hot
 MODEL_MC := build/model/mc
 
-$(MODEL_MC).txt: $(EXTRACTED) $(wildcard spice/*.spice) benches/ol.sp benches/idac.sp benches/bias.sp
+$(MODEL_MC).txt: $(EXTRACTED) $(wildcard spice/*.spice) benches/ol.sp benches/idac.sp benches/bias.sp benches/apf_ac.sp benches/gain_ac.sp
 	mkdir -p $(dir $@)
-	signoff sim $(CONFIG) ol idac bias --corner tt --samples 50 -j $(MODEL_JOBS) --out $(MODEL_MC) > $@.tmp 2>&1 || (tail -20 $@.tmp; exit 1)
+	signoff sim $(CONFIG) ol idac bias apf_ac gain_ac --corner tt --samples 50 -j $(MODEL_JOBS) --out $(MODEL_MC) > $@.tmp 2>&1 || (tail -20 $@.tmp; exit 1)
 	mv $@.tmp $@
 
 model: $(MODEL_MC).txt

@@ -19,9 +19,10 @@ difference of their gains in dB, as in the ol bench.
 `python3 -m tabby_quad.model` (a signoff command bench) prints the model's
 frequency at code 16 against a closed-loop run at the corner, and the 32-code
 sweep at the trim conditions (27 C, 3.3 V) with the code it picks. With
-MODEL_MISMATCH naming the spec/ folder of a mismatch run at tt (ol, idac and bias
-benches, `make model`), it also draws 500 samples of the stage parameters and
-of I_F and prints the phase-error, amplitude-match and trim yields.
+MODEL_MISMATCH naming the spec/ folder of a mismatch run at tt (ol, idac, bias,
+apf_ac and gain_ac benches, `make model`), it also draws 500 samples of the stage
+parameters and of I_F, prints the phase-error, amplitude-match and trim yields, and
+splits the phase-error sigma by block from the block benches' own samples.
 """
 
 import csv
@@ -257,6 +258,25 @@ def spread(spec, bench, name):
     return float(np.std(values, ddof=1) / np.mean(values))
 
 
+def log_sigma(spec, bench, name):
+    """Sigma of the natural log of a figure over a bench's mismatch samples."""
+    values = np.array([post.log_value(folder / "run.log", name) for folder in sample_folders(spec, bench)])
+    if np.any(values <= 0):
+        raise MeasureError(f"{bench} printed a {name} that is not positive")
+    return float(np.std(np.log(values), ddof=1))
+
+
+def phase_sigma(spec, bench, name):
+    """Sigma in radians of a phase (deg) over a bench's mismatch samples."""
+    values = [post.log_value(folder / "run.log", name) for folder in sample_folders(spec, bench)]
+    return float(np.radians(np.std(values, ddof=1)))
+
+
+def sensitivity(stages, factor, deviation):
+    """Phase-error change (deg) for one deviation of the stage parameters."""
+    return quadrature(perturbed(stages, deviation), factor)[1] - quadrature(stages, factor)[1]
+
+
 def if_ratio_sigma(spec):
     """Sigma of ln(I_F1 / I_F2) at code 16 over the idac samples."""
     values = [post.log_value(folder / "run.log", "ratio_code16_pct") for folder in sample_folders(spec, "idac")]
@@ -303,6 +323,14 @@ def mismatch_yield(spec, stages, factor, frequencies):
     up = quadrature(perturbed(stages, [-ratio / 2, 0, 0, ratio / 2, 0, 0]), factor)[1]
     down = quadrature(perturbed(stages, [ratio / 2, 0, 0, -ratio / 2, 0, 0]), factor)[1]
     sigma_if = float(np.sqrt(spread(spec, "idac", "if1_code16_ua") ** 2 + spread(spec, "bias", "ipf_ua") ** 2))
+
+    # one block at a time, from its own bench's samples; the stages' blocks are independent
+    tau = log_sigma(spec, "apf_ac", "f90_mhz")
+    gain_phase = phase_sigma(spec, "gain_ac", "phase_full_deg")
+    sigma_apf = np.sqrt(2) * abs(sensitivity(stages, factor, [tau, 0, 0, 0, 0, 0]))
+    sigma_gain = np.sqrt(2) * abs(sensitivity(stages, factor, [0, gain_phase, 0, 0, 0, 0]))
+    sigma_ratio = abs(up - down) / 2
+    sigma_blocks = float(np.sqrt(sigma_apf ** 2 + sigma_gain ** 2 + sigma_ratio ** 2))
     figures = {
         "pe_mean_deg": phase["mean"], "pe_sigma_deg": phase["sigma"],
         "pe_3sigma_deg": phase["mean_plus_3sigma"], "pe_share": phase["share_within"],
@@ -310,7 +338,10 @@ def mismatch_yield(spec, stages, factor, frequencies):
         "am_3sigma_db": match["mean_plus_3sigma"], "am_share": match["share_within"],
         "pe_sigma_ol_deg": float(np.std(measured, ddof=1)),
         "pe_sigma_ratio": phase["sigma"] / float(np.std(measured, ddof=1)),
-        "pe_sigma_if_ratio_deg": abs(up - down) / 2,
+        "pe_sigma_if_ratio_deg": sigma_ratio,
+        "pe_sigma_apf_deg": float(sigma_apf), "pe_sigma_gain_deg": float(sigma_gain),
+        "pe_sigma_blocks_deg": sigma_blocks,
+        "apf_tau_sigma_pct": 100 * tau, "gain_phase_sigma_deg": float(np.degrees(gain_phase)),
         "if_ratio_sigma_pct": 100 * ratio,
         "if_sigma_pct": 100 * sigma_if,
         "trim_share": trim_share(frequencies, sigma_if, row_limit("freq_trimmed")),

@@ -172,3 +172,40 @@ def test_draws_keep_the_covariance():
 def test_mismatch_records_must_be_there(tmp_path):
     with pytest.raises(MeasureError, match="fewer than two"):
         model.sample_folders(tmp_path, "ol")
+
+
+def sample_logs(spec, bench, name, values):
+    for index, value in enumerate(values, start=1):
+        folder = spec / bench / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"{name} = {value}\n")
+
+
+def test_block_sigmas_from_the_samples(tmp_path):
+    sample_logs(tmp_path, "apf_ac", "f90_mhz", [1.0, 1.02, 0.98, 1.01])
+    sample_logs(tmp_path, "gain_ac", "phase_full_deg", [-3.0, -3.2, -2.8, -3.1])
+    assert model.log_sigma(tmp_path, "apf_ac", "f90_mhz") == pytest.approx(
+        np.std(np.log([1.0, 1.02, 0.98, 1.01]), ddof=1))
+    assert model.phase_sigma(tmp_path, "gain_ac", "phase_full_deg") == pytest.approx(
+        np.radians(np.std([-3.0, -3.2, -2.8, -3.1], ddof=1)))
+
+
+def test_block_sigma_rejects_a_figure_that_is_not_positive(tmp_path):
+    sample_logs(tmp_path, "apf_ac", "f90_mhz", [1.0, -1.0])
+    with pytest.raises(MeasureError, match="not positive"):
+        model.log_sigma(tmp_path, "apf_ac", "f90_mhz")
+
+
+def test_block_sigma_needs_the_figure(tmp_path):
+    sample_logs(tmp_path, "gain_ac", "gain_full", [5.0, 5.1])
+    with pytest.raises(MeasureError, match="phase_full_deg"):
+        model.phase_sigma(tmp_path, "gain_ac", "phase_full_deg")
+
+
+@pytest.mark.parametrize("k, sign", [(0, 1), (1, -1)])
+def test_sensitivity_to_one_stage_tau(k, sign):
+    # tau of one stage up by 1 %: the two stages differ by 0.01 rad, half of it is the error
+    deviation = [0.0] * 6
+    deviation[3 * k] = 0.01
+    change = model.sensitivity([stage(), stage()], 1.0, deviation)
+    assert change == pytest.approx(sign * np.degrees(0.005), rel=0.01)

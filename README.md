@@ -43,6 +43,12 @@ The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 
 
 That run's verdicts: tq_core SIGNOFF PASS (DRC 65 s, LVS 30 s, extraction 28 s, the core rows 161 s, the layout fault 40 s), tabby_quad SIGNOFF OPEN with model_freq as its one open item, and 145 pytest tests passed. The whole .ci/run took 65 minutes of wall time (3908 s) on 8 cores that other simulation jobs shared at the time (load 9 to 13), so it is over the 30-minute aim; the tabby_quad spec check alone took 60 minutes, most of it in the drift bench (twelve trim searches) and the start-up bench. No run on an idle machine has been timed.
 
+## Model
+
+The model (doc/model.md, tabby_quad/model.py) takes each stage's tau, excess phase and gain from the ol bench, I_F of every code from the idac bench, n_F V_T from a two-device bench and the ring's amplitude from a closed-loop run, all made by its own command bench at the corner it runs at. signoff holds its frequency to the closed-loop transistors (model_freq) and its phase error at typical to 0.3 degrees (model_phase_tt). `make model` adds the 32-code trim sweep and the 500-sample phase-error, amplitude-match and trim yields at every corner, with the mismatch drawn from a 50-sample run at tt, and writes its records to build/model/CORNER/.
+
+The IP has no logic that acts during a run: the trim code and en are static pins. There is therefore no logic bench, no digital flow and no logic fault. The planted faults are two circuit faults on the schematic blocks (servo_polarity, idac_msb_half), one circuit fault in the drawn mirror that moves a figure of the model (idac_fixed_unit_dummy, drawn and counted in the schematic alike, so LVS passes) and one layout fault (layout_if2_unit_on_if1, caught by LVS).
+
 ## Layout
 
 ![tq_core](doc/layout.png)
@@ -81,6 +87,7 @@ Block ports follow the plan, with one change: tq_gain has two more ports, adjp a
 make bench CORNER=tt TEMP=27          # one bench at one corner (BENCH=osc by default)
 make trim                             # the 5-bit code at each corner
 make layout                           # the drawn core: GDS, DRC, LVS, extraction, picture
+make model                            # the model at every corner, its 32-code sweep and 500-sample yields
 make noise                            # the noise bench at tt and its split by source
 make datasheet                        # doc/datasheet.md from the last signoff run and the model's records
 make test                             # pytest, then signoff run on every configuration
