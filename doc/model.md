@@ -24,7 +24,7 @@ The fitted stages must give the ol bench's own f180 within 0.2 %, or the run fai
 
 ## Results
 
-Run: `make model` (commit 7b4b689), which first makes a 50-sample mismatch run of the ol, idac and bias benches at tt (`signoff sim signoff/tabby_quad.toml ol idac bias --corner tt --samples 50`, 22.7 minutes at two jobs on a shared machine) and then the model bench at each corner (5.5 minutes for the three). Source: model, with its parameters from the extracted core and the schematic blocks.
+Run: `make model` at commit f0a8b44. Its first step is a 50-sample mismatch run at tt (`signoff sim signoff/tabby_quad.toml ol idac bias apf_ac gain_ac --corner tt --samples 50`). For these records that run was made in two calls with the same seeds, ol, idac and bias (22.7 minutes at two jobs on a shared machine) and then apf_ac and gain_ac (12.8 minutes at one job), and the folders were merged. The model bench then ran at each corner (5.4 minutes for the three). Source: model, with its parameters from the extracted core and the schematic blocks.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -52,10 +52,23 @@ The stage parameters of each of the 50 ol samples at tt (ln tau, the excess phas
 | share within the phase and amplitude limits | 100 % / 100 % | 100 % / 100 % | 100 % / 100 % |
 | share of parts that trim within +/-1 % | 100 % | 91.6 % | 69.4 % |
 
-The model's phase-error sigma at tt is 0.97 times that of the transistors (0.0798 against 0.0822 deg over the same 50 ol samples). The I_F ratio between the two stages has a sigma of 0.049 % at code 16 over the idac samples, which alone gives 0.014 deg of phase-error sigma, so the rest (the capacitor pairs, the Q1/Q2 splits, the gain stages and the servos' residual offsets) is lumped in the stage parameters of the ol samples. The trim share at fast_hot is short because that corner trims at code 0 with only 0.8 % to spare in the model, against 1.9 % sigma of I_F, most of it from the bias cell.
+The model's phase-error sigma at tt is 0.97 times that of the transistors (0.0798 against 0.0822 deg over the same 50 ol samples).
+
+The same sigma is also built up block by block, from each block bench's own 50 samples at tt and the model's sensitivity at each corner, with the two stages' blocks taken as independent:
+
+| block | its spread over 50 samples | phase-error sigma |
+|---|---|---|
+| all-pass stage (capacitor pair, Q1/Q2, diode loads), apf_ac schematic | 0.204 % in f90, so in tau | 0.082 deg |
+| gain stage, gain_ac schematic | 0.053 deg of phase | 0.038 deg |
+| I_F ratio of the two mirror outputs, idac | 0.049 % at code 16 | 0.014 deg |
+| root sum of squares | | 0.092 deg |
+
+The block sum is 1.12 times the transistors' 0.082 deg. The all-pass stage dominates, and the mirror ratio matters least. The blocks run alone (schematic, no extraction, no servo) and so miss the ring's own loads and the servos' residual offsets, which is one reason the two figures differ. The figures are the same at the three corners to within 0.0002 deg.
+
+The trim share at fast_hot is short because that corner trims at code 0 with only 0.8 % to spare in the model, against 1.9 % sigma of I_F, most of it from the bias cell.
 
 ## Limits of the model
 
 - Mismatch is drawn from one 50-sample run at tt and applied at every corner, with no mismatch run at the extremes.
-- Sensitivities to the capacitor ratio, the Q1/Q2 split and the gain-stage split are not taken from separately perturbed block runs. Those mechanisms are lumped in the fitted stage parameters of the ol samples, and only the I_F ratio is split out.
+- The split goes down to blocks (all-pass stage, gain stage, mirror ratio), not to the capacitor ratio and the Q1/Q2 split inside one all-pass stage. No block run perturbs those one at a time.
 - The excess phase is fitted as flat plus a delay. A gain stage whose phase bends inside 0.5 to 1.7 MHz by more than 0.5 degrees fails the fit, which stops the run.
