@@ -71,7 +71,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A 1:8 pair of single instances gives 5.1 % sigma of delta V_BE, beyond the trim margin.
      - M
      - Unit arrays with sigma at most 2.5 %.
-     - not built yet: the model's share of parts that trim (pending, model)
+     - make model (trim share at each corner, doc/model.md); fast_hot short, pending trim_yield
    * - M7
      - The gain stage's loads alone put 30 to 39 nV/rtHz at the all-pass input.
      - M

@@ -57,4 +57,4 @@ Each entry gives what failed, the cause and the fix.
 - **The V_CE probe could drop devices.** A device behind a `$` comment and instances of unknown subcircuits were skipped. Fix: ngspice's comment rules, an error on unknown subcircuits, and a check against an independent npn13G2 count.
 - **Closed-loop rows ran at code 16.** At slow_cold the ring ran near 0.85 MHz and at fast_hot near 1.25 MHz. Fix: osc, startup and agc seed their code from the open-loop run at 27 C and 3.3 V of their process.
 - **Start-up noise sized from a stale 74 nV/rtHz.** Fix: sized in the deck from its own param (96.5 nV/rtHz, 36.5 nA sigma), and the bench shows the ring is off before en rises (0.38 mVpp against 98.3 at tt).
-- **The model command broke after the bench changes.** It stops with "the gain stage's phase is not a plain delay" (whole CI run of commit 5cd54ec). Not mended yet (pending, model_freq).
+- **The model command broke after the bench changes.** It stopped with "the gain stage's phase is not a plain delay" (whole CI run of commit 5cd54ec). Cause: the gain stage's phase in the ring is a flat -1.5 degrees plus a delay (-2.4 degrees at 0.5 MHz, -4.4 degrees at 1.7 MHz at tt), and the model fitted a pure delay to stage 1 alone. Fix: each stage's gain stage is fitted as a flat phase plus a delay, both stages from the ol bench, and the fitted stages must give the ol bench's own f180 within 0.2 % (model_freq +0.30, +0.60 and +0.23 % at tt, slow_cold and fast_hot, make model).
