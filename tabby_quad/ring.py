@@ -2,7 +2,8 @@
 
 `python3 -m tabby_quad.ring trim` prints code and freq_err_pct at 27 C and 3.3 V;
 `drift` trims the same way, then runs the held code at the corner's temperature
-and supply and prints freq_dev_pct. `osc`, `startup` and `agc` trim the same way,
+and supply and prints freq_dev_pct. `codes` runs codes 0 and 31 closed loop at
+27 C and 3.3 V and prints their frequencies, the ends of the trim range. `osc`, `startup` and `agc` trim the same way,
 run their own deck of benches/ at the corner's temperature and supply with that
 code, and print its figures.
 """
@@ -200,6 +201,15 @@ def trim_search(folder):
     return best, runs[best]
 
 
+def code_ends(folder):
+    """Closed-loop frequency at both ends of the code range, at 27 C and 3.3 V."""
+    figures = []
+    for code in (CODES[0], CODES[-1]):
+        freq = closed_loop_freq(folder, code, TRIM_TEMP, TRIM_VDD)
+        figures += [(f"freq_c{code}_mhz", freq * 1e-6), (f"err_c{code}_pct", 100 * (freq / TARGET_HZ - 1))]
+    return figures
+
+
 # BENCHES AT THE TRIM CODE
 
 ECHOED = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
@@ -232,7 +242,7 @@ def trimmed_bench(folder, bench):
 
 
 def main(argv):
-    commands = ("trim", "drift", "osc", "startup", "agc")
+    commands = ("trim", "drift", "codes", "osc", "startup", "agc")
     if len(argv) != 2 or argv[1] not in commands:
         print(f"usage: python3 -m tabby_quad.ring {{{','.join(commands)}}}", file=sys.stderr)
         return 2
@@ -241,6 +251,9 @@ def main(argv):
         if argv[1] == "trim":
             code, freq = trim_search(folder)
             figures = [("freq_err_pct", 100 * (freq / TARGET_HZ - 1))]
+        elif argv[1] == "codes":
+            figures = code_ends(folder)
+            code = None
         elif argv[1] == "drift":
             code, _ = trim_search(folder)
             held = closed_loop_freq(folder, code, *corner())
@@ -250,7 +263,8 @@ def main(argv):
     except MeasureError as error:
         print(f"error: {argv[1]}: {error}", file=sys.stderr)
         return 1
-    print(f"code = {code}")
+    if code is not None:
+        print(f"code = {code}")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0

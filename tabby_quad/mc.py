@@ -1,0 +1,255 @@
+"""Statistics of the mismatch and code-end records of make mc.
+
+`python3 -m tabby_quad.mc op-check` is the post of the if_spread deck.
+`python3 -m tabby_quad.mc report OUT...` reads the values.csv that signoff sim
+left in each OUT folder and prints the figures of doc/mc.md.
+"""
+
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, post, ring
+from .measure import MeasureError
+from .rawfile import read_raw
+
+STEP_LIMIT_PCT = 1.4
+TRIM_LIMIT_PCT = 1.0
+TARGET_HZ = 1.0e6
+OPERATING_POINTS = 3   # codes 0, 16 and 31 of the if_spread deck
+
+# ngspice falls back to a transient operating point once source stepping fails,
+# and that can settle a self-biased cell in a wrong state.
+OP_FALLBACK = re.compile(r"^\s*Note: Transient op started", re.M)
+OP_SOLVED = re.compile(r"^\s*No\. of Data Rows : 1\s*$", re.M)
+SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
+
+
+# OPERATING POINTS
+
+def check_operating_points(log, expected=OPERATING_POINTS):
+    log = Path(log)
+    if not log.exists():
+        raise MeasureError(f"{log} is missing")
+    text = log.read_text(errors="replace")
+    if OP_FALLBACK.search(text):
+        raise MeasureError(f"an operating point of {log} fell back to a transient one")
+    solved = len(OP_SOLVED.findall(text))
+    if solved != expected:
+        raise MeasureError(f"{log} holds {solved} operating points, expected {expected}")
+    return solved
+
+
+# VALUES.CSV
+
+def read_values(path):
+    """Rows of a values.csv as {row: {(corner, sample): value}}; sample is None for a statistic."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise MeasureError(f"{path} has no row, where and value columns")
+        rows = {}
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError) as error:
+                raise MeasureError(f"{path}: {line['row']} has value {line['value']!r}") from error
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}: {line['row']} is {line['value']}")
+            where = (line["where"] or "").strip()
+            sample = SAMPLE.match(where)
+            key = (sample.group(1), int(sample.group(2))) if sample else (where, None)
+            rows.setdefault(line["row"], {})[key] = value
+    return rows
+
+
+def samples(rows, name, corner="tt"):
+    """The per-sample values of one row at one corner, in sample order."""
+    if name not in rows:
+        raise MeasureError(f"row {name} is not in the record")
+    found = {sample: value for (where, sample), value in rows[name].items()
+             if where == corner and sample is not None}
+    if not found:
+        raise MeasureError(f"row {name} has no samples at {corner}")
+    numbers = sorted(found)
+    if numbers != list(range(1, len(numbers) + 1)):
+        raise MeasureError(f"row {name} lacks samples at {corner}: has {numbers}")
+    return [found[n] for n in numbers]
+
+
+def nominal(rows, name, corner):
+    if name not in rows or (corner, None) not in rows[name]:
+        raise MeasureError(f"row {name} has no value at {corner}")
+    return rows[name][(corner, None)]
+
+
+# STATISTICS
+
+def mean_sigma(values):
+    """Mean and sample standard deviation (n - 1)."""
+    values = [float(v) for v in values]
+    if len(values) < 2:
+        raise MeasureError(f"{len(values)} samples give no spread")
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+    return mean, sigma
+
+
+def sigma_pct(values):
+    mean, sigma = mean_sigma(values)
+    if mean <= 0:
+        raise MeasureError(f"mean {mean:g} is not positive")
+    return 100.0 * sigma / mean
+
+
+def paired(first, second):
+    if len(first) != len(second):
+        raise MeasureError(f"{len(first)} samples against {len(second)}")
+    return list(zip(first, second))
+
+
+def ratio_sigma_pct(first, second):
+    """Spread of first/second in % of its mean, sample by sample."""
+    ratios = []
+    for a, b in paired(first, second):
+        if b <= 0:
+            raise MeasureError(f"a current of {b:g} cannot divide")
+        ratios.append(a / b)
+    return sigma_pct(ratios)
+
+
+def geometric_mean(first, second):
+    """The ring frequency tracks the geometric mean of the two stages' I_F."""
+    means = []
+    for a, b in paired(first, second):
+        if a <= 0 or b <= 0:
+            raise MeasureError(f"currents {a:g} and {b:g} must be positive")
+        means.append(math.sqrt(a * b))
+    return means
+
+
+def steps_over(values, limit=STEP_LIMIT_PCT):
+    """The largest code step, its sample number (from 1) and how many exceed the limit."""
+    if not values:
+        raise MeasureError("no code steps")
+    largest = max(range(len(values)), key=lambda k: values[k])
+    return values[largest], largest + 1, sum(1 for v in values if v > limit)
+
+
+# TRIM MARGINS
+
+def fast_margin_pct(freq_code0_hz, limit_pct=TRIM_LIMIT_PCT):
+    """How much faster than this part a part may run and still reach +limit at code 0."""
+    if freq_code0_hz <= 0:
+        raise MeasureError(f"frequency {freq_code0_hz:g} Hz")
+    return 100.0 * (TARGET_HZ * (1 + limit_pct / 100) / freq_code0_hz - 1)
+
+
+def slow_margin_pct(freq_code31_hz, limit_pct=TRIM_LIMIT_PCT):
+    """How much slower than this part a part may run and still reach -limit at code 31."""
+    if freq_code31_hz <= 0:
+        raise MeasureError(f"frequency {freq_code31_hz:g} Hz")
+    return 100.0 * (1 - TARGET_HZ * (1 - limit_pct / 100) / freq_code31_hz)
+
+
+def deviations_pct(values):
+    """Each sample against the mean of all, in %."""
+    mean = sum(values) / len(values) if values else 0.0
+    if mean <= 0:
+        raise MeasureError("no positive mean")
+    return [100.0 * (v / mean - 1) for v in values]
+
+
+def share_fast(deviations, margin_pct):
+    """Share of samples no faster than the margin allows (frequency taken as I_F)."""
+    if not deviations:
+        raise MeasureError("no samples")
+    return sum(1 for d in deviations if d <= margin_pct) / len(deviations)
+
+
+def share_slow(deviations, margin_pct):
+    if not deviations:
+        raise MeasureError("no samples")
+    return sum(1 for d in deviations if d >= -margin_pct) / len(deviations)
+
+
+# RING BENCHES OF MAKE MC
+
+def time_mean(t, v):
+    """Mean over time of an unevenly stepped record."""
+    if t.size < 2 or t[-1] <= t[0]:
+        raise MeasureError("no record to average")
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def noservo_figures(folder, name="osc_noservo"):
+    """Settled figures of the ring without servos, with its node pair offsets."""
+    folder = Path(folder)
+    vectors = read_raw(folder / f"{name}.raw")
+    t = post.vector(vectors, "time")
+    vi = post.vector(vectors, "v(ip)") - post.vector(vectors, "v(in)")
+    vq = post.vector(vectors, "v(qp)") - post.vector(vectors, "v(qn)")
+    fit = measure.fit_quadrature(t, vi, vq, cycles=50)
+    window = t >= t[-1] - fit.cycles / fit.freq_hz
+    ab = post.vector(vectors, "v(xdut.a)") - post.vector(vectors, "v(xdut.b)")
+    mn = post.vector(vectors, "v(xdut.m)") - post.vector(vectors, "v(xdut.n)")
+    return [
+        ("phase_err_deg", fit.phase_err_deg),
+        ("amp_i_mvpp", fit.i.amp_pp * 1e3),
+        ("amp_q_mvpp", fit.q.amp_pp * 1e3),
+        ("amp_match_db", 20 * math.log10(fit.i.amplitude / fit.q.amplitude)),
+        ("thd_i_pct", fit.i.thd_pct),
+        ("thd_q_pct", fit.q.thd_pct),
+        ("freq_mhz", fit.freq_hz * 1e-6),
+        ("off_ab_mv", time_mean(t[window], ab[window]) * 1e3),
+        ("off_mn_mv", time_mean(t[window], mn[window]) * 1e3),
+    ]
+
+
+def ring_bench(folder, name):
+    """Run benches/NAME.sp at the seed code and the corner's temperature and supply."""
+    code = ring.seed_code(folder)
+    temp, vdd = ring.corner()
+    ring.simulate(folder, name, ring.bench_deck(name, f"{name}.sp", code, temp, vdd))
+    log = Path(folder) / f"{name}.log"
+    if name == "osc_noservo":
+        figures = noservo_figures(folder, name)
+    else:
+        figures = post.startup(folder, log=log.name, deck=f"{name}.sp")
+    return [("code", code)] + ring.deck_figures(log) + figures
+
+
+# ENTRY
+
+def main(argv):
+    if len(argv) == 2 and argv[1] == "op-check":
+        try:
+            solved = check_operating_points(post.run_dir() / "run.log")
+        except MeasureError as error:
+            print(f"error: if_spread: {error}", file=sys.stderr)
+            return 1
+        print(f"operating_points = {solved}")
+        return 0
+    benches = {"noservo": "osc_noservo", "startup-offset": "startup_offset"}
+    if len(argv) == 2 and argv[1] in benches:
+        try:
+            figures = ring_bench(post.run_dir(), benches[argv[1]])
+        except MeasureError as error:
+            print(f"error: {argv[1]}: {error}", file=sys.stderr)
+            return 1
+        for name, value in figures:
+            print(f"{name} = {value:.6g}")
+        return 0
+    print("usage: python3 -m tabby_quad.mc {op-check,noservo,startup-offset}", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,232 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import quadrature
+import records
+from tabby_quad import mc
+from tabby_quad.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+# OPERATING POINTS
+
+def test_three_solved_operating_points_pass():
+    assert mc.check_operating_points(CASES / "op_three_log.txt") == 3
+
+
+def test_transient_fallback_fails():
+    with pytest.raises(MeasureError, match="fell back"):
+        mc.check_operating_points(CASES / "op_fallback_log.txt")
+
+
+def test_missing_operating_point_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("No. of Data Rows : 1\nNo. of Data Rows : 1\n")
+    with pytest.raises(MeasureError, match="2 operating points"):
+        mc.check_operating_points(log)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        mc.check_operating_points(tmp_path / "run.log")
+
+
+# VALUES.CSV
+
+def test_samples_come_back_in_sample_order():
+    rows = mc.read_values(CASES / "mc_values.csv")
+    assert mc.samples(rows, "trim_step_mc") == [1.38, 1.41, 1.45]
+    assert mc.nominal(rows, "freq_code0", "fast_hot") == pytest.approx(0.9982)
+    assert mc.nominal(rows, "if_c16_mc", "tt, sigma/mean of 2 samples") == pytest.approx(0.0141)
+
+
+def test_a_missing_sample_fails():
+    rows = mc.read_values(CASES / "mc_values_gap.csv")
+    with pytest.raises(MeasureError, match="lacks samples"):
+        mc.samples(rows, "trim_step_mc")
+
+
+def test_a_garbled_value_fails():
+    with pytest.raises(MeasureError, match="n/a"):
+        mc.read_values(CASES / "mc_values_garbled.csv")
+
+
+def test_other_columns_fail():
+    with pytest.raises(MeasureError, match="columns"):
+        mc.read_values(CASES / "mc_values_columns.csv")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        mc.read_values(tmp_path / "values.csv")
+
+
+def test_missing_row_and_corner_fail():
+    rows = mc.read_values(CASES / "mc_values.csv")
+    with pytest.raises(MeasureError, match="not in the record"):
+        mc.samples(rows, "if1_c0")
+    with pytest.raises(MeasureError, match="no samples at slow_cold"):
+        mc.samples(rows, "trim_step_mc", corner="slow_cold")
+    with pytest.raises(MeasureError, match="no value at tt"):
+        mc.nominal(rows, "freq_code0", "tt")
+
+
+# STATISTICS
+
+def test_mean_and_sample_sigma():
+    mean, sigma = mc.mean_sigma([1.0, 2.0, 3.0, 4.0])
+    assert mean == pytest.approx(2.5)
+    assert sigma == pytest.approx(math.sqrt(5.0 / 3.0))
+
+
+def test_one_sample_has_no_spread():
+    with pytest.raises(MeasureError):
+        mc.mean_sigma([1.0])
+
+
+def test_sigma_in_percent_of_mean():
+    assert mc.sigma_pct([15.15, 14.85]) == pytest.approx(100 * math.sqrt(2 * 0.15 ** 2) / 15.0)
+
+
+def test_ratio_spread_in_both_orders():
+    first, second = [15.15, 14.85], [15.0, 15.0]
+    assert mc.ratio_sigma_pct(first, second) == pytest.approx(1.41421, rel=1e-4)
+    assert mc.ratio_sigma_pct(second, first) == pytest.approx(1.41421, rel=2e-3)
+
+
+def test_equal_shift_of_both_stages_leaves_no_ratio_spread():
+    assert mc.ratio_sigma_pct([14.0, 16.0], [14.0, 16.0]) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_unequal_sample_counts_fail():
+    with pytest.raises(MeasureError, match="3 samples against 2"):
+        mc.ratio_sigma_pct([1.0, 2.0, 3.0], [1.0, 2.0])
+
+
+def test_geometric_mean():
+    assert mc.geometric_mean([4.0, 9.0], [1.0, 4.0]) == pytest.approx([2.0, 6.0])
+    with pytest.raises(MeasureError):
+        mc.geometric_mean([4.0], [0.0])
+
+
+@pytest.mark.parametrize("values, answer", [
+    ([1.38, 1.45, 1.41], (1.45, 2, 2)),
+    ([1.41, 1.45, 1.38], (1.45, 2, 2)),
+    ([1.45, 1.38, 1.39], (1.45, 1, 1)),
+    ([1.39, 1.38, 1.45], (1.45, 3, 1)),
+])
+def test_largest_step_and_count_in_both_orders(values, answer):
+    assert mc.steps_over(values) == answer
+
+
+def test_a_step_at_the_limit_is_not_over():
+    assert mc.steps_over([1.4, 1.3]) == (1.4, 1, 0)
+
+
+def test_no_steps_fail():
+    with pytest.raises(MeasureError):
+        mc.steps_over([])
+
+
+# TRIM MARGINS
+
+def test_fast_margin():
+    # code 0 at 0.9982 MHz: a part 1.18 % faster still lands at +1 %
+    assert mc.fast_margin_pct(0.9982e6) == pytest.approx(100 * (1.01 / 0.9982 - 1))
+    assert mc.fast_margin_pct(1.02e6) < 0
+
+
+def test_slow_margin():
+    assert mc.slow_margin_pct(1.015e6) == pytest.approx(100 * (1 - 0.99 / 1.015))
+    assert mc.slow_margin_pct(0.98e6) < 0
+
+
+def test_margins_reject_no_frequency():
+    with pytest.raises(MeasureError):
+        mc.fast_margin_pct(0.0)
+    with pytest.raises(MeasureError):
+        mc.slow_margin_pct(-1.0)
+
+
+def test_deviations_from_the_mean():
+    assert mc.deviations_pct([0.99, 1.01]) == pytest.approx([-1.0, 1.0])
+
+
+def test_shares_tell_fast_from_slow():
+    deviations = [-3.0, -2.0, 0.4, 2.0]
+    assert mc.share_fast(deviations, 1.0) == pytest.approx(0.75)
+    assert mc.share_slow(deviations, 1.0) == pytest.approx(0.5)
+    assert mc.share_slow(deviations, 2.5) == pytest.approx(0.75)
+
+
+def test_a_sample_on_the_margin_is_inside():
+    assert mc.share_fast([1.0, 1.5], 1.0) == pytest.approx(0.5)
+    assert mc.share_slow([-1.0, -1.5], 1.0) == pytest.approx(0.5)
+
+
+def test_no_samples_share_fails():
+    with pytest.raises(MeasureError):
+        mc.share_fast([], 1.0)
+    with pytest.raises(MeasureError):
+        mc.share_slow([], 1.0)
+
+
+# RING WITHOUT SERVOS
+
+def noservo_run(folder, case, offset_ab=0.004, offset_mn=-0.001):
+    t, vi, vq = quadrature.record(case)
+    ones = np.ones_like(t)
+    vectors = {
+        "time": t,
+        "v(ip)": 1.4 + 0.5 * vi, "v(in)": 1.4 - 0.5 * vi,
+        "v(qp)": 1.4 + 0.5 * vq, "v(qn)": 1.4 - 0.5 * vq,
+        "v(xdut.a)": 2.2 + offset_ab * ones + 2.5 * vi, "v(xdut.b)": 2.2 * ones - 2.5 * vi,
+        "v(xdut.m)": 2.2 + offset_mn * ones + 2.5 * vq, "v(xdut.n)": 2.2 * ones - 2.5 * vq,
+    }
+    records.write_raw(Path(folder) / "osc_noservo.raw", vectors)
+
+
+def figures(results):
+    return dict(results)
+
+
+@pytest.mark.parametrize("case, phase", [("lead_0p3", 0.3), ("lag_0p3", -0.3)])
+def test_noservo_phase_error_in_both_orders(tmp_path, case, phase):
+    noservo_run(tmp_path, case)
+    result = figures(mc.noservo_figures(tmp_path))
+    assert result["phase_err_deg"] == pytest.approx(phase, abs=0.01)
+    assert result["freq_mhz"] == pytest.approx(1.0, abs=1e-4)
+    assert result["amp_match_db"] == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("case, match", [("q_half", 6.0206), ("i_half", -6.0206)])
+def test_noservo_amplitude_match_in_both_orders(tmp_path, case, match):
+    noservo_run(tmp_path, case)
+    result = figures(mc.noservo_figures(tmp_path))
+    assert result["amp_match_db"] == pytest.approx(match, abs=0.01)
+
+
+def test_noservo_node_pair_offsets(tmp_path):
+    noservo_run(tmp_path, "lead_0p3", offset_ab=0.004, offset_mn=-0.001)
+    result = figures(mc.noservo_figures(tmp_path))
+    # the record's own +/-2 mV output offsets reach each pair five times over
+    assert result["off_ab_mv"] == pytest.approx(4.0 + 10.0, abs=0.02)
+    assert result["off_mn_mv"] == pytest.approx(-1.0 - 10.0, abs=0.02)
+
+
+def test_noservo_without_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        mc.noservo_figures(tmp_path)
+
+
+def test_noservo_without_pair_vectors_fails(tmp_path):
+    t, vi, vq = quadrature.record("lead_0p3")
+    records.write_raw(tmp_path / "osc_noservo.raw", {
+        "time": t, "v(ip)": vi, "v(in)": 0 * vi, "v(qp)": vq, "v(qn)": 0 * vq})
+    with pytest.raises(MeasureError, match="xdut.a"):
+        mc.noservo_figures(tmp_path)
