@@ -109,3 +109,35 @@ crossings: extracted
 
 clean:
 	rm -rf build
+
+# Mismatch and code-end records outside CI, recorded in doc/mc.md: I_F and the code
+# step over 50 samples, codes 0 and 31 closed loop at each process, the ring node
+# pair offsets without servos and the offsets planted from them, 10 closed-loop
+# samples, start-up with the planted offsets, the ring without servos and start-up
+# under mismatch. Seeds are signoff's fixed ones. A missed row fails signoff sim;
+# the other runs still go on, the report reads every record, and the target fails
+# at the end.
+MC := sweeps/mc.toml
+MC_JOBS := 3
+
+.PHONY: mc
+mc: extracted
+	@mkdir -p build/mc; failed=""; \
+	for run in \
+	  "if_spread idac if_spread --corner tt --samples 50 -j $(MC_JOBS)" \
+	  "codes codes --corner tt,slow_cold,fast_hot --samples 0 -j $(MC_JOBS)" \
+	  "offset_op offset_op --corner tt --samples 50 -j $(MC_JOBS)" \
+	  "plant_op plant_op --corner tt --samples 0 -j 1" \
+	  "osc osc --corner tt --samples 10 -j $(MC_JOBS)" \
+	  "startup_offset startup_offset --corner tt --samples 0 -j 1" \
+	  "osc_noservo osc_noservo --corner tt --samples 3 -j $(MC_JOBS)" \
+	  "startup startup --corner tt --samples 3 -j $(MC_JOBS)"; do \
+	  set -- $$run; name=$$1; shift; \
+	  echo "signoff sim $(MC) $$* --out build/mc/$$name"; \
+	  start=$$(date +%s); \
+	  signoff sim $(MC) "$$@" --out build/mc/$$name > build/mc/$$name.txt 2>&1 || failed="$$failed $$name"; \
+	  cat build/mc/$$name.txt; \
+	  echo "$$name: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	$(PYTHON) -m tabby_quad.mc report build/mc || failed="$$failed report"; \
+	test -z "$$failed" || { echo "mc runs with a missed row or a failed run:$$failed"; exit 1; }

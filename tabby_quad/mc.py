@@ -47,7 +47,7 @@ def check_operating_points(log, expected=OPERATING_POINTS):
 # VALUES.CSV
 
 def read_values(path):
-    """Rows of a values.csv as {row: {(corner, sample): value}}; sample is None for a statistic."""
+    """Rows of a values.csv as {row: {(corner, sample): [values]}}; sample is None for a statistic."""
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
@@ -66,28 +66,37 @@ def read_values(path):
             where = (line["where"] or "").strip()
             sample = SAMPLE.match(where)
             key = (sample.group(1), int(sample.group(2))) if sample else (where, None)
-            rows.setdefault(line["row"], {})[key] = value
+            rows.setdefault(line["row"], {}).setdefault(key, []).append(value)
     return rows
 
 
-def samples(rows, name, corner="tt"):
-    """The per-sample values of one row at one corner, in sample order."""
+def samples(rows, name, corner="tt", per_sample=1):
+    """The values of one row at one corner in sample order, a tuple a sample if per_sample > 1."""
     if name not in rows:
         raise MeasureError(f"row {name} is not in the record")
-    found = {sample: value for (where, sample), value in rows[name].items()
+    found = {sample: values for (where, sample), values in rows[name].items()
              if where == corner and sample is not None}
     if not found:
         raise MeasureError(f"row {name} has no samples at {corner}")
     numbers = sorted(found)
     if numbers != list(range(1, len(numbers) + 1)):
         raise MeasureError(f"row {name} lacks samples at {corner}: has {numbers}")
-    return [found[n] for n in numbers]
+    for number in numbers:
+        if len(found[number]) != per_sample:
+            raise MeasureError(f"row {name} has {len(found[number])} values at {corner} sample {number}, "
+                               f"expected {per_sample}")
+    if per_sample == 1:
+        return [found[n][0] for n in numbers]
+    return [tuple(found[n]) for n in numbers]
 
 
-def nominal(rows, name, corner):
+def nominal(rows, name, corner, per_sample=1):
     if name not in rows or (corner, None) not in rows[name]:
         raise MeasureError(f"row {name} has no value at {corner}")
-    return rows[name][(corner, None)]
+    values = rows[name][(corner, None)]
+    if len(values) != per_sample:
+        raise MeasureError(f"row {name} has {len(values)} values at {corner}, expected {per_sample}")
+    return values[0] if per_sample == 1 else tuple(values)
 
 
 # STATISTICS
@@ -226,6 +235,130 @@ def ring_bench(folder, name):
     return [("code", code)] + ring.deck_figures(log) + figures
 
 
+# REPORT
+
+def spread_line(label, values, unit, relative=True):
+    mean, sigma = mean_sigma(values)
+    share = f" ({100 * sigma / mean:.3g} %)" if relative else ""
+    return (f"{label}: mean {mean:.4g} {unit}, sigma {sigma:.3g} {unit}{share}, "
+            f"{min(values):.4g} to {max(values):.4g}, {len(values)} samples")
+
+
+def if_spread_report(rows):
+    lines = []
+    for code in (0, 16, 31):
+        for stage in (1, 2):
+            lines.append(spread_line(f"I_F stage {stage} code {code}", samples(rows, f"if{stage}_c{code}"), "uA"))
+    first, second = samples(rows, "if1_c16"), samples(rows, "if2_c16")
+    lines.append(f"if1/if2 at code 16: sigma {ratio_sigma_pct(first, second):.3g} %")
+    lines.append(f"geometric mean of if1 and if2 at code 16: sigma {sigma_pct(geometric_mean(first, second)):.3g} %")
+    largest, sample, over = steps_over(samples(rows, "trim_step_mc"))
+    lines.append(f"largest code step {largest:.4g} % (sample {sample}), {over} of "
+                 f"{len(samples(rows, 'trim_step_mc'))} samples above {STEP_LIMIT_PCT} %")
+    lines.append(f"code 0 against mid-code: worst {max(samples(rows, 'trim_low_mc')):.4g} %; "
+                 f"code 31: worst {min(samples(rows, 'trim_high_mc')):.4g} %")
+    return lines
+
+
+def margins(codes_rows):
+    return (fast_margin_pct(nominal(codes_rows, "freq_code0", "fast_hot") * 1e6),
+            slow_margin_pct(nominal(codes_rows, "freq_code31", "slow_cold") * 1e6))
+
+
+def codes_report(codes_rows, if_rows):
+    lines = []
+    for corner in ("tt", "slow_cold", "fast_hot"):
+        low = nominal(codes_rows, "freq_code0", corner)
+        high = nominal(codes_rows, "freq_code31", corner)
+        lines.append(f"{corner} at 27 C, 3.3 V: code 0 {low:.5f} MHz ({100 * (low - 1):+.2f} %), "
+                     f"code 31 {high:.5f} MHz ({100 * (high - 1):+.2f} %)")
+    fast, slow = margins(codes_rows)
+    deviations = deviations_pct(geometric_mean(samples(if_rows, "if1_c16"), samples(if_rows, "if2_c16")))
+    lines.append(f"fast margin (fast_hot, code 0) {fast:.3g} %: {100 * share_fast(deviations, fast):.0f} % "
+                 f"of {len(deviations)} I_F samples inside")
+    lines.append(f"slow margin (slow_cold, code 31) {slow:.3g} %: {100 * share_slow(deviations, slow):.0f} % "
+                 f"of {len(deviations)} I_F samples inside")
+    return lines
+
+
+def osc_report(rows):
+    lines = []
+    phase = samples(rows, "phase_err_osc_mc")
+    amplitude = samples(rows, "amplitude_osc_mc", per_sample=2)
+    thd = samples(rows, "thd_osc_mc", per_sample=2)
+    freq = samples(rows, "freq_osc_mc")
+    for k, (p, a, h, f) in enumerate(zip(phase, amplitude, thd, freq), 1):
+        lines.append(f"sample {k}: phase error {p:+.4f} deg, {a[0]:.2f} / {a[1]:.2f} mVpp, "
+                     f"THD {h[0]:.3f} / {h[1]:.3f} %, {f:.5f} MHz")
+    lines.append(spread_line("phase error", phase, "deg", relative=False))
+    lines.append(spread_line("amplitude I", [a[0] for a in amplitude], "mVpp"))
+    lines.append(spread_line("amplitude Q", [a[1] for a in amplitude], "mVpp"))
+    lines.append(spread_line("THD I", [h[0] for h in thd], "%"))
+    lines.append(spread_line("THD Q", [h[1] for h in thd], "%"))
+    lines.append(spread_line("frequency", freq, "MHz"))
+    return lines
+
+
+def offsets_report(offset_rows, plant_rows):
+    lines = []
+    for pair in ("ab", "mn"):
+        values = samples(offset_rows, f"offset_{pair}")
+        mean, sigma = mean_sigma(values)
+        planted = nominal(plant_rows, f"plant_{pair}", "tt")
+        lines.append(f"pair {pair} without servos: mean {mean:+.3g} mV, sigma {sigma:.3g} mV, 3 sigma {3 * sigma:.3g} mV; "
+                     f"planted {planted:+.4g} mV")
+    return lines
+
+
+def startup_report(rows, name, per_sample=True):
+    if per_sample:
+        times = samples(rows, name, per_sample=2)
+    else:
+        times = [nominal(rows, name, "tt", per_sample=2)]
+    return [f"{name} sample {k}: ramp {ramp:.1f} us, en {enable:.1f} us" if per_sample
+            else f"{name}: ramp {ramp:.1f} us, en {enable:.1f} us"
+            for k, (ramp, enable) in enumerate(times, 1)]
+
+
+def noservo_report(rows):
+    names = ("noservo_phase_err", "noservo_amp_match", "noservo_offset_ab", "noservo_offset_mn")
+    columns = [samples(rows, name) for name in names]
+    return [f"sample {k}: phase error {p:+.4f} deg, amplitude match {a:+.4f} dB, a-b {ab:+.2f} mV, m-n {mn:+.2f} mV"
+            for k, (p, a, ab, mn) in enumerate(zip(*columns), 1)]
+
+
+def report(root):
+    """Every section of the record under ROOT; a missing or unreadable one is an error."""
+    root = Path(root)
+    values = {}
+
+    def record(name):
+        if name not in values:
+            values[name] = read_values(root / name / "spec" / "values.csv")
+        return values[name]
+
+    sections = [
+        ("I_F spread and code step (if_spread)", lambda: if_spread_report(record("if_spread"))),
+        ("codes 0 and 31 and trim margins (codes)", lambda: codes_report(record("codes"), record("if_spread"))),
+        ("node pair offsets without servos (offset_op, plant_op)",
+         lambda: offsets_report(record("offset_op"), record("plant_op"))),
+        ("closed loop under mismatch (osc)", lambda: osc_report(record("osc"))),
+        ("start-up with planted offsets (startup_offset)",
+         lambda: startup_report(record("startup_offset"), "startup_offset", per_sample=False)),
+        ("ring without servos (osc_noservo)", lambda: noservo_report(record("osc_noservo"))),
+        ("start-up under mismatch (startup)", lambda: startup_report(record("startup"), "startup_mc")),
+    ]
+    lines, errors = [], []
+    for title, make in sections:
+        lines.append(f"{title}")
+        try:
+            lines += [f"  {line}" for line in make()]
+        except MeasureError as error:
+            lines.append(f"  error: {error}")
+            errors.append(title)
+    return lines, errors
+
+
 # ENTRY
 
 def main(argv):
@@ -247,7 +380,14 @@ def main(argv):
         for name, value in figures:
             print(f"{name} = {value:.6g}")
         return 0
-    print("usage: python3 -m tabby_quad.mc {op-check,noservo,startup-offset}", file=sys.stderr)
+    if len(argv) == 3 and argv[1] == "report":
+        lines, errors = report(argv[2])
+        print("\n".join(lines))
+        if errors:
+            print(f"error: {len(errors)} of the records cannot be read", file=sys.stderr)
+            return 1
+        return 0
+    print("usage: python3 -m tabby_quad.mc {op-check,noservo,startup-offset,report ROOT}", file=sys.stderr)
     return 2
 
 

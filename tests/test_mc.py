@@ -230,3 +230,68 @@ def test_noservo_without_pair_vectors_fails(tmp_path):
         "time": t, "v(ip)": vi, "v(in)": 0 * vi, "v(qp)": vq, "v(qn)": 0 * vq})
     with pytest.raises(MeasureError, match="xdut.a"):
         mc.noservo_figures(tmp_path)
+
+
+# REPORT
+
+def write_values(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["row,where,value,unit,netlist"]
+    for name, where, value in rows:
+        lines.append(f"{name},{where},{value},x,schematic")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def if_rows(first, second):
+    rows = []
+    for k, (a, b) in enumerate(zip(first, second), 1):
+        for code, scale in ((0, 57 / 73), (16, 1.0), (31, 88 / 73)):
+            rows += [(f"if1_c{code}", f"tt sample {k}", a * scale), (f"if2_c{code}", f"tt sample {k}", b * scale)]
+        rows += [("trim_step_mc", f"tt sample {k}", (1.38, 1.45, 1.41)[k - 1]),
+                 ("trim_low_mc", f"tt sample {k}", -21.0 - 0.01 * k),
+                 ("trim_high_mc", f"tt sample {k}", 21.0 + 0.01 * k)]
+    return rows
+
+
+def test_report_of_if_spread_and_margins(tmp_path):
+    # geometric means 15.15, 14.85 and 15.0: +1 %, -1 % and 0 about their mean
+    write_values(tmp_path / "if_spread" / "spec" / "values.csv",
+                 if_rows([15.15, 14.85, 15.0], [15.15, 14.85, 15.0]))
+    codes = [("freq_code0", corner, f0) for corner, f0 in (("tt", 0.81), ("slow_cold", 0.67), ("fast_hot", 1.0))]
+    codes += [("freq_code31", corner, f31) for corner, f31 in (("tt", 1.22), ("slow_cold", 1.005), ("fast_hot", 1.5))]
+    write_values(tmp_path / "codes" / "spec" / "values.csv", codes)
+    lines, errors = mc.report(tmp_path)
+    text = "\n".join(lines)
+    assert "if1/if2 at code 16: sigma 0 %" in text
+    assert "largest code step 1.45 % (sample 2), 2 of 3 samples above 1.4 %" in text
+    assert "code 0 against mid-code: worst -21.01 %; code 31: worst 21.01 %" in text
+    # fast: code 0 at 1.000 MHz leaves 1 %, so the +1 % sample sits on it; slow: 1 - 0.99/1.005
+    assert "fast margin (fast_hot, code 0) 1 %: 100 % of 3 I_F samples inside" in text
+    assert "slow margin (slow_cold, code 31) 1.49 %: 100 % of 3 I_F samples inside" in text
+    assert len(errors) == 5
+
+
+def test_report_shares_tell_fast_from_slow(tmp_path):
+    # +2 %, -0.5 % and -1.5 % samples against a fast margin of 1 % and a slow one of 1.49 %
+    first = [15.0 * 1.02, 15.0 * 0.995, 15.0 * 0.985]
+    mean = sum(first) / 3
+    write_values(tmp_path / "if_spread" / "spec" / "values.csv", if_rows(first, first))
+    codes = [("freq_code0", c, 1.0) for c in ("tt", "slow_cold", "fast_hot")]
+    codes += [("freq_code31", c, 1.005) for c in ("tt", "slow_cold", "fast_hot")]
+    write_values(tmp_path / "codes" / "spec" / "values.csv", codes)
+    text = "\n".join(mc.report(tmp_path)[0])
+    deviations = [100 * (v / mean - 1) for v in first]
+    assert sum(d <= 1.0 for d in deviations) == 2 and sum(d >= -1.4925 for d in deviations) == 2
+    assert "fast margin (fast_hot, code 0) 1 %: 67 % of 3 I_F samples inside" in text
+    assert "slow margin (slow_cold, code 31) 1.49 %: 67 % of 3 I_F samples inside" in text
+
+
+def test_report_without_records_fails_every_section(tmp_path):
+    lines, errors = mc.report(tmp_path)
+    assert len(errors) == 7
+    assert all("missing" in line for line in lines if "error" in line)
+
+
+def test_report_entry_fails_on_missing_records(tmp_path, capsys):
+    assert mc.main(["mc", "report", str(tmp_path)]) == 1
+    assert mc.main(["mc", "nothing"]) == 2
