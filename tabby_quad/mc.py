@@ -1,8 +1,9 @@
 """Statistics of the mismatch and code-end records of make mc.
 
-`python3 -m tabby_quad.mc op-check` is the post of the if_spread deck.
-`python3 -m tabby_quad.mc report OUT...` reads the values.csv that signoff sim
-left in each OUT folder and prints the figures of doc/mc.md.
+`python3 -m tabby_quad.mc op-check` is the post of the if_spread deck; `noservo`
+and `startup-offset` are the command benches of the ring without servos and of
+start-up with planted offsets. `python3 -m tabby_quad.mc report ROOT` reads the
+values.csv that each run of make mc left under ROOT and prints doc/mc.md's figures.
 """
 
 import csv

@@ -2,10 +2,10 @@
 
 `python3 -m tabby_quad.ring trim` prints code and freq_err_pct at 27 C and 3.3 V;
 `drift` trims the same way, then runs the held code at the corner's temperature
-and supply and prints freq_dev_pct. `codes` runs codes 0 and 31 closed loop at
-27 C and 3.3 V and prints their frequencies, the ends of the trim range. `osc`, `startup` and `agc` trim the same way,
-run their own deck of benches/ at the corner's temperature and supply with that
-code, and print its figures.
+and supply and prints freq_dev_pct. `codes` runs the ends of the code range,
+codes 0 and 31, closed loop at 27 C and 3.3 V and prints their frequencies.
+`osc`, `startup` and `agc` trim the same way, run their own deck of benches/ at
+the corner's temperature and supply with that code, and print its figures.
 """
 
 import os

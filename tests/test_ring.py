@@ -148,3 +148,40 @@ def test_drawn_core_stays_whole_under_mismatch(corner_files, monkeypatch):
 def test_schematic_core_is_included_as_it_is(corner_files, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(corner_files))
     assert ring.cells_include() == f".include {corner_files / 'cells.spice'}"
+
+
+# CODE RANGE ENDS
+
+def test_code_ends_run_codes_0_and_31_at_the_trim_conditions(tmp_path, monkeypatch):
+    runs = []
+
+    def frequency(folder, code, temp, vdd):
+        runs.append((code, temp, vdd))
+        return {0: 0.99e6, 31: 1.02e6}[code]
+
+    monkeypatch.setattr(ring, "closed_loop_freq", frequency)
+    figures = dict(ring.code_ends(tmp_path))
+    assert runs == [(0, 27.0, 3.3), (31, 27.0, 3.3)]
+    assert figures["freq_c0_mhz"] == pytest.approx(0.99)
+    assert figures["err_c0_pct"] == pytest.approx(-1.0)
+    assert figures["freq_c31_mhz"] == pytest.approx(1.02)
+    assert figures["err_c31_pct"] == pytest.approx(2.0)
+
+
+def test_code_ends_print_no_code(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(ring, "closed_loop_freq", lambda folder, code, temp, vdd: 1e6 + code * 1e3)
+    assert ring.main(["ring", "codes"]) == 0
+    out = capsys.readouterr().out
+    assert "code =" not in out
+    assert "freq_c31_mhz = 1.031" in out
+
+
+def test_code_ends_fail_with_their_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def failed(folder, code, temp, vdd):
+        raise ring.MeasureError("ngspice failed")
+
+    monkeypatch.setattr(ring, "closed_loop_freq", failed)
+    assert ring.main(["ring", "codes"]) == 1
