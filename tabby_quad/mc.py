@@ -223,6 +223,22 @@ def noservo_figures(folder, name="osc_noservo"):
     ]
 
 
+RESIDUAL_WINDOW_S = 20e-6   # end of each start-up record
+
+
+def startup_residuals(folder, window=RESIDUAL_WINDOW_S):
+    """Node pair offsets over the last WINDOW of both start-up cases, ramp first."""
+    figures = []
+    for case in ("ramp", "en"):
+        vectors = read_raw(Path(folder) / f"startup_{case}.raw")
+        t = post.vector(vectors, "time")
+        keep = t >= t[-1] - window
+        for first, second in (("a", "b"), ("m", "n")):
+            pair = post.vector(vectors, f"v(xdut.{first})") - post.vector(vectors, f"v(xdut.{second})")
+            figures.append((f"residual_{first}{second}_mv", time_mean(t[keep], pair[keep]) * 1e3))
+    return figures
+
+
 def ring_bench(folder, name):
     """Run benches/NAME.sp at the seed code and the corner's temperature and supply."""
     code = ring.seed_code(folder)
@@ -232,7 +248,7 @@ def ring_bench(folder, name):
     if name == "osc_noservo":
         figures = noservo_figures(folder, name)
     else:
-        figures = post.startup(folder, log=log.name, deck=f"{name}.sp")
+        figures = post.startup(folder, log=log.name, deck=f"{name}.sp") + startup_residuals(folder)
     return [("code", code)] + ring.deck_figures(log) + figures
 
 

@@ -295,3 +295,32 @@ def test_report_without_records_fails_every_section(tmp_path):
 def test_report_entry_fails_on_missing_records(tmp_path, capsys):
     assert mc.main(["mc", "report", str(tmp_path)]) == 1
     assert mc.main(["mc", "nothing"]) == 2
+
+
+# START-UP RESIDUALS
+
+def startup_records(folder, final_ab=(0.0005, -0.0002), final_mn=(-0.001, 0.0003)):
+    t = np.linspace(0.0, 200e-6, 20001)
+    for case, ab, mn in zip(("ramp", "en"), final_ab, final_mn):
+        decay = np.exp(-t / 20e-6)
+        ring = 0.01 * np.sin(2 * np.pi * 1e6 * t)
+        records.write_raw(Path(folder) / f"startup_{case}.raw", {
+            "time": t,
+            "v(xdut.a)": 2.0 + ab + 0.06 * decay + ring, "v(xdut.b)": 2.0 - ring,
+            "v(xdut.m)": 2.0 + mn - 0.06 * decay + ring, "v(xdut.n)": 2.0 - ring,
+        })
+
+
+def test_startup_residuals_ramp_first(tmp_path):
+    startup_records(tmp_path)
+    result = mc.startup_residuals(tmp_path)
+    assert [name for name, _ in result] == ["residual_ab_mv", "residual_mn_mv"] * 2
+    # 60 mV decaying at 20 us leaves about 0.003 mV over the last 20 us
+    assert [value for _, value in result] == pytest.approx([0.5, -1.0, -0.2, 0.3], abs=0.01)
+
+
+def test_startup_residuals_without_a_case_fail(tmp_path):
+    startup_records(tmp_path)
+    (tmp_path / "startup_en.raw").unlink()
+    with pytest.raises(MeasureError):
+        mc.startup_residuals(tmp_path)
