@@ -16,6 +16,7 @@ Each entry gives what failed, the cause and the fix.
 - **ipf 5.33 uA against 5 uA.** The hand-calculated delta-V_BE resistor ignored base current and the rppd head resistance. Fix: lengthened from 106 um to 113 um, giving 5.005 uA at tt (bias, schematic).
 - **Code step over 1.4 % under mismatch.** The nominal step was 1/72.5 = 1.379 %, and unit mismatch adds about 0.09 % sigma at the MSB transition, so 5 mismatch samples at tt gave 1.43 to 1.50 %. First attempt: 58 fixed units and 1.2 x 28 um units (four times the area), 29 of 50 samples over 1.4 %, largest 1.54 %. Second: 0.6 x 56 um units, so V_ov doubles and gm/I halves at the same area, 17 of 50 over. Third: 0.85 x 79 um units, 9 of 50 over, largest 1.43 % (idac bench, 50 samples at tt each, schematic). More fixed units would leave the process extremes outside the code range, so this stays open (trim_step_mismatch).
 - **Trim range centred with almost nothing to spare.** With 58 fixed units the range 89/58 = 1.534 covers a corner spread of 1.522 (closed-loop trim runs at 27 C, 3.3 V, schematic): fast_hot needs code 0.5 and slow_cold code 31.1 before centring. The ipf output went from 3.9 um to 3.91 um wide to share the margin. The spread is set by the kit's +/-10 % rppd and cap_cmim corners, which the code range of a 5-bit binary trim with steps of at most 1.4 % can only just cover.
+- **I_F spreads 1.8 % sigma, more than the fast end of the trim range allows.** Over 50 mismatch samples at tt, I_F at code 16 in the ring spreads 1.79 % sigma (bias cell and mirror as schematics), and both stages move together (if1/if2 sigma 0.056 %), so nearly all of it comes from the bias cell's PTAT current, which the 9:81 delta-V_BE arrays hold near 1.6 % by hand. At fast_hot's process and passives code 0 runs at -0.18 % (codes 0 and 31 at 27 C and 3.3 V, extracted core), which leaves a part 1.19 % faster than nominal, and only 72 % of the I_F samples are inside that; at slow_cold's, code 31 at +1.17 % leaves 2.14 % and 90 % (make mc, doc/mc.md). Not fixed: the trim range needs more reach on both sides (a sixth code bit, since fewer fixed units would raise the code step that trim_step_mismatch already misses), or the PTAT cell needs the larger arrays back at twice the transient time (trim_yield).
 - **16:144 delta-V_BE arrays doubled the ring transients.** 120 more npn13G2 took the osc transient from about 114 s to 227 s at tt. Fix: 9:81 arrays, 1.6 % sigma of delta V_BE by hand instead of 1.2 %.
 - **V_BE/R loop without phase margin.** The Tian probe gave -2.4 degrees at 269 MHz at tt, because vbegate carried only device parasitics. The gear transients at 10 ns had hidden it. Fix: 1 pF cap_cmim on vbegate, 88 degrees at 4.6 MHz (loops bench, every corner).
 - **Servo margin in the ring 40 to 44 degrees.** The ring's DC gain couples the two servos, and the 80 kHz input filter took 11 to 14 degrees at crossover. Fix: 250 kohm filter resistors (160 kHz), 50 to 52 degrees (servo_ring bench at tt and fast_hot).
@@ -47,6 +48,7 @@ Each entry gives what failed, the cause and the fix.
 - **Mismatch samples of the ring lost their operating point on the extracted core.** Sample 30 of the 50-sample ol run at tt hung in source stepping after "The temperature limiting function received NaN", the failure that selft=0 had cured on the schematic: Magic's netlist keeps no instance parameter, so every drawn npn13G2 ran with the kit's default selft=1. Fix: `make extracted` writes Magic's netlist with selft=0 added to each npn13G2 and nothing else changed, and signoff simulates that file (its `extracted` key), after checking it against the schematic and Magic's capacitance.
 - **slow_cold could not trim on the extracted core.** The drawn core's capacitance slowed the ring by about 2 % (open-loop f180 at code 16 and tt: 1.0034 MHz extracted, 1.0235 MHz schematic), and the schematic left under a tenth of a code at slow_cold, so code 31 gave -1.55 % there (trim at slow_cold, extracted core, commit 35b4790). Fix: the five ipf output units of tq_bias went from 3.91 to 4.03 um, about 3 % more I_F. Trim then gives code 14 at -0.17 % (tt), code 30 at +0.09 % (slow_cold) and code 0 at -0.18 % (fast_hot), from `signoff sim signoff/tabby_quad.toml trim --corner tt,slow_cold,fast_hot` on the extracted core. That leaves a part about 2.2 % slower or 1.2 % faster than nominal still trimmable at the two extremes.
 - **The 50-sample ol run took 53 CPU-minutes on the extracted core.** Each sample's three operating points went through dynamic gmin stepping from the tt nodesets, about 27 s each, where Newton from no nodeset converged in 8 s. Fix: the ol deck takes no nodesets. The same 50 samples gave the same figures to the printed digit in 31 CPU-minutes (ol at tt, extracted core).
+- **One of ten closed-loop mismatch samples misses THD.** Sample 8 of the osc bench under mismatch gave 1.04 / 1.11 % THD on I / Q and +0.313 deg of phase error, and the ten samples spread 0.164 deg sigma in phase error, about twice the ol bench's open-loop spread (osc, 10 samples at tt, extracted core, make mc). Mean THD is 0.45 to 0.52 % against 0.22 % nominal. Not fixed, and the cause is not isolated: the servos null the ring node pairs, so the next step is to find which device's offset in sample 8 is left in the gain pairs or the detector (mc_closed_loop).
 - **gain_ac bench broke when tq_gain gained adjp/adjn.** Its two instances kept the old port list, and CI did not show it because no row runs that bench. Found in the crossings run. Fix: the instances name their own follower-source nodes.
 
 ## Measurement code
@@ -56,4 +58,5 @@ Each entry gives what failed, the cause and the fix.
 - **The V_CE probe could drop devices.** A device behind a `$` comment and instances of unknown subcircuits were skipped. Fix: ngspice's comment rules, an error on unknown subcircuits, and a check against an independent npn13G2 count.
 - **Closed-loop rows ran at code 16.** At slow_cold the ring ran near 0.85 MHz and at fast_hot near 1.25 MHz. Fix: osc, startup and agc seed their code from the open-loop run at 27 C and 3.3 V of their process.
 - **Start-up noise sized from a stale 74 nV/rtHz.** Fix: sized in the deck from its own param (96.5 nV/rtHz, 36.5 nA sigma), and the bench shows the ring is off before en rises (0.38 mVpp against 98.3 at tt).
+- **The I_F bench read 14.34 uA at code 31, below code 16.** Stepping from code 16 to code 31 in one deck, Newton, gmin and source stepping all failed at code 31, and ngspice's fallback transient operating point settled the ring in a wrong state without an error. Fix: each code starts its operating point afresh (alterparam and reset), giving 17.91 uA, and the bench's post fails a run whose log shows the transient fallback or fewer than three solved operating points (if_spread at tt, schematic).
 - **The model command broke after the bench changes.** It stops with "the gain stage's phase is not a plain delay" (whole CI run of commit 5cd54ec). Not mended yet (pending, model_freq).
