@@ -81,6 +81,7 @@ Block ports follow the plan, with one change: tq_gain has two more ports, adjp a
 make bench CORNER=tt TEMP=27          # one bench at one corner (BENCH=osc by default)
 make trim                             # the 5-bit code at each corner
 make layout                           # the drawn core: GDS, DRC, LVS, extraction, picture
+make mc                               # mismatch and code-end records outside CI (doc/mc.md, over an hour)
 make test                             # pytest, then signoff run on every configuration
 ```
 
