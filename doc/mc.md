@@ -8,18 +8,18 @@ sweeps/mc.toml holds the locked corners tt, slow_cold and fast_hot, the library 
 
 ## Runs
 
-All runs were made on 2026-12-23 from this branch, at commits 342c5d8 to c82c00d. Each bench file they ran is unchanged since its run, except that the startup_offset command now also prints the residual offsets (see below). We ran the eight commands of `make mc` one at a time, in the background, sharing the 8 cores with other simulation jobs. Two of them used fewer jobs than `make mc` gives them, and we have not run `make mc` in one go.
+All runs were made on 2026-12-23 from this branch, at commits 342c5d8 to 75e33b8, and each bench file they ran is unchanged since its run. We ran the eight commands of `make mc` one at a time, in the background, sharing the 8 cores with other simulation jobs. Two of them used fewer jobs than `make mc` gives them, and we have not run `make mc` in one go.
 
 | run | command (`signoff sim sweeps/mc.toml ...`) | cores | wall time | tq_core |
 |---|---|---|---|---|
-| if_spread | `idac if_spread --corner tt --samples 50 -j 3 --out build/mc/if_spread` | 3 | 234 s | schematic (block benches) |
+| if_spread | `idac if_spread --corner tt --samples 50 -j 3 --out build/mc/if_spread` | 3 | 234 s | none (tq_idac and tq_apf schematics) |
 | codes | `codes --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/mc/codes` | 3 | 290 s | extracted, units merged |
 | offset_op | `offset_op --corner tt --samples 50 -j 3 --out build/mc/offset_op` | 3 | 139 s | extracted (Magic's netlist) |
-| plant_op | `plant_op --corner tt --samples 0 -j 1 --out build/mc/plant_op` | 1 | about 10 s | extracted |
+| plant_op | `plant_op --corner tt --samples 0 -j 1 --out build/mc/plant_op` | 1 | 22 s | extracted |
 | osc | `osc --corner tt --samples 10 -j 2 --out build/mc/osc` | 2 | 1450 s | extracted (Magic's netlist) |
-| startup_offset | `startup_offset --corner tt --samples 0 -j 1 --out build/mc/startup_offset` | 1 | 579 s | extracted, units merged |
+| startup_offset | `startup_offset --corner tt --samples 0 -j 1 --out build/mc/startup_offset` | 1 | 404 s | extracted, units merged |
 | osc_noservo | `osc_noservo --corner tt --samples 3 -j 1 --out build/mc/osc_noservo` | 1 | 741 s | extracted (Magic's netlist) |
-| startup | `startup --corner tt --samples 3 -j 3 --out build/mc/startup` | 3 | see below | extracted (Magic's netlist) |
+| startup | `startup --corner tt --samples 3 -j 3 --out build/mc/startup` | 3 | 1135 s | extracted (Magic's netlist) |
 
 The closed-loop command benches merge the core's parallel units at nominal only, and every run with mismatch models simulates Magic's netlist whole (tabby_quad/ring.py, cells_include). Every other block is its schematic with estimated wire loads. signoff words every verdict "on the schematic", because those blocks have no layout.
 
@@ -94,7 +94,7 @@ startup_offset is the start-up bench with the same two resistors in the ring wit
 | residual a - b over the last 20 us | +0.042 mV | -0.018 mV |
 | residual m - n over the last 20 us | +0.008 mV | +0.471 mV |
 
-Both cases are well inside 150 us, and faster than the 41.2 and 34.9 us of the nominal start-up in the last whole CI run (README). The residual offsets were taken by tabby_quad.mc's startup_residuals from that run's records, after the run, and the command has printed them since. The servos hold every pair within 2 mV by the end of the record.
+Both cases are well inside 150 us, and faster than the 41.2 and 34.9 us of the nominal start-up in the last whole CI run (README). The servos hold every pair within 2 mV by the end of the record. An earlier run of the same deck at commit 706e0ec, before the command printed the residuals, took 579 s and gave the same start-up times.
 
 ## Ring without servos
 
@@ -110,3 +110,12 @@ The offsets are the time mean over the fit window, and THD is from the command l
 
 ## Start-up under mismatch
 
+The locked start-up bench over three mismatch samples, each at its own seed code.
+
+| sample (run startup, 3 at tt, extracted core) | code | supply ramp | en edge |
+|---|---|---|---|
+| 1 | 13 | 38.3 us | 35.9 us |
+| 2 | 14 | 44.6 us | 33.0 us |
+| 3 | 14 | 38.1 us | 30.8 us |
+
+Every sample starts within 45 us, against 150 us. Three samples say nothing about the tail of the distribution.
