@@ -130,7 +130,7 @@ mc: extracted
 	  "plant_op plant_op --corner tt --samples 0 -j 1" \
 	  "osc osc --corner tt --samples 10 -j $(MC_JOBS)" \
 	  "startup_offset startup_offset --corner tt --samples 0 -j 1" \
-	  "osc_noservo osc_noservo --corner tt --samples 3 -j $(MC_JOBS)" \
+	  "osc_noservo osc_noservo --corner tt --samples 10 -j $(MC_JOBS)" \
 	  "startup startup --corner tt --samples 3 -j $(MC_JOBS)"; do \
 	  set -- $$run; name=$$1; shift; \
 	  echo "signoff sim $(MC) $$* --out build/mc/$$name"; \
