@@ -337,11 +337,39 @@ def startup_report(rows, name, per_sample=True):
             for k, (ramp, enable) in enumerate(times, 1)]
 
 
-def noservo_report(rows):
-    names = ("noservo_phase_err", "noservo_amp_match", "noservo_offset_ab", "noservo_offset_mn")
-    columns = [samples(rows, name) for name in names]
-    return [f"sample {k}: phase error {p:+.4f} deg, amplitude match {a:+.4f} dB, a-b {ab:+.2f} mV, m-n {mn:+.2f} mV"
-            for k, (p, a, ab, mn) in enumerate(zip(*columns), 1)]
+def sample_count(folder, corner="tt"):
+    """How many samples a run started, from its sample folders."""
+    numbers = [int(path.name.rsplit("_", 1)[1]) for path in Path(folder).glob(f"{corner}_sample_*")
+               if path.name.rsplit("_", 1)[1].isdigit()]
+    if not numbers:
+        raise MeasureError(f"{folder} holds no {corner} samples")
+    return max(numbers)
+
+
+NOSERVO_FIGURES = ("phase_err_deg", "amp_match_db", "off_ab_mv", "off_mn_mv", "thd_i_pct", "thd_q_pct")
+
+
+def noservo_report(folder):
+    """Each sample of the ring without servos, from its command log; a failed sample is an error line.
+
+    signoff leaves a row out of values.csv when one of its samples fails, so the
+    figures come from the log that each sample's command wrote.
+    """
+    folder = Path(folder)
+    lines, phases = [], []
+    for k in range(1, sample_count(folder) + 1):
+        log = folder / f"tt_sample_{k}" / "command.log"
+        figures = dict(ring.deck_figures(log)) if log.exists() else {}
+        if not all(name in figures for name in NOSERVO_FIGURES):
+            lines.append(f"error: sample {k} gave no value (see {log})")
+            continue
+        p, a, ab, mn, thd_i, thd_q = (figures[name] for name in NOSERVO_FIGURES)
+        phases.append(p)
+        lines.append(f"sample {k}: phase error {p:+.4f} deg, amplitude match {a:+.4f} dB, "
+                     f"a-b {ab:+.2f} mV, m-n {mn:+.2f} mV, THD {thd_i:.3f} / {thd_q:.3f} %")
+    if len(phases) >= 2:
+        lines.append(spread_line("phase error of the samples with a value", phases, "deg", relative=False))
+    return lines
 
 
 def report(root):
@@ -362,16 +390,19 @@ def report(root):
         ("closed loop under mismatch (osc)", lambda: osc_report(record("osc"))),
         ("start-up with planted offsets (startup_offset)",
          lambda: startup_report(record("startup_offset"), "startup_offset", per_sample=False)),
-        ("ring without servos (osc_noservo)", lambda: noservo_report(record("osc_noservo"))),
+        ("ring without servos (osc_noservo)",
+         lambda: noservo_report(root / "osc_noservo" / "spec" / "osc_noservo")),
         ("start-up under mismatch (startup)", lambda: startup_report(record("startup"), "startup_mc")),
     ]
     lines, errors = [], []
     for title, make in sections:
         lines.append(f"{title}")
         try:
-            lines += [f"  {line}" for line in make()]
+            section = make()
         except MeasureError as error:
-            lines.append(f"  error: {error}")
+            section = [f"error: {error}"]
+        lines += [f"  {line}" for line in section]
+        if any(line.startswith("error:") for line in section):
             errors.append(title)
     return lines, errors
 

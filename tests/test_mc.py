@@ -289,7 +289,7 @@ def test_report_shares_tell_fast_from_slow(tmp_path):
 def test_report_without_records_fails_every_section(tmp_path):
     lines, errors = mc.report(tmp_path)
     assert len(errors) == 7
-    assert all("missing" in line for line in lines if "error" in line)
+    assert all("missing" in line or "holds no tt samples" in line for line in lines if "error" in line)
 
 
 def test_report_entry_fails_on_missing_records(tmp_path, capsys):
@@ -324,3 +324,49 @@ def test_startup_residuals_without_a_case_fail(tmp_path):
     (tmp_path / "startup_en.raw").unlink()
     with pytest.raises(MeasureError):
         mc.startup_residuals(tmp_path)
+
+
+def noservo_record(root, present, started):
+    folder = root / "osc_noservo" / "spec" / "osc_noservo"
+    for k in range(1, started + 1):
+        (folder / f"tt_sample_{k}").mkdir(parents=True)
+        text = "open loop code 16: f180 1.01 MHz\n"
+        if k in present:
+            text += (f"code = 14\nphase_err_deg = {0.1 * k}\namp_match_db = 0.01\noff_ab_mv = -2\n"
+                     "off_mn_mv = 3\nthd_i_pct = 0.5\nthd_q_pct = 0.25\n")
+        else:
+            text += "error: noservo: record holds fewer than two whole cycles\n"
+        (folder / f"tt_sample_{k}" / "command.log").write_text(text)
+
+
+def noservo_section(lines):
+    start = lines.index("ring without servos (osc_noservo)")
+    return lines[start + 1:lines.index("start-up under mismatch (startup)")]
+
+
+def test_noservo_report_lists_every_sample(tmp_path):
+    noservo_record(tmp_path, [1, 2], 2)
+    lines, errors = mc.report(tmp_path)
+    assert noservo_section(lines) == [
+        "  sample 1: phase error +0.1000 deg, amplitude match +0.0100 dB, a-b -2.00 mV, m-n +3.00 mV, THD 0.500 / 0.250 %",
+        "  sample 2: phase error +0.2000 deg, amplitude match +0.0100 dB, a-b -2.00 mV, m-n +3.00 mV, THD 0.500 / 0.250 %",
+        "  phase error of the samples with a value: mean 0.15 deg, sigma 0.0707 deg, 0.1 to 0.2, 2 samples"]
+    assert "ring without servos (osc_noservo)" not in errors
+
+
+@pytest.mark.parametrize("present", [[1, 3], [2, 3], [1, 2]])
+def test_noservo_report_marks_a_failed_sample(tmp_path, present):
+    noservo_record(tmp_path, present, 3)
+    lines, errors = mc.report(tmp_path)
+    missing = ({1, 2, 3} - set(present)).pop()
+    section = noservo_section(lines)
+    assert sum(line.startswith(f"  error: sample {missing} gave no value") for line in section) == 1
+    assert len(section) == 4
+    assert "ring without servos (osc_noservo)" in errors
+
+
+def test_noservo_report_without_sample_folders_fails(tmp_path):
+    noservo_record(tmp_path, [1], 0)
+    lines, errors = mc.report(tmp_path)
+    assert "ring without servos (osc_noservo)" in errors
+    assert any("holds no tt samples" in line for line in noservo_section(lines))

@@ -2,13 +2,13 @@
 
 The rows of signoff/tabby_quad.toml judge mismatch only through the open-loop ol bench (50 samples) and the core bench. The records here cover what those rows leave out: the absolute I_F and its code step under mismatch, the frequency at both ends of the code range, the closed loop under mismatch, start-up against planted offsets and the ring without its offset servos. They take too long for CI, so they live in sweeps/mc.toml and run through `make mc`.
 
-sweeps/mc.toml holds the locked corners tt, slow_cold and fast_hot, the library and drawn core of signoff/tabby_quad.toml, and its own benches and rows. A row with a limit copies the limit of its locked row, and it is applied to every sample. A row without a limit is a record (stretch, no bound). It is there because signoff writes each sample's value to spec/values.csv, and `python3 -m tabby_quad.mc report build/mc` reads those files and prints every figure below. signoff's seeds are fixed, so sample k of a bench is the same draw in every run. We did not establish whether two different netlists (the ring with and without servos) draw alike for the same sample number.
+sweeps/mc.toml holds the locked corners tt, slow_cold and fast_hot, the library and drawn core of signoff/tabby_quad.toml, and its own benches and rows. A row with a limit copies the limit of its locked row, and it is applied to every sample. A row without a limit is a record (stretch, no bound). It is there because signoff writes each sample's value to spec/values.csv, and `python3 -m tabby_quad.mc report build/mc` reads those files and prints every figure below (the ring without servos is the exception, see there). `make mc` fails when a run misses a row or fails, or when the report cannot read a record. With this record it fails: trim_step_mc, phase_err_osc_mc and thd_osc_mc miss, and one sample of the ring without servos gave no value. signoff's seeds are fixed, so sample k of a bench is the same draw in every run. We did not establish whether two different netlists (the ring with and without servos) draw alike for the same sample number.
 
 `signoff sim` ran mismatch samples at slow_cold too when asked (`--corner slow_cold --samples 2` on if_spread), so it does not hold mismatch to the typical corner. Every record here is at tt.
 
 ## Runs
 
-All runs were made on 2026-12-23 from this branch, at commits 342c5d8 to 75e33b8, and each bench file they ran is unchanged since its run. We ran the eight commands of `make mc` one at a time, in the background, sharing the 8 cores with other simulation jobs. Two of them used fewer jobs than `make mc` gives them, and we have not run `make mc` in one go.
+All runs were made on 2026-12-23 from this branch, at commits 342c5d8 to 3773cb7, and each bench file they ran is unchanged since its run. We ran the eight commands of `make mc` one at a time, in the background, sharing the 8 cores with other simulation jobs. The osc run used two jobs where `make mc` gives it three, and we have not run `make mc` in one go.
 
 | run | command (`signoff sim sweeps/mc.toml ...`) | cores | wall time | tq_core |
 |---|---|---|---|---|
@@ -18,7 +18,7 @@ All runs were made on 2026-12-23 from this branch, at commits 342c5d8 to 75e33b8
 | plant_op | `plant_op --corner tt --samples 0 -j 1 --out build/mc/plant_op` | 1 | 22 s | extracted |
 | osc | `osc --corner tt --samples 10 -j 2 --out build/mc/osc` | 2 | 1450 s | extracted (Magic's netlist) |
 | startup_offset | `startup_offset --corner tt --samples 0 -j 1 --out build/mc/startup_offset` | 1 | 404 s | extracted, units merged |
-| osc_noservo | `osc_noservo --corner tt --samples 3 -j 1 --out build/mc/osc_noservo` | 1 | 741 s | extracted (Magic's netlist) |
+| osc_noservo | `osc_noservo --corner tt --samples 10 -j 3 --out build/mc/osc_noservo` | 3 | 747 s | extracted (Magic's netlist) |
 | startup | `startup --corner tt --samples 3 -j 3 --out build/mc/startup` | 3 | 1135 s | extracted (Magic's netlist) |
 
 The closed-loop command benches merge the core's parallel units at nominal only, and every run with mismatch models simulates Magic's netlist whole (tabby_quad/ring.py, cells_include). Every other block is its schematic with estimated wire loads. signoff words every verdict "on the schematic", because those blocks have no layout.
@@ -98,15 +98,24 @@ Both cases are well inside 150 us, and faster than the 41.2 and 34.9 us of the n
 
 ## Ring without servos
 
-osc_noservo runs the settled closed loop on the ring without servos (benches/osc_noservo.sp), at the same seed code as the osc bench.
+osc_noservo runs the settled closed loop on the ring without servos (benches/osc_noservo.sp), at the same seed code as the osc bench. Its operating point starts from the same draws as offset_op (sample 1 gives -16.39 mV on a - b in both).
 
-| sample (run osc_noservo, 3 at tt, extracted core) | phase error | amplitude match | a - b | m - n | THD I / Q |
+| sample (run osc_noservo, 10 at tt, extracted core) | phase error | amplitude match | a - b | m - n | THD I / Q |
 |---|---|---|---|---|---|
 | 1 | -0.036 deg | +0.027 dB | -14.32 mV | +6.14 mV | 1.27 / 1.45 % |
 | 2 | +0.103 deg | +0.005 dB | +4.25 mV | -8.73 mV | 0.26 / 0.27 % |
 | 3 | +0.163 deg | -0.045 dB | +16.65 mV | -0.20 mV | 0.92 / 0.64 % |
+| 4 | +0.433 deg | +0.057 dB | -20.03 mV | +22.91 mV | 1.62 / 2.14 % |
+| 5 | +0.002 deg | -0.056 dB | -28.73 mV | -14.15 mV | 1.72 / 1.71 % |
+| 6 | +0.202 deg | +0.035 dB | +18.26 mV | -35.60 mV | 1.35 / 1.67 % |
+| 7 | +0.104 deg | -0.080 dB | -17.58 mV | -39.63 mV | 2.43 / 2.00 % |
+| 8 | no oscillation | | -20.34 mV | +40.57 mV | |
+| 9 | +0.224 deg | +0.017 dB | -6.85 mV | -14.46 mV | 0.98 / 0.97 % |
+| 10 | -0.332 deg | +0.048 dB | +29.57 mV | -12.20 mV | 1.87 / 1.94 % |
 
-The offsets are the time mean over the fit window, and THD is from the command logs. Without servos the node pairs sit 4 to 17 mV apart while oscillating (up to 18 mV at the operating point), against the 0.2 mV residual of the servo bench, and THD reaches 1.45 %. Three samples are too few to show the phase-error spread that design review S2 expects without servos, and they stay within +/-0.17 deg.
+The offsets are the time mean over the fit window. Sample 8 never left its operating point, so its command stopped ("record holds fewer than two whole cycles") and signoff wrote no value of any noservo row to values.csv. Its offsets are the operating-point values in its osc_noservo.log. The report therefore reads every sample's figures from its command.log, and it marks sample 8 as an error.
+
+Without servos the node pairs sit up to 40 mV apart, against the 0.2 mV residual of the servo bench. One part in ten does not oscillate, THD is above 1 % in seven of the nine that do (up to 2.43 %), and the phase error spreads 0.211 deg sigma over those nine (mean +0.096 deg), against 0.164 deg with servos. The amplitude match stays within 0.08 dB, because the amplitude loop sets both pairs. A first run of three samples at commit 5e7057f (741 s on one core) gave samples 1 to 3 as above.
 
 ## Start-up under mismatch
 
