@@ -115,7 +115,7 @@ osc_noservo runs the settled closed loop on the ring without servos (benches/osc
 
 The offsets are the time mean over the fit window. Sample 8 never left its operating point, so its command stopped ("record holds fewer than two whole cycles") and signoff wrote no value of any noservo row to values.csv. Its offsets are the operating-point values in its osc_noservo.log. The report therefore reads every sample's figures from its command.log, and it marks sample 8 as an error.
 
-Without servos the node pairs sit up to 40 mV apart, against the 0.2 mV residual of the servo bench. One part in ten does not oscillate, THD is above 1 % in seven of the nine that do (up to 2.43 %), and the phase error spreads 0.211 deg sigma over those nine (mean +0.096 deg), against 0.164 deg with servos. The amplitude match stays within 0.08 dB, because the amplitude loop sets both pairs. A first run of three samples at commit 5e7057f (741 s on one core) gave samples 1 to 3 as above.
+Without servos the node pairs sit up to 40 mV apart, against the 0.2 mV residual of the servo bench. One part in ten does not oscillate, THD is above 1 % in seven of the nine that do (up to 2.43 %), and the phase error spreads 0.211 deg sigma over those nine (mean +0.096 deg), against 0.164 deg with servos. The amplitude match stays within 0.08 dB, because the amplitude loop sets both pairs. An earlier run of three samples on one core (741 s) gave samples 1 to 3 as above.
 
 ## Start-up under mismatch
 
