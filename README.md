@@ -87,9 +87,13 @@ Block ports follow the plan, with one change: tq_gain has two more ports, adjp a
 make bench CORNER=tt TEMP=27          # one bench at one corner (BENCH=osc by default)
 make trim                             # the 5-bit code at each corner
 make layout                           # the drawn core: GDS, DRC, LVS, extraction, picture
+<<<<<<< HEAD
 make model                            # the model at every corner, its 32-code sweep and 500-sample yields
 make noise                            # the noise bench at tt and its split by source
 make datasheet                        # doc/datasheet.md from the last signoff run and the model's records
+=======
+make mc                               # mismatch and code-end records outside CI (doc/mc.md, over an hour)
+>>>>>>> mc
 make test                             # pytest, then signoff run on every configuration
 ```
 
