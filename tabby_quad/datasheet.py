@@ -476,7 +476,7 @@ The corners are {corners}.
 
 ## Electrical characteristics
 
-Transistor figures come from the signoff records in `{signoff}` ({run}), and the source column names the bench in parentheses. The benches that use the drawn core simulate Magic's extraction of it (capacitance only), with every other block as its schematic and estimated wire loads. The block benches simulate their block's schematic. Where a row is judged at several temperatures and supplies, or at several outputs, the cell gives the range.
+Transistor figures come from the signoff records in `{signoff}` ({run}), and the source column names the bench in parentheses. The benches that use the drawn core simulate Magic's extraction of it (capacitance only), with every other block as its schematic and estimated wire loads. The block benches simulate their block's schematic. Where a row is judged at several temperatures and supplies, or at several outputs, the cell gives the range, and a mismatch row gives mean - 3 sigma and mean + 3 sigma. The status is signoff's verdict in its own words, which say "on the schematic" for every row because the blocks around the core have no layout; the source column says what was simulated.
 
 {electrical}
 
@@ -569,6 +569,11 @@ def source_of(spec):
     return f"schematic ({bench})"
 
 
+def corner_of(where):
+    """The corner of a values.csv 'where' field ('tt temp=27 vdd=3.3', 'tt, 3sigma of 50 samples')."""
+    return re.split(r"[\s,]+", where.strip(), maxsplit=1)[0]
+
+
 def electrical_table(specs, values, table):
     """One line a row: its figure at each corner, source and signoff's status.
 
@@ -589,7 +594,7 @@ def electrical_table(specs, values, table):
         cells = []
         for corner in CORNERS:
             cells.append(cell_text([row["value"] for row in values
-                                    if row["row"] == spec["name"] and row["where"].split()[0] == corner]))
+                                    if row["row"] == spec["name"] and corner_of(row["where"]) == corner]))
         line = status[about]
         state = line["Status"] if any(cells) else f"no value: {line['Status']}"
         lines.append(f"| {about} | {line['Limit']} | {' | '.join(cells)} | {spec.get('unit', '')} | "

@@ -318,3 +318,19 @@ def test_empty_commit_fails(tmp_path, capsys):
     args[args.index("--commit") + 1] = ""
     assert datasheet.main(args) == 1
     assert "not a git commit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("where, corner", [
+    ("tt temp=27 vdd=3.3", "tt"), ("tt, 3sigma of 50 samples", "tt"),
+    ("slow_cold", "slow_cold"), ("fast_hot temp=105", "fast_hot")])
+def test_corner_of_a_values_field(where, corner):
+    assert datasheet.corner_of(where) == corner
+
+
+def test_mismatch_rows_fill_the_typical_cell():
+    specs = [{"name": "phase_err_mc", "figure": "ol.phase_err_deg", "samples": 50, "unit": "deg",
+              "about": "phase error, mean -/+ 3 sigma"}]
+    values = [{"row": "phase_err_mc", "where": "tt, 3sigma of 50 samples", "value": v} for v in (-0.2674, 0.2258)]
+    table = [{"Row": "phase error, mean -/+ 3 sigma", "Limit": "at least -1, at most 1", "Status": "met"}]
+    line = datasheet.electrical_table(specs, values, table).splitlines()[-1]
+    assert "| -0.2674 / 0.2258 |  |  |" in line and "no value" not in line
