@@ -79,8 +79,8 @@ test: pytest signoff
 
 # Crossings outside CI, recorded in doc/crossings.md: the locked slow and fast corners
 # at the other supply end, and ss/ff transistors against bcs/wcs passives at both ends
-# of supply and temperature. A start-up run costs about twenty minutes of one core,
-# so the passive crossings run start-up, osc and the blocks in one call to keep
+# of supply and temperature. A start-up run costs about ten minutes of one core,
+# so the passive crossings run start-up, osc, agc and the blocks in one call to keep
 # every core busy, with the ff and wcs crossings (the smallest loop gain) first.
 # signoff sim fails on a missed row too; the other runs still go on, and the
 # target fails at the end.
@@ -94,10 +94,10 @@ PASSIVE_TRIM := ss_bcs_cold_3v0,ff_wcs_cold_3v0
 crossings: extracted
 	@mkdir -p build/crossings; failed=""; \
 	for run in \
-	  "passives $(CROSSINGS) startup osc $(CROSSING_BLOCKS) --corner $(PASSIVE_CORNERS)" \
+	  "passives $(CROSSINGS) startup osc agc $(CROSSING_BLOCKS) --corner $(PASSIVE_CORNERS)" \
 	  "passives_trim $(CROSSINGS) trim --corner $(PASSIVE_TRIM)" \
-	  "slow_cold_3v6 $(CONFIG) startup osc $(CROSSING_BLOCKS) --corner slow_cold --at vdd=3.6" \
-	  "fast_hot_3v0 $(CONFIG) startup osc $(CROSSING_BLOCKS) --corner fast_hot --at vdd=3.0"; do \
+	  "slow_cold_3v6 $(CONFIG) startup osc agc $(CROSSING_BLOCKS) --corner slow_cold --at vdd=3.6" \
+	  "fast_hot_3v0 $(CONFIG) startup osc agc $(CROSSING_BLOCKS) --corner fast_hot --at vdd=3.0"; do \
 	  set -- $$run; name=$$1; shift; \
 	  echo "signoff sim $$* -j $(CROSSING_JOBS) --out build/crossings/$$name"; \
 	  start=$$(date +%s); \
