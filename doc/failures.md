@@ -27,6 +27,7 @@ Each entry gives what failed, the cause and the fix.
 - **Full I_G short at fast_hot.** The steering pair (W/L 0.33) was not fully on at the low clamp, so ig_full was 7 % below its PTAT target. Fix: W/L 0.5 steering pair and L = 8 um copy mirrors, 2.75 against 2.8 uA.
 - **Amplitude loop too slow.** A 0.5 uA OTA into 10 pF and 470 kohm overshot to 1.8x at tt and did not pull a 121 mVpp amplitude down within 70 us at slow_cold. Fix: 2 uA OTA, filter 220 kohm + 6 pF with 0.6 pF, giving 1.24x overshoot and about 25 us settling in a closed-loop scratch run.
 - **Gain-stage offset gave second harmonic.** Two npn a side and 4/1 um PMOS followers gave about 4 mV offset sigma and up to 0.82 % THD, which the servo cannot remove because it comes from inside the stage. Fix: four npn a side and 16/4 um followers, at most 0.33 % in five mismatch samples.
+- **Gain pair at 0.337 V V_CE at ss MOS, bcs passives, 105 C and 3.6 V.** The pair's V_CE is about 3 V_BE - V_GS - V_L less the signal, and slow PMOS at 105 C gives the largest V_GS with the smallest V_BE, a pairing that no locked corner makes (osc records of make crossings). Not fixed yet: no row covers it and no cost shows in THD or amplitude there, but it sits below the design's 0.35 V floor.
 - **Low V_CE under the cascodes at fast_hot.** The buffer's 4 um cascodes left its followers at 0.40 V. Fix: 20 um and 16 um cascodes, 0.52 V and 0.42 V.
 - **Gain bench overdrive.** The first gain bench drove 40 mVpp instead of 20 mVpp, so THD read 0.78 %. Fix: 5 mV a side, 0.19 %.
 - **Detector offset about 0.8 mV sigma** against the 0.4 mV target, from three-instance estimates in agc_det. Not fixed yet: larger copy mirrors are the next step.
@@ -39,6 +40,7 @@ Each entry gives what failed, the cause and the fix.
 - **I/Q amplitude match 0.22 dB, second attempt.** The servo nulled the ring node pair by current into the gain stage's loads, so the gain pair carried whatever offset the all-pass stage ahead handed it (about 6 mV sigma), and its gain fell with the square of that split. Fix: the servo trims the gain stage's input followers instead (new ports adjp/adjn on tq_gain), so the pair runs balanced. Result 0.074 dB amplitude match and 0.29 degree phase error at mean+3 sigma (ol, 50 samples at tt, schematic); the last whole signoff run gives 0.074 dB and 0.28 degree.
 - **Some mismatch samples had no start-up margin.** The full-I_G loop gain spread by 0.5 dB sigma and one sample sat at -0.02 dB. Fix: 1.3 uA steered in the AGC, full-I_G loop gain 2.2 dB nominal and 1.13 dB at the lowest of 50 samples (ol at tt, schematic, before I_U was raised).
 - **Start-up missed 150 us at tt (160 to 197 us).** The servo integrator powered up at 0 V, a full correction current off balance, and its 0.25 uA OTA slewed back for about 50 us while the DC-coupled detectors read the 40 mV ring offset as amplitude and held the gain down. Fix: the integrator capacitor hangs on the steering reference (see the servo entries). Start-up then took 31 us (ramp) and 25 us (en) at tt (startup bench, schematic, before the en case below); the last whole signoff run gives 39.9 and 36.1 us.
+- **Amplitude loop underdamped after an upward supply step at 105 C.** The agc bench gave decay ratios of 0.33 at ff MOS, wcs passives, 105 C and 3.0 V and 0.46 at fast_hot and 3.0 V (row 0.25), and at the first of these the start-up bench's envelope swung by up to 4.9 % under the seeded noise with a period near 11 us (39.2 and 37.0 us start-up, 188.2 us at commit 35b4790). The loop's gain near its crossover was too high for the lead of its 23 kHz zero: 1.3 times the steered current made the first case 0.57, half the OTA tail 0.25 and twice the zero capacitor 0.18 (agc bench, scratch copies). Partly fixed: 64 pF in the zero branch, zero near 11 kHz, gives 0.18 and 0.32, so fast_hot at 3.0 V still misses, and start-up takes 17 to 49 us longer (106.6 us at slow_cold). Halving rz as well gave 0.22 and 0.24 but let the noise wander grow, and start-up at ff, wcs, 105 C, 3.0 V took 150.7 us, so it was reverted. Neither step reduces the noise wander. Figures in doc/crossings.md.
 - **Start-up figure ruled by noise, not settling.** The seeded noise moved single-cycle amplitudes by about 4 %, so a max - min envelope left the 5 % band late in the record. Fix: the envelope is the least-squares fundamental of each cycle, averaged over five cycles.
 - **The en case had no operating point at slow_cold.** With en low at a steady supply every current is off and the high-impedance nodes float, so gmin and source stepping failed. Fix: both cases start from the all-zero state and ramp vdd; in the en case en rises 30 us into a steady supply.
 - **Amplitude loop rang after a supply step (decay ratio 0.36 at tt, then 0.30 at fast_hot).** The loop filter's zero sat at 120 kHz, above the crossover. Fix: 20 pF and then 32 pF in the zero branch, zero near 23 kHz; decay ratios 0, 0 and 0.10 at tt, slow_cold and fast_hot (agc bench, schematic); 0.09, 0 and 0.15 in the last whole signoff run, after I_U was raised.
