@@ -81,7 +81,7 @@ Xmo4 filter omirror vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.7
 
 * LOOP FILTER
 Xrz filter zero vss rppd w=0.5u l=428u  ; 220 kohm
-Xcz zero vss cap_cmim w=206u l=206u  ; 64 pF, zero near 11 kHz, well below the crossover
+Xcz zero vss cap_cmim w=146u l=146u  ; 32 pF, zero near 23 kHz below the crossover
 Xcp filter vss cap_cmim w=20u l=20u  ; 0.6 pF
 
 * CLAMPS AND RESET

@@ -201,7 +201,7 @@ The agc bench shows the mode without noise. After a 0.3 V supply step, the envel
 | rz halved with the doubled zero capacitor (Xrz at 214 um, Xcz at 206 um) | 0.22 |
 More steered current makes the ringing worse, and a smaller OTA current or more phase lead makes it better, so the loop's crossover at this crossing sits too high for the lead that the 23 kHz zero gives. A smaller steered share did not help, so the slope of the steering alone is not the cause. We did not measure the loop gain or the phase margin of the amplitude loop, because no bench probes the envelope loop.
 
-The mend is b987e46, which doubles the zero capacitor, 64 pF in place of 32 pF, and moves the zero from 23 to 11 kHz. It adds about 21,000 um2 of cap_cmim to tq_agc. A second step, a5ba012, halved rz to 110 kohm as well, which halves the proportional gain and puts the zero back near 23 kHz. It failed the start-up row and was reverted (346026a), so the branch holds the 64 pF, 220 kohm filter. X ran the second step's netlist from a copy, device for device the same as a5ba012. The figures of both steps against those before:
+The mend is b987e46, which doubles the zero capacitor, 64 pF in place of 32 pF, and moves the zero from 23 to 11 kHz. It adds about 21,000 um2 of cap_cmim to tq_agc. A second step, a5ba012, halved rz to 110 kohm as well, which halves the proportional gain and puts the zero back near 23 kHz. It failed the start-up row and was reverted (346026a). X ran the second step's netlist from a copy, device for device the same as a5ba012. The figures of both steps against those before:
 
 | figure | 32 pF, 220 kohm | 64 pF, 220 kohm (b987e46) | 64 pF, 110 kohm (a5ba012) |
 |---|---|---|---|
@@ -223,6 +223,8 @@ The mend is b987e46, which doubles the zero capacitor, 64 pF in place of 32 pF, 
 The doubled capacitor alone met the row at ff, wcs, 105 C and 3.0 V and gave 0 at every other passive crossing and locked corner, but it missed at fast_hot and 3.0 V, which the locked corners do not cover (the agc bench steps the supply up at 3.0 V and down at 3.6 V). Every ringing case here was an upward step, and every downward step gave 0. It also cost start-up time. The filter node reaches its level about as fast as before (90 % at 17.3 us against 16.1 us at ff, wcs, 105 C, 3.0 V, in M2 and P), but the zero capacitor behind rz needs twice the charge from the same OTA current, so the amplitude stays above its band for longer after the first overshoot. Start-up took 17 to 49 us longer everywhere it was run, which left 43 us of the 150 us at slow_cold against 90 us before.
 
 Halving rz as well lowered the gain near the crossover, where the ringing lives, and brought both upward-step cases inside the row, with little margin (0.22 and 0.24). It also gave back start-up time at tt (50.0 us) and slow_cold (89.8 us), and cut the tt THD from 0.22 to 0.16 %, probably because less of the detector's ripple reaches the steering (not checked). But with half the proportional gain the loop holds the amplitude less firmly against the noise, and start-up at ff, wcs, 105 C and 3.0 V took 150.7 us, a miss, with the envelope leaving the band by up to 7.2 % after 100 us. That step was therefore reverted.
+
+Neither step was kept. The doubled capacitor trades one of the two misses for 21,000 um2 of cap_cmim and 17 to 49 us of start-up margin at every corner, and the second step misses start-up. tq_agc therefore stays at 32 pF and 220 kohm, the circuit of every CI row, and both upward-step cases stay listed in signoff/pending (crossings) with the figures of the A and X runs.
 
 Neither step calms the noise wander at the start-up bench. E on M2 finds the same 40 to 160 kHz noise (2.2 / 2.7 %) as before the mend and a span up to -4.7 %. The noise excites the loop's fast part near its crossover, which the zero does not reach, and lowering the gain there makes the wander larger. A mend of both figures needs more phase margin near the crossover without less gain there, for example less delay in the detector and steering path, and the loop needs a probe of its own gain and phase before that is tried. We did not get that far.
 

@@ -42,7 +42,7 @@ Each entry gives what failed, the cause and the fix.
 - **I/Q amplitude match 0.22 dB, second attempt.** The servo nulled the ring node pair by current into the gain stage's loads, so the gain pair carried whatever offset the all-pass stage ahead handed it (about 6 mV sigma), and its gain fell with the square of that split. Fix: the servo trims the gain stage's input followers instead (new ports adjp/adjn on tq_gain), so the pair runs balanced. Result 0.074 dB amplitude match and 0.29 degree phase error at mean+3 sigma (ol, 50 samples at tt, schematic); the last whole signoff run gives 0.074 dB and 0.28 degree.
 - **Some mismatch samples had no start-up margin.** The full-I_G loop gain spread by 0.5 dB sigma and one sample sat at -0.02 dB. Fix: 1.3 uA steered in the AGC, full-I_G loop gain 2.2 dB nominal and 1.13 dB at the lowest of 50 samples (ol at tt, schematic, before I_U was raised).
 - **Start-up missed 150 us at tt (160 to 197 us).** The servo integrator powered up at 0 V, a full correction current off balance, and its 0.25 uA OTA slewed back for about 50 us while the DC-coupled detectors read the 40 mV ring offset as amplitude and held the gain down. Fix: the integrator capacitor hangs on the steering reference (see the servo entries). Start-up then took 31 us (ramp) and 25 us (en) at tt (startup bench, schematic, before the en case below); the last whole signoff run gives 39.9 and 36.1 us.
-- **Amplitude loop underdamped after an upward supply step at 105 C.** The agc bench gave decay ratios of 0.33 at ff MOS, wcs passives, 105 C and 3.0 V and 0.46 at fast_hot and 3.0 V (row 0.25), and at the first of these the start-up bench's envelope swung by up to 4.9 % under the seeded noise with a period near 11 us (39.2 and 37.0 us start-up, 188.2 us at commit 35b4790). The loop's gain near its crossover was too high for the lead of its 23 kHz zero: 1.3 times the steered current made the first case 0.57, half the OTA tail 0.25 and twice the zero capacitor 0.18 (agc bench, scratch copies). Partly fixed: 64 pF in the zero branch, zero near 11 kHz, gives 0.18 and 0.32, so fast_hot at 3.0 V still misses, and start-up takes 17 to 49 us longer (106.6 us at slow_cold). Halving rz as well gave 0.22 and 0.24 but let the noise wander grow, and start-up at ff, wcs, 105 C, 3.0 V took 150.7 us, so it was reverted. Neither step reduces the noise wander. Figures in doc/crossings.md.
+- **Amplitude loop underdamped after an upward supply step at 105 C.** The agc bench gave decay ratios of 0.33 at ff MOS, wcs passives, 105 C and 3.0 V and 0.46 at fast_hot and 3.0 V (row 0.25), and at the first of these the start-up bench's envelope swung by up to 4.9 % under the seeded noise with a period near 11 us (39.2 and 37.0 us start-up, 188.2 us at commit 35b4790). The loop's gain near its crossover was too high for the lead of its 23 kHz zero: 1.3 times the steered current made the first case 0.57, half the OTA tail 0.25 and twice the zero capacitor 0.18 (agc bench, scratch copies). Not fixed: 64 pF in the zero branch, zero near 11 kHz, gave 0.18 and 0.32, so fast_hot at 3.0 V still missed, and start-up took 17 to 49 us longer (106.6 us at slow_cold). Halving rz as well gave 0.22 and 0.24 but let the noise wander grow, and start-up at ff, wcs, 105 C, 3.0 V took 150.7 us. Neither step reduces the noise wander, and neither was kept (32 pF, 220 kohm stand). The next step is a probe of the loop's own gain and phase. Figures in doc/crossings.md.
 - **Start-up figure ruled by noise, not settling.** The seeded noise moved single-cycle amplitudes by about 4 %, so a max - min envelope left the 5 % band late in the record. Fix: the envelope is the least-squares fundamental of each cycle, averaged over five cycles.
 - **The en case had no operating point at slow_cold.** With en low at a steady supply every current is off and the high-impedance nodes float, so gmin and source stepping failed. Fix: both cases start from the all-zero state and ramp vdd; in the en case en rises 30 us into a steady supply.
 - **Amplitude loop rang after a supply step (decay ratio 0.36 at tt, then 0.30 at fast_hot).** The loop filter's zero sat at 120 kHz, above the crossover. Fix: 20 pF and then 32 pF in the zero branch, zero near 23 kHz; decay ratios 0, 0 and 0.10 at tt, slow_cold and fast_hot (agc bench, schematic); 0.09, 0 and 0.15 in the last whole signoff run, after I_U was raised.
