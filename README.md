@@ -16,14 +16,14 @@ All circuits are hand-written ngspice subcircuits in spice/, one block a file, o
 
 ## Results
 
-The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME (commit 869f841, 2026-12-23), except where a line says otherwise. The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads. The block benches (bias, idac, servo) simulate their block's schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs).
+The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME (commit 928b78c, 2026-12-24), except where a line says otherwise. The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads. The block benches (bias, idac, servo) simulate their block's schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs). The datasheet (doc/datasheet.md, `make datasheet`) is generated from the same run's records and the model's, and gives every row with its source.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | frequency after trim at 27 C, 3.3 V (code) | +/-1 % | -0.17 % (14) | +0.09 % (30) | -0.18 % (0) |
 | I/Q phase error, closed loop at the trim seed code | +/-0.3 deg (tt), +/-1 deg | -0.030 deg (14) | -0.032 deg (29) | -0.028 deg (0) |
-| phase error, open loop, mean -/+ 3 sigma of 50 samples | +/-1 deg (stretch 0.5) | -0.265 to +0.225 deg | | |
-| phase error, core alone, mean -/+ 3 sigma of 50 samples (tq_core) | +/-1 deg | -0.291 to +0.221 deg | | |
+| phase error, open loop, mean -/+ 3 sigma of 50 samples | +/-1 deg (stretch 0.5) | -0.267 to +0.226 deg | | |
+| phase error, core alone, mean -/+ 3 sigma of 50 samples (tq_core) | +/-1 deg | -0.292 to +0.220 deg | | |
 | I/Q amplitude match, mean -/+ 3 sigma of 50 samples | +/-0.2 dB | -0.085 to +0.070 dB | | |
 | amplitude, I and Q | 85 to 115 mVpp | 97.9 | 99.5 | 97.7 |
 | THD, I / Q | at most 1 % | 0.22 / 0.21 % | 0.27 / 0.25 % | 0.19 / 0.18 % |
@@ -39,9 +39,14 @@ The figures below come from one whole `.ci/run` in a fresh clone with an empty H
 | frequency drift, code held, -40/105 C and 3.0/3.6 V | +/-5 % | -1.79 to +0.54 % | -1.57 to +0.84 % | -1.76 to +0.48 % |
 | amplitude loop decay ratio after a 0.3 V supply step | at most 0.25 | 0.04 | 0.16 | 0 |
 | start-up to within 5 %, supply ramp / en edge | at most 150 us | 41.2 / 34.9 us | 59.9 / 53.4 us | 27.7 / 24.3 us |
-The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 V gives, which is the trimmed code at tt and fast_hot and one code below it at slow_cold (29 against 30). The model row (model_freq) is not met: the model command stops with an error since the benches changed, and it is on signoff/pending with the stretch noise row and the parts not built yet. The supply current at fast_hot is above 300 uA, which the specification does not bound there.
+| model against the closed-loop transistors, code 16 (model) | +/-2 % | +0.30 % | +0.60 % | +0.23 % |
+| model phase error at code 16 (model) | +/-0.3 deg (tt) | -0.036 deg | | |
 
-That run's verdicts: tq_core SIGNOFF PASS (DRC 65 s, LVS 30 s, extraction 28 s, the core rows 161 s, the layout fault 40 s), tabby_quad SIGNOFF OPEN with model_freq as its one open item, and 145 pytest tests passed. The whole .ci/run took 65 minutes of wall time (3908 s) on 8 cores that other simulation jobs shared at the time (load 9 to 13), so it is over the 30-minute aim; the tabby_quad spec check alone took 60 minutes, most of it in the drift bench (twelve trim searches) and the start-up bench. No run on an idle machine has been timed.
+The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 V gives, which is the trimmed code at tt and fast_hot and one code below it at slow_cold (29 against 30). The supply current at fast_hot is above 300 uA, which the specification does not bound there.
+
+Records made outside CI, each in its own document: the model's 32-code sweep and 500-sample yields at every corner (`make model`, doc/model.md, commit f0a8b44, whose circuit is that of 928b78c; phase error mean + 3 sigma 0.27 deg, amplitude match 0.08 dB, trim share 100 / 91.6 / 69.4 % at tt / slow_cold / fast_hot), the mismatch records (`make mc`, doc/mc.md), the crossings (`make crossings`, doc/crossings.md) and the noise split (`make noise`, doc/noise.md). What they leave open is in signoff/pending.
+
+That run's verdicts: tq_core SIGNOFF PASS (DRC 31 s, LVS 16 s, extraction 14 s, the core rows 96 s, the layout fault 19 s) and tabby_quad SIGNOFF PASS (26 of 26 rows, 1064 s; the three faults 107 s), with 302 pytest tests passed. The two configurations run side by side. The whole .ci/run took 20.2 minutes of wall time (1211 s) on 8 otherwise idle cores. An earlier whole run of the same circuit (commit 585bb07) took 31.4 minutes with three other simulation jobs on the machine.
 
 ## Model
 
