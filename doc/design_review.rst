@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The DC-coupled ring has a DC loop gain near -1, so every offset reaches the Q1/Q2 bases. With 5 to 8 mV a stage the phase error reaches 0.32 degree sigma.
      - S
      - A DC servo per stage (tq_servo) nulls the ring node pair ahead of each stage, leaving only the Q1/Q2 split. It acts on the input followers of the gain stage that drives the pair, so that gain pair runs balanced too.
-     - ol over 50 mismatch samples (phase_err_mc); the recorded run of a ring wired without servos is pending (no_servo_run)
+     - ol over 50 mismatch samples (phase_err_mc); make mc runs the ring wired without servos over 10 samples (doc/mc.md: one does not oscillate, seven exceed 1 % THD)
    * - S3
      - Collectors facing vdd reach 1.9 to 2.8 V V_CE, above the 1.5 V limit, and the model's avalanche moves the PTAT ratio with vdd.
      - S
@@ -36,7 +36,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A plain emitter-coupled rectifier gives about 5 mV of full scale, so instance mismatch moves the amplitude by 25 to 30 % sigma.
      - S
      - A degenerated npn transconductor ahead of a full-wave current rectifier.
-     - amplitude at every corner; the closed-loop run over a few mismatch samples is pending (mc_closed_loop)
+     - amplitude at every corner; make mc's 10 closed-loop samples at tt (doc/mc.md), one THD miss pending (mc_closed_loop)
    * - S6
      - The fast corner trims near code 1, where half an LSB is 0.86 %, which leaves no room for the open-loop to closed-loop offset.
      - S
@@ -91,17 +91,17 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A 1 kHz servo leaves about 44 % of a 2 sigma offset at 150 us, which the DC-coupled detectors read as signal, so the amplitude sits 11 % low.
      - S
      - The servo loop crosses over at about 20 kHz at tt (servo bench), and it powers up balanced because its integrator hangs on its own steering reference.
-     - servo (servo_bandwidth); the start-up bench with a planted 3 sigma offset is pending (servo_startup_offset)
+     - servo (servo_bandwidth); make mc's start-up with a planted 3 sigma offset in each stage (29.1 / 23.7 us, doc/mc.md)
    * - R3
      - The code range 88/57 covered a corner spread near 1.52 with 1.4 % to spare, fast_hot trimmed at code 0, and the 4:36 delta-V_BE arrays alone gave 2.4 % sigma of I_F.
      - S
      - 9:81 delta-V_BE arrays (1.6 % sigma by hand), PTAT core mirror and ipf output at four times the area of the other outputs, and the trim range centred by the ipf output's width (3.91 um against 4 um). The range still covers the spread with little to spare: after centring the trim runs put fast_hot near half a code inside the range and slow_cold at its edge, so the share of parts that trim at the extremes is small. The 16:144 arrays that were tried first doubled the time of every ring transient.
-     - trim (freq_trimmed at every corner); the share that trims is pending (trim_yield)
+     - trim (freq_trimmed at every corner); make mc (I_F spread, margins at codes 0 and 31) and make model (trim share), fast_hot short, pending trim_yield
    * - R4
      - The nominal step 1.379 % left 0.02 % for mismatch, while the MSB transition sums 31 unit errors.
      - S
      - 58 fixed units (nominal step 1.361 %, range +/-21.1 %) and 0.85 x 79 um units at V_ov near 0.6 V, which cut the step's sigma from 0.036 % to 0.015 % (50 idac samples at tt each). Still 9 of 50 samples step by more than 1.4 % (largest 1.43 %). More fixed units would leave the corners outside the range, so the step under mismatch stays open.
-     - trim_step (nominal); 50 idac samples recorded by hand, pending (trim_step_mismatch)
+     - trim_step (nominal); make mc's 50 samples (largest step 1.433 %, doc/mc.md), pending (trim_step_mismatch)
    * - R5
      - osc, startup and agc ran at code 16, so their rows were judged at 0.85 MHz (slow_cold) and 1.25 MHz (fast_hot).
      - M
@@ -111,7 +111,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - In the ring the DC ring gain couples the two servos, which the lone servo bench does not see.
      - S
      - A ring-level AC probe of each servo's output pair (differential Tian injection, both servos and the ring in place, code 16). It gave 43.7 and 40.1 degrees at tt and fast_hot, so the servo's input filter moved from 80 kHz to 160 kHz (250 kohm), which gives 52.4 degrees at 15.4 kHz (tt) and 50.2 degrees at 21.3 kHz (fast_hot).
-     - servo_ring (servo_ring_margin, servo_ring_bandwidth at every corner); start-up with planted offsets pending (servo_startup_offset)
+     - servo_ring (servo_ring_margin, servo_ring_bandwidth at every corner); make mc's start-up with planted offsets (doc/mc.md)
    * - R7
      - The V_BE/R loop of the bias cell had only parasitics on vbegate.
      - S
