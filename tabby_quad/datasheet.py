@@ -1,7 +1,6 @@
 """Datasheet of tabby-quad, written from the records that signoff and the model left."""
 
 import argparse
-import csv
 import json
 import re
 import sys
@@ -14,6 +13,7 @@ from scipy.interpolate import CubicSpline
 from . import measure, noise_split, post
 from .measure import MeasureError
 from .rawfile import read_raw
+from .values import need, read_values, statistics
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 CORNER_TEXT = {
@@ -39,33 +39,6 @@ CORE_BENCHES = {"osc", "startup", "agc", "ol", "noise", "trim", "drift", "servo_
 
 
 # RECORDS
-
-def need(path):
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    return path
-
-
-def read_values(path):
-    """Rows of signoff's values.csv: row, where, value, unit, netlist."""
-    rows = []
-    with open(need(path), newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
-            raise MeasureError(f"{path}: header is not row,where,value,unit,netlist")
-        for number, line in enumerate(reader, start=2):
-            if None in line.values() or None in line:
-                raise MeasureError(f"{path}: line {number} has the wrong number of fields")
-            try:
-                value = float(line["value"])
-            except ValueError as error:
-                raise MeasureError(f"{path}: line {number}: value '{line['value']}' is not a number") from error
-            rows.append({**line, "value": value})
-    if not rows:
-        raise MeasureError(f"{path} holds no values")
-    return rows
-
 
 def read_table(path):
     """Lines of signoff's table.md as dicts by header."""
@@ -286,19 +259,6 @@ def envelope(t, v, t0=0.0):
     if pp.size < ENVELOPE_CYCLES:
         raise MeasureError(f"{pp.size} cycles, fewer than {ENVELOPE_CYCLES}")
     return measure.running_mean(centres, ENVELOPE_CYCLES) - t0, measure.running_mean(pp, ENVELOPE_CYCLES)
-
-
-def statistics(values):
-    """Count, mean, sample sigma and the mean -/+ 3 sigma bounds."""
-    x = np.asarray(values, dtype=float)
-    if x.ndim != 1 or x.size < 2:
-        raise MeasureError(f"{x.size} samples, too few for a sigma")
-    if not np.all(np.isfinite(x)):
-        raise MeasureError("a sample is not a finite number")
-    mean = float(np.mean(x))
-    sigma = float(np.std(x, ddof=1))
-    return {"samples": int(x.size), "mean": mean, "sigma": sigma,
-            "low": mean - 3 * sigma, "high": mean + 3 * sigma, "worst": abs(mean) + 3 * sigma}
 
 
 def share_within(values, limit):

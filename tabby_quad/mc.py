@@ -6,7 +6,6 @@ start-up with planted offsets. `python3 -m tabby_quad.mc report ROOT` reads the
 values.csv that each run of make mc left under ROOT and prints doc/mc.md's figures.
 """
 
-import csv
 import math
 import re
 import sys
@@ -14,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, post, ring
+from . import measure, post, ring, values
 from .measure import MeasureError
 from .rawfile import read_raw
 
@@ -49,25 +48,12 @@ def check_operating_points(log, expected=OPERATING_POINTS):
 
 def read_values(path):
     """Rows of a values.csv as {row: {(corner, sample): [values]}}; sample is None for a statistic."""
-    path = Path(path)
-    if not path.exists():
-        raise MeasureError(f"{path} is missing")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise MeasureError(f"{path} has no row, where and value columns")
-        rows = {}
-        for line in reader:
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError) as error:
-                raise MeasureError(f"{path}: {line['row']} has value {line['value']!r}") from error
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}: {line['row']} is {line['value']}")
-            where = (line["where"] or "").strip()
-            sample = SAMPLE.match(where)
-            key = (sample.group(1), int(sample.group(2))) if sample else (where, None)
-            rows.setdefault(line["row"], {}).setdefault(key, []).append(value)
+    rows = {}
+    for line in values.read_values(path):
+        where = (line["where"] or "").strip()
+        sample = SAMPLE.match(where)
+        key = (sample.group(1), int(sample.group(2))) if sample else (where, None)
+        rows.setdefault(line["row"], {}).setdefault(key, []).append(line["value"])
     return rows
 
 
@@ -102,14 +88,10 @@ def nominal(rows, name, corner, per_sample=1):
 
 # STATISTICS
 
-def mean_sigma(values):
+def mean_sigma(samples):
     """Mean and sample standard deviation (n - 1)."""
-    values = [float(v) for v in values]
-    if len(values) < 2:
-        raise MeasureError(f"{len(values)} samples give no spread")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
-    return mean, sigma
+    found = values.statistics(samples)
+    return found["mean"], found["sigma"]
 
 
 def sigma_pct(values):

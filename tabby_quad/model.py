@@ -37,7 +37,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from . import post, ring
+from . import post, ring, values
 from .measure import MeasureError
 from .rawfile import read_raw
 
@@ -252,24 +252,28 @@ def draw(deviations, count=SAMPLES, seed=SEED):
     return generator.multivariate_normal(np.zeros(deviations.shape[1]), np.cov(deviations, rowvar=False), count)
 
 
+def sample_figures(spec, bench, name):
+    """One printed figure of every mismatch sample of a bench."""
+    return np.array([post.log_value(folder / "run.log", name) for folder in sample_folders(spec, bench)])
+
+
 def spread(spec, bench, name):
     """Relative sigma of a figure over a bench's mismatch samples."""
-    values = np.array([post.log_value(folder / "run.log", name) for folder in sample_folders(spec, bench)])
-    return float(np.std(values, ddof=1) / np.mean(values))
+    found = values.statistics(sample_figures(spec, bench, name))
+    return found["sigma"] / found["mean"]
 
 
 def log_sigma(spec, bench, name):
     """Sigma of the natural log of a figure over a bench's mismatch samples."""
-    values = np.array([post.log_value(folder / "run.log", name) for folder in sample_folders(spec, bench)])
-    if np.any(values <= 0):
+    figures = sample_figures(spec, bench, name)
+    if np.any(figures <= 0):
         raise MeasureError(f"{bench} printed a {name} that is not positive")
-    return float(np.std(np.log(values), ddof=1))
+    return values.statistics(np.log(figures))["sigma"]
 
 
 def phase_sigma(spec, bench, name):
     """Sigma in radians of a phase (deg) over a bench's mismatch samples."""
-    values = [post.log_value(folder / "run.log", name) for folder in sample_folders(spec, bench)]
-    return float(np.radians(np.std(values, ddof=1)))
+    return float(np.radians(values.statistics(sample_figures(spec, bench, name))["sigma"]))
 
 
 def sensitivity(stages, factor, deviation):
@@ -279,16 +283,14 @@ def sensitivity(stages, factor, deviation):
 
 def if_ratio_sigma(spec):
     """Sigma of ln(I_F1 / I_F2) at code 16 over the idac samples."""
-    values = [post.log_value(folder / "run.log", "ratio_code16_pct") for folder in sample_folders(spec, "idac")]
-    return float(np.std(np.log1p(np.array(values) / 100), ddof=1))
+    return values.statistics(np.log1p(sample_figures(spec, "idac", "ratio_code16_pct") / 100))["sigma"]
 
 
-def statistics(values, limit):
-    values = np.asarray(values, dtype=float)
-    mean, sigma = float(np.mean(values)), float(np.std(values, ddof=1))
-    return {"samples": int(values.size), "mean": mean, "sigma": sigma,
-            "mean_plus_3sigma": max(abs(mean - 3 * sigma), abs(mean + 3 * sigma)),
-            "share_within": float(np.mean(np.abs(values) <= limit))}
+def statistics(samples, limit):
+    found = values.statistics(samples)
+    return {"samples": found["samples"], "mean": found["mean"], "sigma": found["sigma"],
+            "mean_plus_3sigma": found["worst"],
+            "share_within": float(np.mean(np.abs(np.asarray(samples, dtype=float)) <= limit))}
 
 
 def trim_share(frequencies, sigma, limit_pct, count=SAMPLES, seed=SEED):
@@ -336,8 +338,8 @@ def mismatch_yield(spec, stages, factor, frequencies):
         "pe_3sigma_deg": phase["mean_plus_3sigma"], "pe_share": phase["share_within"],
         "am_mean_db": match["mean"], "am_sigma_db": match["sigma"],
         "am_3sigma_db": match["mean_plus_3sigma"], "am_share": match["share_within"],
-        "pe_sigma_ol_deg": float(np.std(measured, ddof=1)),
-        "pe_sigma_ratio": phase["sigma"] / float(np.std(measured, ddof=1)),
+        "pe_sigma_ol_deg": values.statistics(measured)["sigma"],
+        "pe_sigma_ratio": phase["sigma"] / values.statistics(measured)["sigma"],
         "pe_sigma_if_ratio_deg": sigma_ratio,
         "pe_sigma_apf_deg": float(sigma_apf), "pe_sigma_gain_deg": float(sigma_gain),
         "pe_sigma_blocks_deg": sigma_blocks,

@@ -213,8 +213,6 @@ def trim_search(folder):
     seed = seed_code(folder)
     runs = {seed: closed_loop_freq(folder, seed, TRIM_TEMP, TRIM_VDD)}
     refined = predicted_code(seed, runs[seed])
-    if refined == seed and settled(seed, runs[seed]):
-        return seed, runs[seed]
     if refined != seed:
         runs[refined] = closed_loop_freq(folder, refined, TRIM_TEMP, TRIM_VDD)
     latest = refined

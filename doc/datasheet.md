@@ -146,6 +146,7 @@ Each open item of signoff/pending, as listed there:
 - **agc_loop_probe**: no bench measures the amplitude loop's own gain and phase margin; the crossings' ringing (0.33, 0.46) needs it before a mend of the loop
 - **mc_closed_loop**: make mc's 10 closed-loop samples at tt (extracted core): one sample reaches 1.04 / 1.11 % THD on I / Q against 1 %, and the closed-loop phase error spreads by 0.164 deg sigma (mean + 3 sigma 0.50 deg), twice the open-loop 0.082 deg; the cause is not found (doc/mc.md)
 - **noise_stretch**: the noise stretch row is missed, 96.4 nV/rtHz against 30 at tt (extracted core and schematic blocks, .noise estimate, make noise); the offset servo gives 40.9 % of the output noise power and GAIN2's input followers 35.8 % (doc/noise.md), and a hand estimate puts 30 nV/rtHz beyond the 300 uA supply limit; signoff prints it as a note, since a stretch row gates nothing and a pending row under it would fail the run
+- **sim_corner_list**: tool: signoff sim --corner X judges a row at X even where the row's corners list leaves X out, so make crossings prints idd as missed at fast_hot and 3.0 V (309.8 uA, a row the specification holds at tt only) and exits non-zero; the smallest own check is signoff run, which holds idd at tt alone (241.0 uA)
 
 The spot noise at one all-pass input is 96.4 nV/rtHz at tt against the stretch limit of 30 nV/rtHz (.noise estimate, extracted core with schematic blocks, commit 928b78c). Its split by source, from the noise bench's own record:
 
