@@ -29,7 +29,7 @@ gds: $(GDS)
 $(GDS): layout/tq_core.tcl layout/idac.tcl layout/apf_pair.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
-	LAYOUT_OUT=$(dir $@) $(MAGIC) layout/tq_core.tcl < /dev/null > build/layout/tq_core.log 2>&1 || (tail -20 build/layout/tq_core.log; exit 1)
+	LAYOUT_OUT=$(dir $@) LAYOUT_PYTHON=$(PYTHON) $(MAGIC) layout/tq_core.tcl < /dev/null > build/layout/tq_core.log 2>&1 || (tail -20 build/layout/tq_core.log; exit 1)
 	test -s $@
 
 # Magic's extraction of the core with selft=0 back on every npn13G2, which the
@@ -86,12 +86,13 @@ noise: extracted
 
 # The datasheet from the records that runs left: a signoff run (SIGNOFF_RUN, a run or a
 # signoff sim --out folder) and the model (MODEL_RECORDS). It simulates nothing. signoff's
-# records name no commit, so RUN_COMMIT says which commit made them.
+# records name no commit, so RUN_COMMIT must say which commit made them: the checkout's
+# own HEAD may be a later commit than the records'.
 SIGNOFF_RUN ?= build/signoff/tabby_quad
 MODEL_RECORDS ?= build/model
-RUN_COMMIT  ?= $(shell git rev-parse --short HEAD)
 
 datasheet:
+	@test -n "$(RUN_COMMIT)" || { echo "make datasheet needs RUN_COMMIT, the commit of the records it reads" >&2; exit 1; }
 	$(PYTHON) -m tabby_quad.datasheet --signoff $(SIGNOFF_RUN) --model $(MODEL_RECORDS) --commit "$(RUN_COMMIT)"
 
 pytest:
@@ -115,35 +116,33 @@ signoff: extracted
 layout: gds
 	signoff run $(CORE) --only drc,lvs
 	signoff extract $(CORE) tq_core
-	$(PYTHON_EXE) layout/render.py $(GDS) doc/layout.png
+	$(PYTHON) layout/render.py $(GDS) doc/layout.png
 
 test: pytest signoff
 
 # Crossings outside CI, recorded in doc/crossings.md: the locked slow and fast corners
 # at the other supply end, and ss/ff transistors against bcs/wcs passives at both ends
-# of supply and temperature. A start-up run costs about ten minutes of one core,
-# so the passive crossings run start-up, osc, agc and the blocks in one call to keep
-# every core busy, with the ff and wcs crossings (the smallest loop gain) first.
-# signoff sim fails on a missed row too; the other runs still go on, and the
-# target fails at the end.
+# of supply and temperature. Every case runs from sweeps/crossings.toml, whose rows are
+# the ones that hold at a crossing. A start-up run costs about ten minutes of one core,
+# so the benches of every crossing go in one call to keep every core busy, with the
+# ff and wcs crossings (the smallest loop gain) first. signoff sim fails on a missed
+# row too; the trim run still goes on, and the target fails at the end.
 CROSSINGS := sweeps/crossings.toml
 CROSSING_JOBS := 3
-CROSSING_BLOCKS := bias idac apf_ac servo gain_ac agc_det buf_ac
-PASSIVE_CORNERS := ff_wcs_hot_3v0,ff_wcs_hot_3v6,ff_wcs_cold_3v0,ff_wcs_cold_3v6,ss_bcs_hot_3v0,ss_bcs_hot_3v6,ss_bcs_cold_3v0,ss_bcs_cold_3v6
-PASSIVE_TRIM := ss_bcs_cold_3v0,ff_wcs_cold_3v0
+CROSSING_BENCHES := startup osc agc bias idac apf_ac servo gain_ac agc_det buf_ac
+CROSSING_CORNERS := ff_wcs_hot_3v0,ff_wcs_hot_3v6,fast_hot_3v0,ff_wcs_cold_3v0,ff_wcs_cold_3v6,ss_bcs_hot_3v0,ss_bcs_hot_3v6,ss_bcs_cold_3v0,ss_bcs_cold_3v6,slow_cold_3v6
+CROSSING_TRIM := ss_bcs_cold_3v0,ff_wcs_cold_3v0
 
 .PHONY: crossings
 crossings: extracted
 	@mkdir -p build/crossings; failed=""; \
 	for run in \
-	  "passives $(CROSSINGS) startup osc agc $(CROSSING_BLOCKS) --corner $(PASSIVE_CORNERS)" \
-	  "passives_trim $(CROSSINGS) trim --corner $(PASSIVE_TRIM)" \
-	  "slow_cold_3v6 $(CONFIG) startup osc agc $(CROSSING_BLOCKS) --corner slow_cold --at vdd=3.6" \
-	  "fast_hot_3v0 $(CONFIG) startup osc agc $(CROSSING_BLOCKS) --corner fast_hot --at vdd=3.0"; do \
+	  "all $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)" \
+	  "trim trim --corner $(CROSSING_TRIM)"; do \
 	  set -- $$run; name=$$1; shift; \
-	  echo "signoff sim $$* -j $(CROSSING_JOBS) --out build/crossings/$$name"; \
+	  echo "signoff sim $(CROSSINGS) $$* -j $(CROSSING_JOBS) --out build/crossings/$$name"; \
 	  start=$$(date +%s); \
-	  signoff sim "$$@" -j $(CROSSING_JOBS) --out build/crossings/$$name > build/crossings/$$name.txt 2>&1 || failed="$$failed $$name"; \
+	  signoff sim $(CROSSINGS) "$$@" -j $(CROSSING_JOBS) --out build/crossings/$$name > build/crossings/$$name.txt 2>&1 || failed="$$failed $$name"; \
 	  cat build/crossings/$$name.txt; \
 	  echo "$$name: $$(( $$(date +%s) - start )) s"; \
 	done; \

@@ -122,7 +122,7 @@ proc apf::load_kit {} {
 proc apf::add_extblock {gds} {
     global env
     set python python3
-    if {[info exists env(PYTHON_EXE)]} { set python $env(PYTHON_EXE) }
+    if {[info exists env(LAYOUT_PYTHON)]} { set python $env(LAYOUT_PYTHON) }
     exec $python -c {
 import sys
 import klayout.db as db

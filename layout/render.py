@@ -1,6 +1,6 @@
 """Render a drawn cell's GDS to a small PNG with the kit's layer colours.
 
-    $PYTHON_EXE layout/render.py build/layout/tq_core.gds doc/layout.png
+    python3 layout/render.py build/layout/tq_core.gds doc/layout.png
 
 It draws what the GDS holds and nothing else; it checks nothing.
 """

@@ -419,7 +419,7 @@ tabby-quad is a 1 MHz sine quadrature oscillator on IHP SG13G2. Two fully balanc
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
 | en | input | high runs the IP, low turns every current off and resets the amplitude loop |
-| trim0 .. trim4 | input | static CMOS code at vdd level, trim4 the MSB, I_F = I_U (57 + code) |
+| trim0 .. trim4 | input | static CMOS code at vdd level, trim4 the MSB, I_F = I_U (58 + code) |
 | ip, in | output | I, differential, into 2 pF each |
 | qp, qn | output | Q, lagging I by 90 degrees, into 2 pF each |
 
@@ -442,7 +442,7 @@ Transistor figures come from the signoff records in `{signoff}` ({run}), and the
 
 ### Model
 
-The error model (tabby_quad/model.py) takes tau, the stage gains and the mismatch sensitivities from block benches at each corner. It gives the 32-code sweep and a 500-sample phase-error yield.
+The error model (tabby_quad/model.py) takes tau and the stage gains from block benches at each corner. It gives the 32-code sweep and 500-sample yields. The mismatch behind every corner's yields is the spread of one 50-sample run at tt, applied to that corner's nominal stages, because no mismatch run is made at the extremes.
 
 {model_table}
 
@@ -578,7 +578,8 @@ def model_table(models):
     for label, text in rows:
         lines.append(f"| {label} | " + " | ".join(text(models[c]) for c in CORNERS) + " |")
     lines.append("| run, commit | " + " | ".join(f"{models[c]['run']}, {models[c]['commit']}" for c in CORNERS) + " |")
-    return "Source: model, " + str(MODEL_SAMPLES) + " samples a corner.\n\n" + "\n".join(lines)
+    return ("Source: model, " + str(MODEL_SAMPLES) + " samples a corner, each drawn from the mismatch "
+            "spread at tt.\n\n" + "\n".join(lines))
 
 
 def pending_text(rows):

@@ -8,7 +8,7 @@ tabby-quad is a 1 MHz sine quadrature oscillator IP on IHP SG13G2 for a microcon
   I: a,b --[ATT 1:5]--> [APF1] --g1,f1--> [GAIN1] --> Q: m,n --[ATT 1:5]--> [APF2] --> [GAIN2] -+
      |   \                ^ if1             ^ adj1        |   \                ^ if2      ^ adj2
   [BUF I] [SERVO1 -> adj2]                            [BUF Q] [SERVO2 -> adj1]
-     v            [IDAC: I_U (57 + code), two outputs]    v       [AGC: |I| + |Q| -> ig1, ig2]
+     v            [IDAC: I_U (58 + code), two outputs]    v       [AGC: |I| + |Q| -> ig1, ig2]
    ip,in          [BIAS: PTAT, static start-up, ZTAT]   qp,qn
 ```
 
@@ -68,7 +68,7 @@ tq_core is drawn by a Magic script, layout/tq_core.tcl, which places the kit's d
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
 | en | input | high runs the IP; low turns every current off and resets the amplitude loop |
-| trim0 .. trim4 | input | static vdd-level CMOS code (trim4 the MSB); I_F = I_U (57 + code) |
+| trim0 .. trim4 | input | static vdd-level CMOS code (trim4 the MSB); I_F = I_U (58 + code) |
 | ip, in | output | I, differential, near VDD - 2 V_BE - V_L, into 2 pF each |
 | qp, qn | output | Q, lagging I by 90 degrees, same levels |
 
@@ -92,13 +92,11 @@ Block ports follow the plan, with one change: tq_gain has two more ports, adjp a
 make bench CORNER=tt TEMP=27          # one bench at one corner (BENCH=osc by default)
 make trim                             # the 5-bit code at each corner
 make layout                           # the drawn core: GDS, DRC, LVS, extraction, picture
-<<<<<<< HEAD
 make model                            # the model at every corner, its 32-code sweep and 500-sample yields
 make noise                            # the noise bench at tt and its split by source
-make datasheet                        # doc/datasheet.md from the last signoff run and the model's records
-=======
+make datasheet RUN_COMMIT=abc1234     # doc/datasheet.md from a signoff run's and the model's records, made at that commit
 make mc                               # mismatch and code-end records outside CI (doc/mc.md, over an hour)
->>>>>>> mc
+make crossings                        # the ten crossings outside CI (doc/crossings.md)
 make test                             # pytest, then signoff run on every configuration
 ```
 

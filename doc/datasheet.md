@@ -10,7 +10,7 @@ tabby-quad is a 1 MHz sine quadrature oscillator on IHP SG13G2. Two fully balanc
 |---|---|---|
 | vdd, vss | supply | 3.0 to 3.6 V |
 | en | input | high runs the IP, low turns every current off and resets the amplitude loop |
-| trim0 .. trim4 | input | static CMOS code at vdd level, trim4 the MSB, I_F = I_U (57 + code) |
+| trim0 .. trim4 | input | static CMOS code at vdd level, trim4 the MSB, I_F = I_U (58 + code) |
 | ip, in | output | I, differential, into 2 pF each |
 | qp, qn | output | Q, lagging I by 90 degrees, into 2 pF each |
 

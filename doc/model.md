@@ -8,7 +8,7 @@ tau = 8 n_F C V_T / I_F, so tau_k at code c is tau_k(16) I_F(16) / I_F(c). The r
 
 ## Parameters
 
-Every parameter comes from a block run that the model's command bench makes itself at the same corner, through signoff's header and netlist, so the core is its extraction. No device constant is typed in.
+Every nominal parameter comes from a block run that the model's command bench makes itself at the same corner, through signoff's header and netlist, so the core is its extraction. No device constant is typed in. The mismatch is the exception: the yields of every corner draw from the spread of one 50-sample run at tt (see Mismatch below), since no mismatch run is made at the extremes.
 
 | parameter | bench | how |
 |---|---|---|
