@@ -154,7 +154,7 @@ clean:
 # Mismatch and code-end records outside CI, recorded in doc/mc.md: I_F and the code
 # step over 50 samples, codes 0 and 31 closed loop at each process, the ring node
 # pair offsets without servos and the offsets planted from them, 10 closed-loop
-# samples, start-up with the planted offsets, the ring without servos and start-up
+# samples at tt and 5 at each extreme, start-up with the planted offsets, the ring without servos and start-up
 # under mismatch. Seeds are signoff's fixed ones. A missed row fails signoff sim;
 # the other runs still go on, the report reads every record, and the target fails
 # at the end.
@@ -170,6 +170,7 @@ mc: extracted
 	  "offset_op offset_op --corner tt --samples 50 -j $(MC_JOBS)" \
 	  "plant_op plant_op --corner tt --samples 0 -j 1" \
 	  "osc osc --corner tt --samples 10 -j $(MC_JOBS)" \
+	  "osc_extremes osc --corner slow_cold,fast_hot --samples 5 -j $(MC_JOBS)" \
 	  "startup_offset startup_offset --corner tt --samples 0 -j 1" \
 	  "osc_noservo osc_noservo --corner tt --samples 10 -j $(MC_JOBS)" \
 	  "startup startup --corner tt --samples 3 -j $(MC_JOBS)"; do \

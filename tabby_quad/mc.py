@@ -280,14 +280,16 @@ def codes_report(codes_rows, if_rows):
     return lines
 
 
-def osc_report(rows):
+def osc_report(rows, corner="tt"):
     lines = []
-    phase = samples(rows, "phase_err_osc_mc")
-    amplitude = samples(rows, "amplitude_osc_mc", per_sample=2)
-    thd = samples(rows, "thd_osc_mc", per_sample=2)
-    freq = samples(rows, "freq_osc_mc")
+    phase = samples(rows, "phase_err_osc_mc", corner)
+    amplitude = samples(rows, "amplitude_osc_mc", corner, per_sample=2)
+    thd = samples(rows, "thd_osc_mc", corner, per_sample=2)
+    freq = samples(rows, "freq_osc_mc", corner)
+    if not len(phase) == len(amplitude) == len(thd) == len(freq):
+        raise MeasureError(f"the closed-loop rows at {corner} hold unequal sample counts")
     for k, (p, a, h, f) in enumerate(zip(phase, amplitude, thd, freq), 1):
-        lines.append(f"sample {k}: phase error {p:+.4f} deg, {a[0]:.2f} / {a[1]:.2f} mVpp, "
+        lines.append(f"{corner} sample {k}: phase error {p:+.4f} deg, {a[0]:.2f} / {a[1]:.2f} mVpp, "
                      f"THD {h[0]:.3f} / {h[1]:.3f} %, {f:.5f} MHz")
     lines.append(spread_line("phase error", phase, "deg", relative=False))
     lines.append(spread_line("amplitude I", [a[0] for a in amplitude], "mVpp"))
@@ -370,6 +372,8 @@ def report(root):
         ("node pair offsets without servos (offset_op, plant_op)",
          lambda: offsets_report(record("offset_op"), record("plant_op"))),
         ("closed loop under mismatch (osc)", lambda: osc_report(record("osc"))),
+        ("closed loop under mismatch at the extremes (osc_extremes)",
+         lambda: osc_report(record("osc_extremes"), "slow_cold") + osc_report(record("osc_extremes"), "fast_hot")),
         ("start-up with planted offsets (startup_offset)",
          lambda: startup_report(record("startup_offset"), "startup_offset", per_sample=False)),
         ("ring without servos (osc_noservo)",

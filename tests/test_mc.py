@@ -268,7 +268,7 @@ def test_report_of_if_spread_and_margins(tmp_path):
     # fast: code 0 at 1.000 MHz leaves 1 %, so the +1 % sample sits on it; slow: 1 - 0.99/1.005
     assert "fast margin (fast_hot, code 0) 1 %: 100 % of 3 I_F samples inside" in text
     assert "slow margin (slow_cold, code 31) 1.49 %: 100 % of 3 I_F samples inside" in text
-    assert len(errors) == 5
+    assert len(errors) == 6
 
 
 def test_report_shares_tell_fast_from_slow(tmp_path):
@@ -288,8 +288,36 @@ def test_report_shares_tell_fast_from_slow(tmp_path):
 
 def test_report_without_records_fails_every_section(tmp_path):
     lines, errors = mc.report(tmp_path)
-    assert len(errors) == 7
+    assert len(errors) == 8
     assert all("missing" in line or "holds no tt samples" in line for line in lines if "error" in line)
+
+
+def osc_rows(corner, phases, thd_q):
+    rows = []
+    for k, (phase, thd) in enumerate(zip(phases, thd_q), 1):
+        where = f"{corner} sample {k}"
+        rows += [("phase_err_osc_mc", where, phase), ("amplitude_osc_mc", where, 98.0),
+                 ("amplitude_osc_mc", where, 99.0), ("thd_osc_mc", where, 0.4),
+                 ("thd_osc_mc", where, thd), ("freq_osc_mc", where, 0.99)]
+    return rows
+
+
+def test_closed_loop_report_keeps_each_corner_apart(tmp_path):
+    rows = osc_rows("slow_cold", [0.1, -0.1], [0.5, 1.2]) + osc_rows("fast_hot", [0.3, 0.2, 0.1], [0.2, 0.3, 0.4])
+    write_values(tmp_path / "osc_extremes" / "spec" / "values.csv", rows)
+    lines, _ = mc.report(tmp_path)
+    text = "\n".join(lines)
+    assert "slow_cold sample 2: phase error -0.1000 deg, 98.00 / 99.00 mVpp, THD 0.400 / 1.200 %" in text
+    assert "fast_hot sample 3: phase error +0.1000 deg" in text
+    assert "slow_cold sample 3" not in text
+    assert "fast_hot sample 4" not in text
+
+
+def test_closed_loop_report_without_a_corner_fails(tmp_path):
+    write_values(tmp_path / "osc_extremes" / "spec" / "values.csv", osc_rows("slow_cold", [0.1, 0.2], [0.5, 0.6]))
+    lines, errors = mc.report(tmp_path)
+    assert "closed loop under mismatch at the extremes (osc_extremes)" in errors
+    assert any("no samples at fast_hot" in line for line in lines)
 
 
 def test_report_entry_fails_on_missing_records(tmp_path, capsys):
