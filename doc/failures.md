@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, the cause and the fix.
+Each entry gives what failed, the cause and the fix. A figure in an entry comes from the run that the entry names, which is often older than the circuit of today; the current figures are in the README, from the whole CI run that it cites.
 
 ## All-pass stage and servo
 
@@ -39,13 +39,13 @@ Each entry gives what failed, the cause and the fix.
 - **One closed-loop transient took over 20 minutes.** The I_F mirror was written as 219 separate unit MOS and the step was capped at 5 ns, so 250 us cost about 50,000 steps at 9 to 12 ms each. Fix: units of one drain became one device of that many fingers (the kit's MOS mismatch scales with total W*L, so the draw is the same), and the closed-loop benches step at 10 ns with gear integration, since trapezoidal integration took about four times the steps on the same 60 us record (ngspice runs of the osc deck at tt, schematic).
 - **Operating points failed in some mismatch samples.** The kit's npn13G2 self-heating network starts from zero current, where its temperature limiter receives NaN, and gmin and source stepping then fail (samples 8, 23 and 50 of the 50-sample ol run). Fix: every npn13G2 instance runs with selft=0. At the few microamps here a device warms by well under 1 K, so the figures move by far less than their margins. gmin is 1e-10 S and the ring benches start Newton from the tt operating point (benches/gen/op_hints.inc, a nodeset only).
 - **I/Q amplitude match 0.35 dB at mean+3 sigma (limit 0.2 dB), first attempt.** The gain stage's 16 um2 I_G mirror gave about 1.3 % gain mismatch a stage. Fix: 289 um2 mirror and 123 um2 AGC outputs, which gave 0.22 dB (ol, 50 samples, schematic).
-- **I/Q amplitude match 0.22 dB, second attempt.** The servo nulled the ring node pair by current into the gain stage's loads, so the gain pair carried whatever offset the all-pass stage ahead handed it (about 6 mV sigma), and its gain fell with the square of that split. Fix: the servo trims the gain stage's input followers instead (new ports adjp/adjn on tq_gain), so the pair runs balanced. Result 0.074 dB amplitude match and 0.29 degree phase error at mean+3 sigma (ol, 50 samples at tt, schematic); the last whole signoff run gives 0.074 dB and 0.28 degree.
+- **I/Q amplitude match 0.22 dB, second attempt.** The servo nulled the ring node pair by current into the gain stage's loads, so the gain pair carried whatever offset the all-pass stage ahead handed it (about 6 mV sigma), and its gain fell with the square of that split. Fix: the servo trims the gain stage's input followers instead (new ports adjp/adjn on tq_gain), so the pair runs balanced. Result 0.074 dB amplitude match and 0.29 degree phase error at mean+3 sigma (ol, 50 samples at tt, schematic); the whole signoff run in the README of commit fc43cce (schematic, 2026-12-23) gives 0.074 dB and 0.28 degree.
 - **Some mismatch samples had no start-up margin.** The full-I_G loop gain spread by 0.5 dB sigma and one sample sat at -0.02 dB. Fix: 1.3 uA steered in the AGC, full-I_G loop gain 2.2 dB nominal and 1.13 dB at the lowest of 50 samples (ol at tt, schematic, before I_U was raised).
-- **Start-up missed 150 us at tt (160 to 197 us).** The servo integrator powered up at 0 V, a full correction current off balance, and its 0.25 uA OTA slewed back for about 50 us while the DC-coupled detectors read the 40 mV ring offset as amplitude and held the gain down. Fix: the integrator capacitor hangs on the steering reference (see the servo entries). Start-up then took 31 us (ramp) and 25 us (en) at tt (startup bench, schematic, before the en case below); the last whole signoff run gives 39.9 and 36.1 us.
+- **Start-up missed 150 us at tt (160 to 197 us).** The servo integrator powered up at 0 V, a full correction current off balance, and its 0.25 uA OTA slewed back for about 50 us while the DC-coupled detectors read the 40 mV ring offset as amplitude and held the gain down. Fix: the integrator capacitor hangs on the steering reference (see the servo entries). Start-up then took 31 us (ramp) and 25 us (en) at tt (startup bench, schematic, before the en case below); the whole signoff run in the README of commit fc43cce (schematic, 2026-12-23) gives 39.9 and 36.1 us.
 - **Amplitude loop underdamped after an upward supply step at 105 C.** The agc bench gave decay ratios of 0.33 at ff MOS, wcs passives, 105 C and 3.0 V and 0.46 at fast_hot and 3.0 V (row 0.25), and at the first of these the start-up bench's envelope swung by up to 4.9 % under the seeded noise with a period near 11 us (39.2 and 37.0 us start-up, 188.2 us at commit 35b4790). The loop's gain near its crossover was too high for the lead of its 23 kHz zero: 1.3 times the steered current made the first case 0.57, half the OTA tail 0.25 and twice the zero capacitor 0.18 (agc bench, scratch copies). Not fixed: 64 pF in the zero branch, zero near 11 kHz, gave 0.18 and 0.32, so fast_hot at 3.0 V still missed, and start-up took 17 to 49 us longer (106.6 us at slow_cold). Halving rz as well gave 0.22 and 0.24 but let the noise wander grow, and start-up at ff, wcs, 105 C, 3.0 V took 150.7 us. Neither step reduces the noise wander, and neither was kept (32 pF, 220 kohm stand). The next step is a probe of the loop's own gain and phase. Figures in doc/crossings.md.
 - **Start-up figure ruled by noise, not settling.** The seeded noise moved single-cycle amplitudes by about 4 %, so a max - min envelope left the 5 % band late in the record. Fix: the envelope is the least-squares fundamental of each cycle, averaged over five cycles.
 - **The en case had no operating point at slow_cold.** With en low at a steady supply every current is off and the high-impedance nodes float, so gmin and source stepping failed. Fix: both cases start from the all-zero state and ramp vdd; in the en case en rises 30 us into a steady supply.
-- **Amplitude loop rang after a supply step (decay ratio 0.36 at tt, then 0.30 at fast_hot).** The loop filter's zero sat at 120 kHz, above the crossover. Fix: 20 pF and then 32 pF in the zero branch, zero near 23 kHz; decay ratios 0, 0 and 0.10 at tt, slow_cold and fast_hot (agc bench, schematic); 0.09, 0 and 0.15 in the last whole signoff run, after I_U was raised.
+- **Amplitude loop rang after a supply step (decay ratio 0.36 at tt, then 0.30 at fast_hot).** The loop filter's zero sat at 120 kHz, above the crossover. Fix: 20 pF and then 32 pF in the zero branch, zero near 23 kHz; decay ratios 0, 0 and 0.10 at tt, slow_cold and fast_hot (agc bench, schematic); 0.09, 0 and 0.15 in the whole signoff run in the README of commit fc43cce (schematic, 2026-12-23), after I_U was raised.
 - **The extracted core made a settled osc run 3.6 times slower.** Magic's netlist of the drawn core holds every mirror unit as its own device and every dummy, 525 devices against about 110 in the schematic, so the same 15,068 steps took 412 s of transient analysis instead of 114 s (osc at tt, extracted core, full extraction). Fix: the closed-loop command benches take the extraction with the parallel units of one drain merged (m = N, mean junction figures, so the same junction area) and the shorted dummies dropped, and every net and capacitor stays. That run took 232 s with the same figures to the printed digit (phase error -0.0296 deg, 97.85 mVpp). The rest of the cost is the larger bias cell and the start of the record, not the layout: the first 20 us of the same deck took 32 s on the schematic core and 34 s on the merged extraction.
 - **The merged extraction overstated the I/Q phase spread.** With the merged netlist given to signoff for every bench, the 50-sample ol run at tt gave a phase error of -0.455 to +0.442 deg at mean -/+ 3 sigma (sigma 0.149 deg), against 0.085 deg sigma for the core alone on Magic's netlist. Cause: the kit draws a width error of 3 nm per instance, so a group merged into m = 58 units took 0.35 % of current error where 58 separate units average it to 0.05 %, about 0.12 deg of phase-error sigma. Fix: signoff simulates Magic's netlist, and only the nominal closed-loop command benches merge, never a run with mismatch models.
 - **Mismatch samples of the ring lost their operating point on the extracted core.** Sample 30 of the 50-sample ol run at tt hung in source stepping after "The temperature limiting function received NaN", the failure that selft=0 had cured on the schematic: Magic's netlist keeps no instance parameter, so every drawn npn13G2 ran with the kit's default selft=1. Fix: `make extracted` writes Magic's netlist with selft=0 added to each npn13G2 and nothing else changed, and signoff simulates that file (its `extracted` key), after checking it against the schematic and Magic's capacitance.
