@@ -9,7 +9,7 @@
 * I_F line. At DC the drawn core differs from these schematics only by its wire
 * capacitance, so the operating point is the ring's own.
 .subckt ring_if_probe vdd vss en trim0 trim1 trim2 trim3 trim4 ip in qp qn
-Xbias vdd vss en ipf iba1 iba2 ibg1 ibg2 ibs1 ibs2 ibc ibo1 ibo2 izr tq_bias
+Xbias vdd vss en ipf iba1 iba2 ibg1 ibg2 ibs1 ibs2 ibc ibo ibo izr tq_bias
 Xidac vdd vss trim0 trim1 trim2 trim3 trim4 ipf if1 if2 tq_idac
 Vprobe1 tail1 if1 0
 Vprobe2 tail2 if2 0
@@ -20,8 +20,7 @@ Xgain2 vdd vss g2 f2 ig2 ibg2 adj2p adj2n b a tq_gain
 Xservo1 vdd vss a b ibs1 adj2n adj2p tq_servo
 Xservo2 vdd vss m n ibs2 adj1p adj1n tq_servo
 Xagc vdd vss a b m n izr ibc en ig1 ig2 tq_agc
-Xbufi vdd vss a b ibo1 ip in tq_buf
-Xbufq vdd vss m n ibo2 qp qn tq_buf
+Xbuf vdd vss a b m n ibo ip in qp qn tq_buf
 Xwa a vss cparasitic c=50f
 Xwb b vss cparasitic c=50f
 Xwm m vss cparasitic c=50f

@@ -18,15 +18,14 @@ Rt4 thigh trim4 1k
 * The inductors keep the ring closed at DC so every operating point is the
 * ring's own; the farad shorts APF2's input at 1 MHz so only GAIN2's own noise
 * and output impedance drive the I nodes.
-Xbias vdd 0 en ipf iba1 iba2 ibg1 ibg2 ibs1 ibs2 ibc ibo1 ibo2 izr tq_bias
+Xbias vdd 0 en ipf iba1 iba2 ibg1 ibg2 ibs1 ibs2 ibc ibo ibo izr tq_bias
 Xcore vdd 0 trim0 trim1 trim2 trim3 trim4 ipf iba1 iba2 a b g1 f1 m2 n2 g2 f2 tq_core
 Xgain1 vdd 0 g1 f1 ig1 ibg1 adj1p adj1n m n tq_gain
 Xgain2 vdd 0 g2 f2 ig2 ibg2 adj2p adj2n b a tq_gain
 Xservo1 vdd 0 a b ibs1 adj2n adj2p tq_servo
 Xservo2 vdd 0 m n ibs2 adj1p adj1n tq_servo
 Xagc vdd 0 a b m n izr ibc en ig1 ig2 tq_agc
-Xbufi vdd 0 a b ibo1 ip in tq_buf
-Xbufq vdd 0 m n ibo2 qp qn tq_buf
+Xbuf vdd 0 a b m n ibo ip in qp qn tq_buf
 Lcutm m m2 1e6
 Lcutn n n2 1e6
 Ccut m2 n2 1

@@ -3,6 +3,12 @@
 .include $ROOT/benches/ring_fixture.sp
 .param code=16
 
+* OPERATING POINT
+* gmin back at ngspice's 1e-12 S for this deck alone. At the configuration's 1e-10 S
+* gmin stepping failed in one mismatch sample (seed 39) and the fallback transient
+* operating point stalled; at 1e-12 S the same sample converges.
+.option gmin=1e-12
+
 Vsup vsrc 0 {vdd}
 Rsup vsrc vdd 1
 Ven ensrc 0 {vdd}
@@ -13,7 +19,9 @@ Ren ensrc en 1k
 Iinj_i xdut.a xdut.b dc 0 ac 1u
 Iinj_q xdut.m xdut.n dc 0 ac 0
 
-.save v(xdut.a) v(xdut.b) v(xdut.m) v(xdut.n) v(xdut.g1) v(xdut.f1) v(xdut.g2) v(xdut.f2) i(vsup)
+* The pins follow the ring nodes through the output buffers and their 2 pF loads.
+.save v(xdut.a) v(xdut.b) v(xdut.m) v(xdut.n) v(xdut.g1) v(xdut.f1) v(xdut.g2) v(xdut.f2)
++ v(ip) v(in) v(qp) v(qn) i(vsup)
 
 .control
 set filetype=binary

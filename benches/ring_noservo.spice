@@ -1,7 +1,7 @@
 .subckt tq_top_noservo vdd vss en trim0 trim1 trim2 trim3 trim4 ip in qp qn
 
 * BIAS
-Xbias vdd vss en ipf iba1 iba2 ibg1 ibg2 ibs1 ibs2 ibc ibo1 ibo2 izr tq_bias
+Xbias vdd vss en ipf iba1 iba2 ibg1 ibg2 ibs1 ibs2 ibc ibo ibo izr tq_bias
 
 * RING
 Xcore vdd vss trim0 trim1 trim2 trim3 trim4 ipf iba1 iba2 a b g1 f1 m n g2 f2 tq_core
@@ -19,8 +19,7 @@ Xlibs2 ibs2 ibs2 vss vss sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u 
 Xagc vdd vss a b m n izr ibc en ig1 ig2 tq_agc
 
 * OUTPUT BUFFERS
-Xbufi vdd vss a b ibo1 ip in tq_buf
-Xbufq vdd vss m n ibo2 qp qn tq_buf
+Xbuf vdd vss a b m n ibo ip in qp qn tq_buf
 
 * WIRE LOADS
 Xwa a vss cparasitic c=50f  ; ring nodes run to servo, detector and buffer

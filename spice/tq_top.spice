@@ -1,7 +1,7 @@
 .subckt tq_top vdd vss en trim0 trim1 trim2 trim3 trim4 ip in qp qn
 
 * BIAS
-Xbias vdd vss en ipf iba1 iba2 ibg1 ibg2 ibs1 ibs2 ibc ibo1 ibo2 izr tq_bias
+Xbias vdd vss en ipf iba1 iba2 ibg1 ibg2 ibs1 ibs2 ibc ibo ibo izr tq_bias
 
 * RING
 Xcore vdd vss trim0 trim1 trim2 trim3 trim4 ipf iba1 iba2 a b g1 f1 m n g2 f2 tq_core
@@ -18,8 +18,8 @@ Xservo2 vdd vss m n ibs2 adj1p adj1n tq_servo
 Xagc vdd vss a b m n izr ibc en ig1 ig2 tq_agc
 
 * OUTPUT BUFFERS
-Xbufi vdd vss a b ibo1 ip in tq_buf
-Xbufq vdd vss m n ibo2 qp qn tq_buf
+* ibo1 and ibo2 both feed the buffer's one sink diode, so their mismatch moves I and Q alike.
+Xbuf vdd vss a b m n ibo ip in qp qn tq_buf
 
 * WIRE LOADS
 Xwa a vss cparasitic c=50f  ; ring nodes run to servo, detector and buffer

@@ -247,13 +247,60 @@ def f180(f, h1, h2):
     return freq, at(phase1), at(phase2), at(20 * np.log10(np.abs(h1))), at(20 * np.log10(np.abs(h2)))
 
 
+PIN_GAIN = (0.5, 1.5)  # pin over ring node pair, outside which the buffers do not follow
+SKEW_LIMIT_DEG = 45.0  # I against Q buffer phase, beyond which the angles could wrap
+
+
+def pin_pairs(run, name):
+    """I and Q pin pairs of one open-loop sweep, each checked against its ring node pair."""
+    for vector_name in ("v(ip)", "v(in)", "v(qp)", "v(qn)"):
+        if vector_name not in run:
+            raise MeasureError(f"vector {vector_name} is not in {name}")
+    pins = (run["v(ip)"] - run["v(in)"], run["v(qp)"] - run["v(qn)"])
+    nodes = (run["v(xdut.a)"] - run["v(xdut.b)"], run["v(xdut.m)"] - run["v(xdut.n)"])
+    for pin, node in zip(pins, nodes):
+        gain = np.abs(pin / node)
+        if gain.min() < PIN_GAIN[0] or gain.max() > PIN_GAIN[1]:
+            raise MeasureError(f"the pins of {name} do not follow the ring nodes "
+                               f"(gain {gain.min():.3g} to {gain.max():.3g})")
+    return pins
+
+
+def buffer_skew(folder, h1, h2):
+    """Q buffer over I buffer, once from each sweep.
+
+    The pins of the I sweep give H1 times the skew and those of the Q sweep
+    H2 over it, the same two runs that give the ring-node figures.
+    """
+    folder = Path(folder)
+    pin_i, pin_q = pin_pairs(read_raw(folder / "ol_i.raw"), "ol_i.raw")
+    from_i = (pin_q / pin_i) / h1
+    pin_i, pin_q = pin_pairs(read_raw(folder / "ol_q.raw"), "ol_q.raw")
+    from_q = h2 / (-pin_i / pin_q)
+    for skew in (from_i, from_q):
+        if np.max(np.abs(np.angle(skew))) > np.radians(SKEW_LIMIT_DEG):
+            raise MeasureError(f"the I and Q pins differ by more than {SKEW_LIMIT_DEG} degrees (a pin pair swapped?)")
+    return from_i, from_q
+
+
 def ol(folder, log="run.log", deck="run.sp"):
-    freq, phase1, phase2, db1, db2 = f180(*stage_responses(folder))
+    f, h1, h2 = stage_responses(folder)
+    freq, phase1, phase2, db1, db2 = f180(f, h1, h2)
     if db1 + db2 < -6.0:
         raise MeasureError(f"loop gain {db1 + db2:.1f} dB at f180: the operating point has no gain")
+    phase_err = 0.5 * (phase2 - phase1)
+    amp_match = 0.5 * (db2 - db1)
+
+    # PIN-REFERRED, AT THE RING'S F180
+    # A Q buffer that lags the I buffer adds its lag to the phase error at the pins.
+    skews = buffer_skew(folder, h1, h2)
+    skew_deg = np.mean([np.interp(freq, f, np.degrees(np.angle(s))) for s in skews])
+    skew_db = np.mean([np.interp(freq, f, 20 * np.log10(np.abs(s))) for s in skews])
     return [
-        ("phase_err_deg", 0.5 * (phase2 - phase1)),
-        ("amp_match_db", 0.5 * (db2 - db1)),
+        ("phase_err_deg", phase_err),
+        ("amp_match_db", amp_match),
+        ("pin_phase_err_deg", phase_err - skew_deg),
+        ("pin_amp_match_db", amp_match - skew_db),
         ("f180_mhz", freq * 1e-6),
         ("loop_gain_db", db1 + db2),
     ]

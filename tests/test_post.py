@@ -75,6 +75,64 @@ def test_damaged_open_loop_runs_fail(tmp_path, damage):
         post.ol(tmp_path)
 
 
+# OPEN LOOP AT THE PINS
+
+def test_matched_buffers_leave_the_ring_figures(tmp_path):
+    records.ol_runs(tmp_path, phase1_deg=-90.2, phase2_deg=-89.8, gain1=2.0, gain2=2.2)
+    result = figures(post.ol(tmp_path))
+    assert result["pin_phase_err_deg"] == [pytest.approx(result["phase_err_deg"][0], abs=1e-6)]
+    assert result["pin_amp_match_db"] == [pytest.approx(result["amp_match_db"][0], abs=1e-6)]
+    assert result["pin_phase_err_deg"] == [pytest.approx(0.2, abs=0.005)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_lagging_q_buffer_adds_to_the_pin_phase_error(tmp_path, order):
+    # ring 0.2 degrees; the Q buffer lags the I buffer by 0.05 degrees (order 1) or leads it
+    lag_i, lag_q = (3.30, 3.35) if order == 1 else (3.35, 3.30)
+    records.ol_runs(tmp_path, phase1_deg=-90.2, phase2_deg=-89.8, buffer_i=(0.998, lag_i), buffer_q=(0.998, lag_q))
+    result = figures(post.ol(tmp_path))
+    assert result["phase_err_deg"] == [pytest.approx(0.2, abs=0.005)]
+    assert result["pin_phase_err_deg"] == [pytest.approx(0.2 + 0.05 * order, abs=0.002)]
+    assert result["pin_amp_match_db"] == [pytest.approx(result["amp_match_db"][0], abs=1e-4)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_weaker_q_buffer_adds_to_the_pin_amplitude_match(tmp_path, order):
+    gain_i, gain_q = (1.0, 0.99) if order == 1 else (0.99, 1.0)
+    records.ol_runs(tmp_path, gain1=2.0, gain2=2.2, buffer_i=(gain_i, 3.3), buffer_q=(gain_q, 3.3))
+    result = figures(post.ol(tmp_path))
+    ring = 0.5 * 20 * np.log10(2.2 / 2.0)
+    assert result["amp_match_db"] == [pytest.approx(ring, abs=1e-3)]
+    assert result["pin_amp_match_db"] == [pytest.approx(ring - 20 * np.log10(0.99) * order, abs=1e-3)]
+    assert result["pin_phase_err_deg"] == [pytest.approx(result["phase_err_deg"][0], abs=1e-4)]
+
+
+def test_pin_skew_is_taken_at_the_ring_f180(tmp_path):
+    # both stages short of 90 degrees at 1 MHz move f180 up; the buffers' skew grows with f
+    records.ol_runs(tmp_path, phase1_deg=-85.0, phase2_deg=-85.0, buffer_i=(0.998, 3.0), buffer_q=(0.998, 4.0))
+    result = figures(post.ol(tmp_path))
+    freq = result["f180_mhz"][0] * 1e6
+    assert freq > 1.05e6
+    skew = np.degrees(np.angle(records.buffer(freq, 0.998, 4.0) / records.buffer(freq, 0.998, 3.0)))
+    assert result["pin_phase_err_deg"] == [pytest.approx(result["phase_err_deg"][0] - skew, abs=2e-3)]
+    assert result["pin_phase_err_deg"][0] - result["phase_err_deg"][0] > 1.05
+
+
+@pytest.mark.parametrize("damage", ["missing", "swapped", "dead"])
+def test_damaged_pins_fail(tmp_path, damage):
+    if damage == "missing":
+        records.ol_runs(tmp_path, pins=("ip", "in", "qp", "qm"))
+        match = "v\\(qn\\)"
+    elif damage == "swapped":
+        records.ol_runs(tmp_path, pins=("ip", "in", "qn", "qp"))
+        match = "swapped"
+    else:
+        records.ol_runs(tmp_path, buffer_q=(0.05, 3.3))
+        match = "do not follow"
+    with pytest.raises(MeasureError, match=match):
+        post.ol(tmp_path)
+
+
 # OSC
 
 def test_osc_figures_of_a_known_record(tmp_path):

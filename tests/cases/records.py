@@ -55,28 +55,45 @@ def tau_for(phase_deg, freq=1e6):
     return np.tan(np.radians(-phase_deg) / 2) / (2 * np.pi * freq)
 
 
-def ol_runs(folder, phase1_deg=-90.0, phase2_deg=-90.0, gain1=2.0, gain2=2.0, flip=False):
+def buffer(f, gain, lag_deg):
+    """An output buffer as one pole, of this gain and lag at 1 MHz."""
+    lag = np.radians(lag_deg)
+    return gain / np.cos(lag) / (1 + 1j * (f / 1e6) * np.tan(lag))
+
+
+def ol_runs(folder, phase1_deg=-90.0, phase2_deg=-90.0, gain1=2.0, gain2=2.0, flip=False,
+            buffer_i=(0.998, 3.3), buffer_q=(0.998, 3.3), pins=("ip", "in", "qp", "qn")):
     """The two sweeps of the ol bench for stages of these phases at 1 MHz.
 
     Stage 1 takes I to Q, stage 2 takes Q back to I through the crossing, so
-    the I pair of the second sweep carries minus stage 2's response.
+    the I pair of the second sweep carries minus stage 2's response. The pins
+    follow each ring node pair through a buffer of (gain, lag in degrees) at
+    1 MHz; pins names the four pin vectors as written.
     """
     f = np.linspace(0.5e6, 1.7e6, 241)
     h1 = allpass(f, tau_for(phase1_deg), gain1)
     h2 = allpass(f, tau_for(phase2_deg), gain2)
+    b_i, b_q = buffer(f, *buffer_i), buffer(f, *buffer_q)
     crossing = 1.0 if flip else -1.0
-    vi = 1e-3 * np.exp(0.3j)
-    write_raw(Path(folder) / "ol_i.raw", {
+
+    def with_pins(vectors, ring_i, ring_q):
+        for name, value in zip(pins, (0.5 * b_i * ring_i, -0.5 * b_i * ring_i,
+                                      0.5 * b_q * ring_q, -0.5 * b_q * ring_q)):
+            vectors[f"v({name})"] = value
+        return vectors
+
+    vi = 1e-3 * np.exp(0.3j) * np.ones_like(f)
+    write_raw(Path(folder) / "ol_i.raw", with_pins({
         "frequency": f + 0j,
-        "v(xdut.a)": 1.0 + 0.5 * vi * np.ones_like(f), "v(xdut.b)": 1.0 - 0.5 * vi * np.ones_like(f),
+        "v(xdut.a)": 1.0 + 0.5 * vi, "v(xdut.b)": 1.0 - 0.5 * vi,
         "v(xdut.m)": 0.5 * h1 * vi, "v(xdut.n)": -0.5 * h1 * vi,
-    }, binary=False, plotname="AC Analysis")
+    }, vi, h1 * vi), binary=False, plotname="AC Analysis")
     vq = 1e-3 * np.exp(-1.1j) * np.ones_like(f)
-    write_raw(Path(folder) / "ol_q.raw", {
+    write_raw(Path(folder) / "ol_q.raw", with_pins({
         "frequency": f + 0j,
         "v(xdut.a)": 0.5 * crossing * h2 * vq, "v(xdut.b)": -0.5 * crossing * h2 * vq,
         "v(xdut.m)": 0.5 * vq, "v(xdut.n)": -0.5 * vq,
-    }, binary=False, plotname="AC Analysis")
+    }, crossing * h2 * vq, vq), binary=False, plotname="AC Analysis")
 
 
 # CLOSED LOOP

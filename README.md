@@ -83,7 +83,7 @@ Block ports follow the plan, with one change: tq_gain has two more ports, adjp a
 | tq_gain | vdd vss inp inn ig ib adjp adjn outp outn |
 | tq_servo | vdd vss sp sn ib cp cn |
 | tq_agc | vdd vss ip in qp qn izr ib en ig1 ig2 |
-| tq_buf | vdd vss inp inn ib outp outn |
+| tq_buf | vdd vss inp_i inn_i inp_q inn_q ib outp_i outn_i outp_q outn_q (the I and Q followers in one block on one sink diode, which ibo1 and ibo2 both feed) |
 | tq_top | vdd vss en trim0 trim1 trim2 trim3 trim4 ip in qp qn |
 
 ## Use
