@@ -44,6 +44,8 @@ The figures below come from one whole `.ci/run` in a fresh clone with an empty H
 
 The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 V gives, which is the trimmed code at tt and fast_hot and one code below it at slow_cold (29 against 30). The supply current at fast_hot is above 300 uA, which the specification does not bound there.
 
+With the matched output buffers (commit 758868f, `signoff sim` runs outside CI, extracted core with schematic blocks), the phase error at the pins over the 50 ol samples at tt is -0.275 to +0.228 deg (mean -/+ 3 sigma) against -0.267 to +0.226 deg at the ring nodes, and 1 % of load difference between the I and Q pins moves it by 0.032, 0.038 and 0.026 deg at tt, slow_cold and fast_hot (load_skew, schematic).
+
 Records made outside CI, each in its own document: the model's 32-code sweep and 500-sample yields at every corner (`make model`, doc/model.md, commit f0a8b44, whose circuit is that of 928b78c; phase error mean + 3 sigma 0.27 deg, amplitude match 0.08 dB, trim share 100 / 91.6 / 69.4 % at tt / slow_cold / fast_hot), the mismatch records (`make mc`, doc/mc.md), the crossings (`make crossings`, doc/crossings.md) and the noise split (`make noise`, doc/noise.md). What they leave open is in signoff/pending.
 
 That run's verdicts: tq_core SIGNOFF PASS (DRC 31 s, LVS 16 s, extraction 14 s, the core rows 96 s, the layout fault 19 s) and tabby_quad SIGNOFF PASS (26 of 26 rows, 1064 s; the three faults 107 s), with 302 pytest tests passed. The two configurations run side by side. The whole .ci/run took 20.2 minutes of wall time (1211 s) on 8 otherwise idle cores. An earlier whole run of the same circuit (commit 585bb07) took 31.4 minutes with three other simulation jobs on the machine. A later whole run at commit c12c5f6, after a change to the measurement code only, passed again in 20.7 minutes (1242 s) with 309 pytest tests and the same values.csv.

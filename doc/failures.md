@@ -63,3 +63,9 @@ Each entry gives what failed, the cause and the fix.
 - **Start-up noise sized from a stale 74 nV/rtHz.** Fix: sized in the deck from its own param (96.5 nV/rtHz, 36.5 nA sigma), and the bench shows the ring is off before en rises (0.38 mVpp against 98.3 at tt).
 - **The I_F bench read 14.34 uA at code 31, below code 16.** Stepping from code 16 to code 31 in one deck, Newton, gmin and source stepping all failed at code 31, and ngspice's fallback transient operating point settled the ring in a wrong state without an error. Fix: each code starts its operating point afresh (alterparam and reset), giving 17.91 uA, and the bench's post fails a run whose log shows the transient fallback or fewer than three solved operating points (if_spread at tt, schematic).
 - **The model command broke after the bench changes.** It stopped with "the gain stage's phase is not a plain delay" (whole CI run of commit 5cd54ec). Cause: the gain stage's phase in the ring is a flat -1.5 degrees plus a delay (-2.4 degrees at 0.5 MHz, -4.4 degrees at 1.7 MHz at tt), and the model fitted a pure delay to stage 1 alone. Fix: each stage's gain stage is fitted as a flat phase plus a delay, both stages from the ol bench, and the fitted stages must give the ol bench's own f180 within 0.2 % (model_freq +0.30, +0.60 and +0.23 % at tt, slow_cold and fast_hot, make model).
+
+## Output buffers
+
+- **The buffers doubled the closed-loop phase-error spread.** Each follower lags about 3.7 degrees into 2 pF at 5 uA, so the phase at a pin pair moves 0.037 degrees for 1 % of its sink current. Separate bias diodes fed from separate 2u/4u mirrors and 10u/4u sinks left about 3 % sigma between the I and Q currents, about 0.11 degrees sigma at the pins (make mc, 10 closed-loop samples, 0.164 degrees sigma against 0.082 at the ring nodes). Fix: both followers sit in one tq_buf on one sink diode, so the diode and the bias mirrors move I and Q alike, and each sink is three 2u/12u units at 6 uA. Over 50 samples the pins now differ from the ring nodes by 0.014 degrees sigma (ol at tt, extracted core with schematic blocks, commit 758868f).
+- **ol sample 39 had no operating point after the buffer change.** Dynamic gmin stepping, true gmin stepping, source stepping and the transient fallback all failed at the configuration's gmin of 1e-10 S. The same sample converged with the buffer sinks' mismatch turned off and with the former buffers, so the failure sits on a knife edge rather than in one device. Fix: the ol deck sets gmin back to ngspice's 1e-12 S. All 50 samples converge, and the ring-node figures are those of the earlier run to the printed digit (-0.267 to +0.226 degrees, commit 758868f).
+- **The buffer bench read 0.2 % THD on a clean Q output.** Its window held both end points of ten cycles, so a signal that is not zero at the ends leaked into every harmonic. The I output escaped only because it starts at a zero crossing. Fix: the window leaves the last point out, giving 0.0012 % on both outputs at tt (buf_ac, schematic).
