@@ -86,9 +86,57 @@ Vg1_2 ig1_2 g1_2 0
 Vg2_2 ig2_2 g2_2 0
 Xl1_2 g1_2 g1_2 0 0 sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 Xl2_2 g2_2 g2_2 0 0 sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* DETECTOR OFFSET
+* Three more instances take a DC input of pi/4 of the 50 mV peak, with the I and then the Q
+* sign flipped. Half the change of the detector sum (Xmpd's current) when one sign flips is
+* that detector's offset current: its transconductor offset, plus the rectifier's gain error
+* at the weight it has in the ripple at f (pi/8 of the 1 uA peak, as this input gives).
+Vi3p si3p ring dc 0.019635
+Vi3n si3n ring dc -0.019635
+Vq3p sq3p ring dc 0.019635
+Vq3n sq3n ring dc -0.019635
+Vi4p si4p ring dc -0.019635
+Vi4n si4n ring dc 0.019635
+Vq4p sq4p ring dc 0.019635
+Vq4n sq4n ring dc -0.019635
+Vi5p si5p ring dc 0.019635
+Vi5n si5n ring dc -0.019635
+Vq5p sq5p ring dc -0.019635
+Vq5n sq5n ring dc 0.019635
+Xri3p si3p ip3 0 rppd w=1u l=92.3u
+Xri3n si3n in3 0 rppd w=1u l=92.3u
+Xrq3p sq3p qp3 0 rppd w=1u l=92.3u
+Xrq3n sq3n qn3 0 rppd w=1u l=92.3u
+Xmz3 izr3 zdiode vbench vbench sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xmp3 ib3 pdiode vbench vbench sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Vdd3 vdd3 0 {vdd}
+X3 vdd3 0 ip3 in3 qp3 qn3 izr3 ib3 enhigh ig1_3 ig2_3 tq_agc
+Xl1_3 ig1_3 ig1_3 0 0 sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xl2_3 ig2_3 ig2_3 0 0 sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xri4p si4p ip4 0 rppd w=1u l=92.3u
+Xri4n si4n in4 0 rppd w=1u l=92.3u
+Xrq4p sq4p qp4 0 rppd w=1u l=92.3u
+Xrq4n sq4n qn4 0 rppd w=1u l=92.3u
+Xmz4 izr4 zdiode vbench vbench sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xmp4 ib4 pdiode vbench vbench sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Vdd4 vdd4 0 {vdd}
+X4 vdd4 0 ip4 in4 qp4 qn4 izr4 ib4 enhigh ig1_4 ig2_4 tq_agc
+Xl1_4 ig1_4 ig1_4 0 0 sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xl2_4 ig2_4 ig2_4 0 0 sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xri5p si5p ip5 0 rppd w=1u l=92.3u
+Xri5n si5n in5 0 rppd w=1u l=92.3u
+Xrq5p sq5p qp5 0 rppd w=1u l=92.3u
+Xrq5n sq5n qn5 0 rppd w=1u l=92.3u
+Xmz5 izr5 zdiode vbench vbench sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xmp5 ib5 pdiode vbench vbench sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Vdd5 vdd5 0 {vdd}
+X5 vdd5 0 ip5 in5 qp5 qn5 izr5 ib5 enhigh ig1_5 ig2_5 tq_agc
+Xl1_5 ig1_5 ig1_5 0 0 sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xl2_5 ig2_5 ig2_5 0 0 sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 .control
 save v(x0.sensed) v(x0.senser) v(x0.filter) i(vg1_0) i(vg2_0) v(x1.sensed) v(x1.senser) v(x1.filter) i(vdd1) v(x2.sensed) v(x2.senser) v(x2.filter) i(vg1_2) i(vg2_2)
 save v(x1.colpi) v(x1.emi1) v(x1.colni) v(x1.emi2) v(x1.colpq) v(x1.emq1) v(x1.colnq) v(x1.emq2) v(x1.cascri) v(x1.recti) v(x1.cascrq) v(x1.rectq) v(x1.cascrr) v(x1.rectr)
+save @n.x3.xmpd.nsg13_hv_pmos[ids] @n.x4.xmpd.nsg13_hv_pmos[ids] @n.x5.xmpd.nsg13_hv_pmos[ids]
 save v(x2.colpi) v(x2.emi1) v(x2.colni) v(x2.emi2) v(x2.cascri) v(x2.recti) v(x2.cascrq) v(x2.rectq)
 tran 10n 20u 0 10n
 linearize
@@ -124,6 +172,23 @@ if amp = 0
   quit 1
 end
 echo "amp_balance_mvpp = $&amp"
+
+* DETECTOR OFFSET
+let sum_pp = -1
+let sum_np = -1
+let sum_pn = -1
+let sum_pp = 1e9*mean(window*@n.x3.xmpd.nsg13_hv_pmos[ids])/frac
+let sum_np = 1e9*mean(window*@n.x4.xmpd.nsg13_hv_pmos[ids])/frac
+let sum_pn = 1e9*mean(window*@n.x5.xmpd.nsg13_hv_pmos[ids])/frac
+if sum_pp <= 0 | sum_np <= 0 | sum_pn <= 0
+  echo "no detector current from the offset instances"
+  quit 1
+end
+let offset_i = (sum_pp - sum_np)/2
+let offset_q = (sum_pp - sum_pn)/2
+echo "det_sum_na = $&sum_pp"
+echo "offset_i_na = $&offset_i"
+echo "offset_q_na = $&offset_q"
 
 * STEERING AT THE CLAMPS
 let full1 = 1e6*i(vg1_0)[last]
