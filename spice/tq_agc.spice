@@ -18,16 +18,31 @@ Xmst1 stack stack vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u
 
 * TRANSCONDUCTOR I
 * The collectors face PMOS diodes a V_GS below vdd, so V_CE stays near 0.7 V without a cascode.
-Xqti1 colpi ip emi1 vss npn13G2 Nx=1 selft=0
-Xqti2 colni in emi2 vss npn13G2 Nx=1 selft=0
+* Each side is eight unit npn13G2, because the kit draws area error per instance whatever Nx is.
+Xqti1a colpi ip emi1 vss npn13G2 Nx=1 selft=0  ; 3.7 mV / sqrt(8) of V_BE offset, 26 nA at recti
+Xqti1b colpi ip emi1 vss npn13G2 Nx=1 selft=0
+Xqti1c colpi ip emi1 vss npn13G2 Nx=1 selft=0
+Xqti1d colpi ip emi1 vss npn13G2 Nx=1 selft=0
+Xqti1e colpi ip emi1 vss npn13G2 Nx=1 selft=0
+Xqti1f colpi ip emi1 vss npn13G2 Nx=1 selft=0
+Xqti1g colpi ip emi1 vss npn13G2 Nx=1 selft=0
+Xqti1h colpi ip emi1 vss npn13G2 Nx=1 selft=0
+Xqti2a colni in emi2 vss npn13G2 Nx=1 selft=0
+Xqti2b colni in emi2 vss npn13G2 Nx=1 selft=0
+Xqti2c colni in emi2 vss npn13G2 Nx=1 selft=0
+Xqti2d colni in emi2 vss npn13G2 Nx=1 selft=0
+Xqti2e colni in emi2 vss npn13G2 Nx=1 selft=0
+Xqti2f colni in emi2 vss npn13G2 Nx=1 selft=0
+Xqti2g colni in emi2 vss npn13G2 Nx=1 selft=0
+Xqti2h colni in emi2 vss npn13G2 Nx=1 selft=0
 Xrdi1 emi1 taili vss rppd w=1u l=92u  ; 24 kohm, 1 uA peak at 50 mV
 Xrdi2 emi2 taili vss rppd w=1u l=92u
-Xmpi1 colpi colpi vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xmpi2 colni colni vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xmpi3 recti colpi vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xmpi4 foldi colni vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xmni1 foldi foldi vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xmni2 recti foldi vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmpi1 colpi colpi vdd vdd sg13_hv_pmos w=5u l=5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u  ; 25 um2, 0.8 % sigma; W/L 1 keeps the V_CE that the arrays took at 105 C
+Xmpi2 colni colni vdd vdd sg13_hv_pmos w=5u l=5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
+Xmpi3 recti colpi vdd vdd sg13_hv_pmos w=5u l=5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
+Xmpi4 foldi colni vdd vdd sg13_hv_pmos w=5u l=5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
+Xmni1 foldi foldi vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u  ; 32 um2, 1.4 % sigma at gm/Id 8, pole near 6 MHz
+Xmni2 recti foldi vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
 * RECTIFIER I
 * A positive input leaves through the diode and its mirror, a negative one through the follower.
@@ -37,16 +52,30 @@ Xqri cascri vbase recti vss npn13G2 Nx=1 selft=0
 Xmci detect vcg cascri vss sg13_hv_nmos w=16u l=1u ng=2 as=6.08p ad=6.08p ps=32.76u pd=32.76u
 
 * TRANSCONDUCTOR Q
-Xqtq1 colpq qp emq1 vss npn13G2 Nx=1 selft=0
-Xqtq2 colnq qn emq2 vss npn13G2 Nx=1 selft=0
+Xqtq1a colpq qp emq1 vss npn13G2 Nx=1 selft=0
+Xqtq1b colpq qp emq1 vss npn13G2 Nx=1 selft=0
+Xqtq1c colpq qp emq1 vss npn13G2 Nx=1 selft=0
+Xqtq1d colpq qp emq1 vss npn13G2 Nx=1 selft=0
+Xqtq1e colpq qp emq1 vss npn13G2 Nx=1 selft=0
+Xqtq1f colpq qp emq1 vss npn13G2 Nx=1 selft=0
+Xqtq1g colpq qp emq1 vss npn13G2 Nx=1 selft=0
+Xqtq1h colpq qp emq1 vss npn13G2 Nx=1 selft=0
+Xqtq2a colnq qn emq2 vss npn13G2 Nx=1 selft=0
+Xqtq2b colnq qn emq2 vss npn13G2 Nx=1 selft=0
+Xqtq2c colnq qn emq2 vss npn13G2 Nx=1 selft=0
+Xqtq2d colnq qn emq2 vss npn13G2 Nx=1 selft=0
+Xqtq2e colnq qn emq2 vss npn13G2 Nx=1 selft=0
+Xqtq2f colnq qn emq2 vss npn13G2 Nx=1 selft=0
+Xqtq2g colnq qn emq2 vss npn13G2 Nx=1 selft=0
+Xqtq2h colnq qn emq2 vss npn13G2 Nx=1 selft=0
 Xrdq1 emq1 tailq vss rppd w=1u l=92u
 Xrdq2 emq2 tailq vss rppd w=1u l=92u
-Xmpq1 colpq colpq vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xmpq2 colnq colnq vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xmpq3 rectq colpq vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xmpq4 foldq colnq vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xmnq1 foldq foldq vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xmnq2 rectq foldq vss vss sg13_hv_nmos w=2u l=4u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xmpq1 colpq colpq vdd vdd sg13_hv_pmos w=5u l=5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
+Xmpq2 colnq colnq vdd vdd sg13_hv_pmos w=5u l=5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
+Xmpq3 rectq colpq vdd vdd sg13_hv_pmos w=5u l=5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
+Xmpq4 foldq colnq vdd vdd sg13_hv_pmos w=5u l=5u ng=1 as=1.9p ad=1.9p ps=10.76u pd=10.76u
+Xmnq1 foldq foldq vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xmnq2 rectq foldq vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
 * RECTIFIER Q
 Xmnq3 rectq rectq vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
@@ -57,7 +86,7 @@ Xmcq detect vcg cascrq vss sg13_hv_nmos w=16u l=1u ng=2 as=6.08p ad=6.08p ps=32.
 * REPLICA
 * The ZTAT reference enters an identical rectifier as a DC input. Its share of izr sets the amplitude.
 Xmz izr izr vss vss sg13_hv_nmos w=12u l=12u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u
-Xmz1 rectr izr vss vss sg13_hv_nmos w=7.42u l=12u ng=1 as=2.82p ad=2.82p ps=15.60u pd=15.60u  ; 1.24 uA, balances at 100 mVpp
+Xmz1 rectr izr vss vss sg13_hv_nmos w=7.36u l=12u ng=1 as=2.80p ad=2.80p ps=15.48u pd=15.48u  ; 1.23 uA, balances at 100 mVpp
 Xmnr3 rectr rectr vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 Xmnr4 replica rectr vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 Xqrr cascrr vbase rectr vss npn13G2 Nx=1 selft=0
