@@ -117,7 +117,7 @@ def test_command_without_its_run_folder_fails(monkeypatch, capsys):
 def test_osc_deck_saves_every_npn_node_of_the_simulated_netlist(corner_files):
     text = ring.bench_deck("osc_run", "osc.sp", 14, -40.0, 3.0)
     assert ring.NPN_SAVES not in text
-    assert "* 216 npn13G2 under xdut" in text
+    assert "* 244 npn13G2 under xdut" in text
     assert ".save v(xdut.xcore.xapf1.e)" in text
 
 
