@@ -31,7 +31,8 @@ Each entry gives what failed, the cause and the fix.
 - **Gain pair at 0.337 V V_CE at ss MOS, bcs passives, 105 C and 3.6 V.** The pair's V_CE is about 3 V_BE - V_GS - V_L less the signal, and slow PMOS at 105 C gives the largest V_GS with the smallest V_BE, a pairing that no locked corner makes (osc records of make crossings). Not fixed yet: no row covers it and no cost shows in THD or amplitude there, but it sits below the design's 0.35 V floor.
 - **Low V_CE under the cascodes at fast_hot.** The buffer's 4 um cascodes left its followers at 0.40 V. Fix: 20 um and 16 um cascodes, 0.52 V and 0.42 V.
 - **Gain bench overdrive.** The first gain bench drove 40 mVpp instead of 20 mVpp, so THD read 0.78 %. Fix: 5 mV a side, 0.19 %.
-- **Detector offset about 0.8 mV sigma** against the 0.4 mV target, from three-instance estimates in agc_det. Not fixed yet: larger copy mirrors are the next step.
+- **Detector offset about 85 nA sigma against a 1 uA peak.** A single npn13G2 a side in each transconductor (3.7 mV sigma of V_BE over 49 kohm) and 2 x 4 um copy mirrors gave 90.4 / 78.9 nA sigma on I / Q over 50 samples (agc_det at tt, schematic, commit 6b15d6b), and the rectifier turns that offset into a ripple at f that modulates I_G. Fix: eight unit npn13G2 a side, 5 x 5 um PMOS and 4 x 8 um NMOS copy mirrors, 38.3 / 32.9 nA sigma (same run at commit a40a1ef, doc/mc.md).
+- **Detector arrays took the transconductor's V_CE to 0.35 V at fast_hot.** Eight units a side run at an eighth of the current each, so V_BE fell by V_T ln 8 and the emitters rose by about 70 mV at 105 C, with 3 x 6 um PMOS diodes (agc_det, 120 mVpp instance, schematic). Fix: the diodes went to 5 x 5 um (W/L 1), whose lower V_GS gives 0.42 V, as before the arrays.
 - **Noise at the all-pass input 96.4 nV/rtHz against the 30 nV/rtHz stretch limit.** The GAIN2 input followers run at 2.27 uA, so their sources sit near 50 kohm, and the current noise of the follower bias and of the offset servo's undegenerated 1.5 uA sinks and sources lands there. The servo gives 40.9 % of the output noise power and the gain stage 35.8 % (make noise, .noise estimate). Not fixed: doc/noise.md estimates that 8 uA followers would take the figure to about 52 nV/rtHz, and that the rest would need the core scaled beyond the 300 uA supply current.
 
 ## Integration

@@ -128,3 +128,50 @@ The locked start-up bench over three mismatch samples, each at its own seed code
 | 3 | 14 | 38.1 us | 30.8 us |
 
 Every sample starts within 45 us, against 150 us. Three samples say nothing about the tail of the distribution.
+
+## Detector offset
+
+An offset current at the input of a full-wave rectifier leaves a square-wave ripple at f in the detector sum, and the amplitude loop turns that ripple into gain modulation at f, which shows up as second harmonic. The agc_det bench therefore prints each detector's offset current (offset_i_na, offset_q_na). Three extra tq_agc instances take a DC input of pi/4 of the 50 mV peak on both detectors, then with the I sign flipped, then with the Q sign flipped. Half the change of the detector sum (the current in Xmpd) when one sign flips is that detector's offset. At this input level a gain error between the rectifier's two paths weighs exactly as it does in the ripple at f (pi/8 of the 1 uA peak), so the figure covers the transconductor offset and the rectifier mirror together. tests/test_agc_det.py plants an input offset on the kit at tt and checks that it reads back as offset/(R + r_e) on the right detector.
+
+The detector transconductors are now eight unit npn13G2 a side, with 5 x 5 um PMOS and 4 x 8 um NMOS copy mirrors (2 x 4 um before). The kit draws 10 % area sigma per npn13G2 instance whatever its Nx, so only repeated instances average it. The rectifier mirrors and their replica counterparts are unchanged. The hand estimate below takes the kit's per-device sigma (7 mV um NMOS and 4.5 mV um PMOS over sqrt(WL), so sqrt(2) more for a pair, plus the mobility and 3 nm width terms) and gm/Id from the tt operating point.
+
+| source (1 sigma at recti, per detector) | before | after |
+|---|---|---|
+| npn pair, 3.7 mV / sqrt(N) over R + r_e = 49 kohm | 75 nA (N = 1) | 26.5 nA (N = 8) |
+| PMOS copy of I_p (gm/Id 5.1 before, 6.8 after) | 11.8 nA | 8.7 nA |
+| PMOS copy of I_n | 11.8 nA | 8.7 nA |
+| NMOS fold mirror (gm/Id 8.2) | 28.9 nA | 14.5 nA |
+| rectifier mirror 4 x 8 um, weighted pi/8 | 6.3 nA | 6.3 nA |
+| total | 82 nA | 33 nA |
+
+| figure (agc_det, 50 samples at tt, schematic) | before | after |
+|---|---|---|
+| offset_i_na, mean / sigma | -1.4 / 90.4 nA | -0.4 / 38.3 nA |
+| offset_q_na, mean / sigma | -4.4 / 78.9 nA | -2.6 / 32.9 nA |
+| offset, smallest / largest of I and Q | -224.5 / +182.8 nA | -104.2 / +99.2 nA |
+| balance amplitude, mean / sigma | 100.10 / 1.74 mVpp | 99.93 / 1.84 mVpp |
+| detector sum at the offset input, sigma | 121 nA | 46.5 nA |
+
+Both runs were `signoff sim signoff/tabby_quad.toml agc_det --corner tt --samples 50 -j 2 --out build/sim_det_mc`, the first into build/sim_det_mc_before at commit 6b15d6b (the bench with its offset instances, the block as before) and the second at commit a40a1ef. The means and sigmas were computed from each sample's run.log, and signoff printed the same sigmas. Both detectors now sit below the 40 nA target, the I detector with little margin (38.3 nA, and 50 samples leave about 10 % uncertainty on a sigma).
+
+The larger mirrors put their poles near 5 to 7 MHz (12 and 25 MHz before), so a 100 mVpp sine reaches the rectifier about 1.5 % smaller than a DC input of the same peak. The replica's share went from 7.42 to 7.36 um to balance at 100 mVpp again. The 1.2 MHz pole of the detector sum is set by the Xmpd/Xmpd1 diode (about 0.8 pF of gate at 1.25 uA), and an AC probe into that node gives 1.176 MHz before and after, since none of the larger devices sits on it.
+
+| figure (agc_det, schematic) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| balance amplitude, before (commit 6b15d6b) | 99.6 mVpp | 102.8 mVpp | 98.8 mVpp |
+| balance amplitude, after (commit a40a1ef) | 99.9 mVpp | 103.8 mVpp | 98.5 mVpp |
+| nominal offset I / Q, after | -1.1 nA | -0.2 nA | -1.0 nA |
+| tq_agc supply current, after (before) | 22.65 (22.68) uA | 17.02 (17.06) uA | 29.93 (29.95) uA |
+| lowest / highest npn13G2 V_CE, after | 0.54 / 0.96 V | 0.64 / 1.14 V | 0.42 / 0.75 V |
+
+The arrays run each unit at an eighth of the current, so V_BE falls by V_T ln 8 and the transconductor's V_CE with it. The PMOS diodes went to W/L 1 to give that back: at fast_hot the lowest V_CE is 0.42 V, as before, where 3 x 6 um diodes left 0.35 V.
+
+The closed loop after the change, from `signoff sim sweeps/mc.toml osc --corner tt --samples 3 -j 2 --out build/sim_osc_mc` at commit 9ff6cb7 (extracted core, Magic's netlist):
+
+| sample (run osc, 3 at tt, extracted core) | code | phase error | I / Q amplitude | THD I / Q | frequency |
+|---|---|---|---|---|---|
+| 1 | | no figure: the open-loop seed found no operating point | | | |
+| 2 | 15 | -0.019 deg | 97.82 / 97.79 mVpp | 0.20 / 0.38 % | 0.99510 MHz |
+| 3 | 15 | -0.025 deg | 99.53 / 99.95 mVpp | 0.42 / 0.33 % | 0.99869 MHz |
+
+These are not the draws of the ten samples above. The tq_agc netlist now holds 28 more npn13G2, and samples 2 and 3 came out at code 15 with other phase errors, so the kit's draws moved for devices outside the detector too. In sample 1 the ol_seed operating point failed (gmin stepping, source stepping and the transient operating point, at nodes of the bias cell and the core). The same ol_seed deck of sample 1, with only the earlier tq_agc put back into its cells, converged. Two samples cannot show the THD tail, so sample 8's 1.04 / 1.11 % is not re-judged here.
