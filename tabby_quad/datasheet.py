@@ -35,7 +35,7 @@ ENVELOPE_CYCLES = post.ENVELOPE_CYCLES
 STAT_TOLERANCE = 0.01  # model.json against its own samples, in sigma
 
 # benches that simulate the drawn core as extracted, with the other blocks as schematics
-CORE_BENCHES = {"osc", "startup", "agc", "ol", "noise", "trim", "drift", "servo_ring"}
+CORE_BENCHES = {"osc", "startup", "agc", "agc_loop", "ol", "noise", "trim", "drift", "servo_ring"}
 
 
 # RECORDS

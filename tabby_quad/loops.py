@@ -13,12 +13,13 @@ which is the return ratio of the loop with both sides loaded as in the circuit.
 
 import re
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import ring
+from . import measure, ring
 from .measure import MeasureError
 from .rawfile import read_raw
 
@@ -37,6 +38,9 @@ class Probe:
 # LOOPS OF THE BIAS CELL
 PTAT = Probe("tq_bias", ("Xm2a", "Xm2b"), 1, "pgate")  # mirror into the delta-V_BE pair
 VBE = Probe("tq_bias", ("Xmf",), 1, "vbegate")         # follower of the V_BE/R loop
+
+# AMPLITUDE LOOP: the steering gates of both gain currents leave the filter node
+AGC = Probe("tq_agc", ("Xms1a", "Xms2a"), 1, "filter")
 
 # SERVO OUTPUTS IN THE RING: servo 1 drives adj2n/adj2p, servo 2 adj1p/adj1n
 SERVOS = {
@@ -199,6 +203,128 @@ Izn 0 yn dc 0 ac 0 180
         current_on="alter izp acmag=1\nalter izn acmag=1")
 
 
+# AMPLITUDE LOOP PROBE
+# The envelope loop exists only while the ring oscillates, so an AC run cannot see
+# it. The settled ring carries small tones in series with the filter node instead,
+# and each side is sine-fitted at each tone. The tones sit clear of each other's
+# second- and third-order products and far below f.
+AGC_TONES_HZ = (29e3, 42e3, 67e3, 118e3, 181e3, 261e3)
+AGC_TONE_V = 3e-3  # each; the six move the envelope by about 5 %
+AGC_FIT_START = 120e-6  # ring settled at every corner (start-up 60 us at slow_cold)
+AGC_STOP = 520e-6       # 11.6 periods of the lowest tone in the fit, about 52,000 steps
+
+
+def agc_deck(name, code, temp, vdd):
+    """The ring at this code and corner, the amplitude loop opened at the filter node."""
+    cells = Path(ring.environment("SIGNOFF_NETLIST")).read_text()
+    agc = "\n".join(opened(subckt(cells, AGC.cell), AGC, f"tq_agc_{name}"))
+    top = []
+    for line in (ROOT / "spice" / "tq_top.spice").read_text().splitlines():
+        tokens = line.split(";")[0].split()
+        if tokens and tokens[0].lower() == ".subckt":
+            line = " ".join([".subckt", f"tq_top_{name}"] + tokens[2:] + ["agc_x", "agc_y"])
+        elif tokens and tokens[-1] == AGC.cell:
+            line = " ".join(tokens[:-1] + ["agc_x", "agc_y", f"tq_agc_{name}"])
+        elif tokens and tokens[0].lower() == ".ends":
+            line = ".ends"
+        top.append(line)
+    if sum(f"tq_agc_{name}" in line for line in top) != 1:
+        raise MeasureError("spice/tq_top.spice has no single tq_agc instance")
+    fixture = (ROOT / "benches" / "ring_fixture.sp").read_text()
+    fixture, count = re.subn(r"^(Xdut .* qn) tq_top$", rf"\1 x y tq_top_{name}", fixture, flags=re.M)
+    if count != 1:
+        raise MeasureError("benches/ring_fixture.sp has no single Xdut tq_top line")
+    nodes = ["y"] + [f"inj{k}" for k in range(1, len(AGC_TONES_HZ))] + ["x"]
+    sources = "\n".join(f"Vinj{k} {nodes[k]} {nodes[k + 1]} dc 0 sin(0 {AGC_TONE_V:g} {f:g})"
+                        for k, f in enumerate(AGC_TONES_HZ))
+    return f"""* {name}: amplitude loop gain in the oscillating ring
+{ring.corner_header()}
+.temp {temp}
+.param vdd={vdd}
+{ring.cells_include()}
+{agc}
+{chr(10).join(top)}
+.param code={code}
+{fixture}
+.include {ROOT}/benches/gen/op_hints.inc
+Vsup vsrc 0 {{vdd}}
+Rsup vsrc vdd 1
+Ven ensrc 0 {{vdd}}
+Ren ensrc en 1k
+Ikick xdut.a xdut.b dc 0 pwl(0 0 0.1u 1u 1u 1u 1.1u 0)
+
+* INJECTION
+* v(y) - v(x) is the sum of the tones: x is the OTA and filter side, y the steering gates.
+{sources}
+
+.save v(x) v(y) v(ip) v(in) v(qp) v(qn)
+
+.control
+set filetype=binary
+tran 10n {AGC_STOP:g} 0 10n
+write {name}.raw
+rusage accept
+.endc
+.end
+"""
+
+
+def tone_loop_gain(t, x, y, freqs, start):
+    """T = -X/Y at each tone, from sine fits of both sides of the series source."""
+    return -measure.fit_tones(t, x, freqs, start) / measure.fit_tones(t, y, freqs, start)
+
+
+def tone_margin(freqs, gain):
+    """Crossover and phase margin from the loop gain at a few tones, lowest first.
+
+    A tone probe has no point near DC, so the sign is judged at the lowest tone,
+    which must see |T| above 1 at a phase between 0 and -180 degrees.
+    """
+    freqs, gain = np.asarray(freqs, dtype=float), np.asarray(gain)
+    if freqs.size < 2 or np.any(np.diff(freqs) <= 0):
+        raise MeasureError("tones must rise in frequency, at least two")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360.0 * np.ceil(phase[0] / 360.0)
+    if abs(gain[0]) < 1.0 or phase[0] <= -180.0:
+        raise MeasureError(f"T at {freqs[0]:.4g} Hz is {gain[0]:.3g}: not a negative-feedback loop "
+                           "with its crossover above the lowest tone")
+    magnitude = np.abs(gain)
+    below = np.nonzero(magnitude < 1.0)[0]
+    if below.size == 0:
+        raise MeasureError(f"|T| stays above 1 up to {freqs[-1]:.4g} Hz")
+    k = int(below[0]) - 1
+    frac = np.log(magnitude[k]) / (np.log(magnitude[k]) - np.log(magnitude[k + 1]))
+    freq = np.exp(np.log(freqs[k]) + frac * (np.log(freqs[k + 1]) - np.log(freqs[k])))
+    return freq, 180.0 + phase[k] + frac * (phase[k + 1] - phase[k])
+
+
+def agc_probe(folder, name="agc_probe"):
+    code = ring.seed_code(folder)
+    temp, vdd = ring.corner()
+    began = time.monotonic()
+    ring.simulate(folder, name, agc_deck(name, code, temp, vdd))
+    seconds = time.monotonic() - began
+    vectors = read_raw(Path(folder) / f"{name}.raw")
+    t = np.real(vector(vectors, "time"))
+    if t[-1] < 0.999 * AGC_STOP:
+        raise MeasureError(f"{name} stopped at {t[-1] * 1e6:.1f} us")
+    centres, envelope = measure.cycle_envelope(t, np.real(vector(vectors, "v(ip)") - vector(vectors, "v(in)")))
+    settled = envelope[centres > AGC_FIT_START]
+    if settled.size < 100 or settled.mean() < 0.02:
+        raise MeasureError("the ring does not oscillate through the fitted window")
+    freqs = np.array(AGC_TONES_HZ)
+    gain = tone_loop_gain(t, np.real(vector(vectors, "v(x)")), np.real(vector(vectors, "v(y)")),
+                          freqs, AGC_FIT_START)
+    for f, g in zip(freqs, gain):
+        print(f"tone {f * 1e-3:g} kHz: |T| {abs(g):.4g}, phase {np.degrees(np.angle(g)):.2f} deg",
+              file=sys.stderr)
+    print(f"{name}: {t.size} steps, {seconds:.0f} s", file=sys.stderr)
+    fu, pm = tone_margin(freqs, gain)
+    return code, [("fu_khz", fu * 1e-3), ("pm_deg", pm), ("amp_mvpp", float(settled.mean()) * 1e3),
+                  ("amp_swing_pct", 50.0 * float(np.ptp(settled) / settled.mean())),
+                  ("steps", float(t.size))]
+
+
 def vector(vectors, name):
     if name not in vectors:
         raise MeasureError(f"vector {name} is not in the raw file")
@@ -227,13 +353,16 @@ def differential(folder, name):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("bias", "servo"):
-        print("usage: python3 -m tabby_quad.loops {bias,servo}", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("bias", "servo", "agc"):
+        print("usage: python3 -m tabby_quad.loops {bias,servo,agc}", file=sys.stderr)
         return 2
     try:
         folder = Path(ring.environment("SIGNOFF_DIR"))
         figures = []
-        if argv[1] == "bias":
+        if argv[1] == "agc":
+            code, figures = agc_probe(folder)
+            figures.insert(0, ("code", code))
+        elif argv[1] == "bias":
             ring.simulate(folder, "ptat", bias_deck(PTAT, "ptat"))
             figures.append(("ptat_gm_db", gain_margin(*single_ended(folder, "ptat"))))
             ring.simulate(folder, "vbe", bias_deck(VBE, "vbe"))

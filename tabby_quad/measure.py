@@ -165,6 +165,41 @@ def fit_quadrature(t, vi, vq, cycles=50, harmonics=7, max_residual=0.05):
     return QuadratureFit(omega / (2 * np.pi), tone_i, tone_q, cycles)
 
 
+MIN_TONE_PERIODS = 10
+
+
+def fit_tones(t, v, freqs, start=None, drift_order=4):
+    """Complex amplitude of each tone of freqs in v over t >= start, v = Re(sum a_k exp(j w_k t)).
+
+    All tones are fitted at once with a polynomial for the slow drift, so tones
+    closer than a few bins do not leak into each other. A tone with fewer than
+    MIN_TONE_PERIODS periods in the window cannot be told from the drift.
+    """
+    t, (v,) = check_record(t, v)
+    freqs = np.asarray(freqs, dtype=float)
+    if freqs.ndim != 1 or freqs.size == 0 or np.any(freqs <= 0):
+        raise MeasureError("tone frequencies must be positive")
+    keep = t >= (t[0] if start is None else start)
+    tw, vw = t[keep], v[keep]
+    if tw.size < 16:
+        raise MeasureError(f"{tw.size} points in the fitted window")
+    span = tw[-1] - tw[0]
+    if span * freqs.min() < MIN_TONE_PERIODS:
+        raise MeasureError(f"the window holds {span * freqs.min():.1f} periods of "
+                           f"{freqs.min():.4g} Hz, fewer than {MIN_TONE_PERIODS}")
+    if tw.size < 8 * span * freqs.max():
+        raise MeasureError("fewer than 8 points a period of the highest tone")
+    x = (tw - tw[0]) / span
+    columns = [x ** k for k in range(drift_order + 1)]
+    for f in freqs:
+        columns += [np.cos(2 * np.pi * f * tw), np.sin(2 * np.pi * f * tw)]
+    weights = np.sqrt(_trapezoid_weights(tw))
+    design = np.column_stack(columns) * weights[:, None]
+    c, *_ = np.linalg.lstsq(design, vw * weights, rcond=None)
+    tones = c[drift_order + 1:]
+    return tones[0::2] - 1j * tones[1::2]
+
+
 def check_quadrature(fit, limit_deg):
     """Raise unless I leads Q by 90 degrees within limit_deg."""
     if abs(fit.phase_err_deg) > limit_deg:
@@ -232,10 +267,11 @@ def latest(values):
     return max(values)
 
 
-def decay_ratio(t, x, final, floor=0.0):
+def decay_ratio(t, x, final, floor=0.0, least=0.0):
     """Second excursion of x about final over the first (0 when x does not cross back).
 
-    Lobes whose peak is below floor are taken as ripple, not excursions.
+    Lobes whose peak is below floor are taken as ripple, not excursions. A later
+    excursion below least also counts as none, however small the first was.
     """
     t, (x,) = check_record(t, x, min_points=3)
     e = x - final
@@ -250,7 +286,7 @@ def decay_ratio(t, x, final, floor=0.0):
     first = big[0]
     if peaks[first] == 0:
         raise MeasureError("no excursion")
-    following = [peaks[k] for k in range(first + 1, len(peaks), 2) if peaks[k] > floor]
+    following = [peaks[k] for k in range(first + 1, len(peaks), 2) if peaks[k] > max(floor, least)]
     if not following:
         return 0.0
     return float(following[0] / peaks[first])

@@ -189,12 +189,11 @@ def startup(folder, log="run.log", deck="run.sp"):
     return figures
 
 
-def agc(folder, log="run.log", deck="run.sp"):
-    folder = Path(folder)
-    vectors = read_raw(folder / "agc.raw")
-    t = vector(vectors, "time")
-    vi = vector(vectors, "v(ip)") - vector(vectors, "v(in)")
-    t_step = log_value(folder / log, "t_step_us") * 1e-6
+AGC_LEAST = 0.005  # of the final amplitude: a later envelope excursion below this counts as none
+
+
+def envelope_decay(t, vi, t_step):
+    """Decay ratio of the envelope of vi after a supply step at t_step."""
     centres, pp = measure.cycle_envelope(t, vi)
     before = (centres < t_step) & (centres > t_step - 20e-6)
     after = centres > t_step
@@ -202,8 +201,21 @@ def agc(folder, log="run.log", deck="run.sp"):
         raise MeasureError("too few cycles around the supply step")
     ripple = float(np.max(np.abs(pp[before] - np.mean(pp[before]))))
     final = float(np.mean(pp[after][-20:]))
-    ratio = measure.decay_ratio(centres[after], pp[after], final, floor=1.5 * ripple)
-    return [("decay_ratio", ratio)]
+    return measure.decay_ratio(centres[after], pp[after], final, floor=1.5 * ripple,
+                               least=AGC_LEAST * final)
+
+
+def agc(folder, log="run.log", deck="run.sp"):
+    """The worse decay ratio of the supply stepped up and stepped down."""
+    folder = Path(folder)
+    t_step = log_value(folder / log, "t_step_us") * 1e-6
+    figures = []
+    for direction in ("up", "down"):
+        vectors = read_raw(folder / f"agc_{direction}.raw")
+        t = vector(vectors, "time")
+        vi = vector(vectors, "v(ip)") - vector(vectors, "v(in)")
+        figures.append((f"decay_{direction}", envelope_decay(t, vi, t_step)))
+    return [("decay_ratio", max(value for _, value in figures))] + figures
 
 
 def stage_responses(folder):

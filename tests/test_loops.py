@@ -158,3 +158,64 @@ def test_core_record_without_a_pin_fails(tmp_path):
 def records_read(path):
     from tabby_quad.rawfile import read_raw
     return read_raw(path)
+
+
+# AMPLITUDE LOOP PROBE
+
+AGC_FREQS = np.array(loops.AGC_TONES_HZ)
+
+
+def dense_margin(**loop):
+    f = np.logspace(3, 7, 4001)
+    return loops.margin(f, records.agc_loop_gain(f, **loop))
+
+
+def test_tone_fit_gives_the_loop_gain_at_each_tone():
+    t, x, y = records.agc_probe_record(AGC_FREQS)
+    measured = loops.tone_loop_gain(t, x, y, AGC_FREQS, loops.AGC_FIT_START)
+    expected = records.agc_loop_gain(AGC_FREQS)
+    assert np.allclose(np.abs(measured), np.abs(expected), rtol=2e-3)
+    assert np.allclose(np.angle(measured, deg=True), np.angle(expected, deg=True), atol=0.2)
+
+
+@pytest.mark.parametrize("loop", [{}, {"pole_hz": 1.5e6}, {"gain": 100.0}])
+def test_tone_probe_gives_the_crossover_and_margin(loop):
+    t, x, y = records.agc_probe_record(AGC_FREQS, **loop)
+    fu, pm = loops.tone_margin(AGC_FREQS, loops.tone_loop_gain(t, x, y, AGC_FREQS, loops.AGC_FIT_START))
+    fu_true, pm_true = dense_margin(**loop)
+    assert fu == pytest.approx(fu_true, rel=0.03)
+    assert pm == pytest.approx(pm_true, abs=1.5)
+
+
+def test_known_loop_figures():
+    # 200 x 1 kHz x 20 kHz / 60 kHz gives about 67 kHz before the zero and the ig pole
+    fu, pm = dense_margin()
+    assert fu == pytest.approx(79.7e3, rel=0.01)
+    assert pm == pytest.approx(57.8, abs=0.2)
+    assert dense_margin(pole_hz=1.5e6)[1] == pytest.approx(64.9, abs=0.2)
+
+
+def test_tone_probe_with_a_flipped_sign_fails():
+    t, x, y = records.agc_probe_record(AGC_FREQS)
+    with pytest.raises(MeasureError, match="negative-feedback"):
+        loops.tone_margin(AGC_FREQS, -loops.tone_loop_gain(t, x, y, AGC_FREQS, loops.AGC_FIT_START))
+
+
+def test_tone_probe_with_swapped_nodes_fails():
+    t, x, y = records.agc_probe_record(AGC_FREQS)
+    with pytest.raises(MeasureError):
+        loops.tone_margin(AGC_FREQS, loops.tone_loop_gain(t, y, x, AGC_FREQS, loops.AGC_FIT_START))
+
+
+def test_tone_probe_with_fewer_than_ten_periods_fails():
+    # 300 us after the fit start holds 8.7 periods of the lowest tone
+    t, x, y = records.agc_probe_record(AGC_FREQS, stop=420e-6)
+    with pytest.raises(MeasureError, match="fewer than 10"):
+        loops.tone_loop_gain(t, x, y, AGC_FREQS, loops.AGC_FIT_START)
+
+
+def test_tone_fit_of_a_garbled_record_fails():
+    t, x, y = records.agc_probe_record(AGC_FREQS)
+    x[1000] = np.nan
+    with pytest.raises(MeasureError):
+        loops.tone_loop_gain(t, x, y, AGC_FREQS, loops.AGC_FIT_START)

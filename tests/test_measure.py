@@ -149,6 +149,17 @@ def test_decay_ratio_is_zero_without_overshoot_and_ignores_ripple():
         measure.decay_ratio(t, np.ones_like(t), 1.0, floor=1e-3)
 
 
+def test_decay_ratio_least_drops_only_small_later_excursions():
+    ratio = 0.3
+    omega = 2 * np.pi * 20e3
+    tau = np.pi / (omega * np.log(1 / ratio))
+    t = np.linspace(0, 400e-6, 40001)
+    x = 1.0 + 0.01 * np.exp(-t / tau) * np.sin(omega * t)
+    # first excursion 5.9e-3, second 1.8e-3: kept under a least of 1e-3, dropped under 2.5e-3
+    assert measure.decay_ratio(t, x, 1.0, least=1e-3) == pytest.approx(ratio, rel=0.02)
+    assert measure.decay_ratio(t, x, 1.0, least=2.5e-3) == 0.0
+
+
 def test_running_mean():
     assert np.allclose(measure.running_mean([1, 2, 3, 4, 5], 3), [2, 3, 4])
     with pytest.raises(MeasureError):

@@ -145,6 +145,40 @@ def test_osc_with_a_missing_input_fails(tmp_path, damage):
 def test_agc_decay_ratio_of_a_ringing_envelope(tmp_path, sign):
     result = figures(post.agc(records.agc_run(tmp_path, ratio=0.2, sign=sign)))
     assert result["decay_ratio"] == [pytest.approx(0.2, abs=0.01)]
+    assert result["decay_up"] == [pytest.approx(0.2, abs=0.01)]
+    assert result["decay_down"] == [pytest.approx(0.2, abs=0.01)]
+
+
+@pytest.mark.parametrize("up, down", [(0.1, 0.35), (0.35, 0.1)])
+def test_agc_takes_the_worse_direction_in_both_orders(tmp_path, up, down):
+    result = figures(post.agc(records.agc_run(tmp_path, ratio=up, step_pp=0.03, down={"ratio": down})))
+    assert result["decay_up"] == [pytest.approx(up, abs=0.015)]
+    assert result["decay_down"] == [pytest.approx(down, abs=0.015)]
+    assert result["decay_ratio"] == [pytest.approx(0.35, abs=0.015)]
+
+
+def test_agc_step_down_that_rings_alone_is_caught(tmp_path):
+    result = figures(post.agc(records.agc_run(tmp_path, ratio=0.0, down={"ratio": 0.3})))
+    assert result["decay_up"] == [pytest.approx(0.0, abs=1e-3)]
+    assert result["decay_down"] == [pytest.approx(0.3, abs=0.015)]
+    assert result["decay_ratio"] == [pytest.approx(0.3, abs=0.015)]
+
+
+def test_agc_second_excursion_under_the_least_counts_as_none(tmp_path):
+    # a 0.4 mVpp swing rings back by about 0.1 mVpp, under 0.5 % of the 100 mVpp amplitude
+    small = figures(post.agc(records.agc_run(tmp_path, ratio=0.3, step_pp=0.4e-3)))
+    assert small["decay_ratio"] == [pytest.approx(0.0, abs=1e-3)]
+    # the same ratio from a 10 mVpp swing rings back by about 1.8 mVpp and counts
+    large = figures(post.agc(records.agc_run(tmp_path, ratio=0.3, step_pp=10e-3)))
+    assert large["decay_ratio"] == [pytest.approx(0.3, abs=0.015)]
+
+
+@pytest.mark.parametrize("direction", ["up", "down"])
+def test_agc_without_one_direction_fails(tmp_path, direction):
+    records.agc_run(tmp_path)
+    (tmp_path / f"agc_{direction}.raw").unlink()
+    with pytest.raises(MeasureError):
+        post.agc(tmp_path)
 
 
 def test_agc_decay_ratio_follows_the_record(tmp_path):

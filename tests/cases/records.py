@@ -128,12 +128,11 @@ def osc_run(folder, case="lead_0p3", vce=(1.2, 0.9), idd_ua=240.0, idd_start_ua=
     return folder
 
 
-def agc_run(folder, ratio=0.2, sign=1.0, t_step=100e-6, final_pp=0.1, step_pp=0.01):
-    """An agc run folder: a 1 MHz ring whose envelope rings as a damped sine after t_step.
+def agc_envelope(ratio=0.2, sign=1.0, t_step=100e-6, final_pp=0.1, step_pp=0.01):
+    """A 1 MHz ring whose envelope rings as a damped sine after t_step.
 
     Successive opposite excursions of the envelope shrink by ratio.
     """
-    folder = Path(folder)
     freq = 1e6
     omega = 2 * np.pi * 25e3
     tau = np.pi / (omega * np.log(1 / ratio)) if ratio > 0 else 2e-6
@@ -148,7 +147,18 @@ def agc_run(folder, ratio=0.2, sign=1.0, t_step=100e-6, final_pp=0.1, step_pp=0.
         swing = sign * step_pp * (np.exp(-after / tau) - np.exp(-after / (4 * tau)))
     pp = final_pp + swing
     vi = 0.5 * pp * np.cos(2 * np.pi * freq * t)
-    write_raw(folder / "agc.raw", {"time": t, "v(ip)": 1.4 + 0.5 * vi, "v(in)": 1.4 - 0.5 * vi})
+    return {"time": t, "v(ip)": 1.4 + 0.5 * vi, "v(in)": 1.4 - 0.5 * vi}
+
+
+def agc_run(folder, ratio=0.2, sign=1.0, t_step=100e-6, down=None, **envelope):
+    """An agc run folder: the supply step up, and the step down with the opposite sign.
+
+    down holds the settings of the step down that differ from those of the step up.
+    """
+    folder = Path(folder)
+    up = dict(envelope, ratio=ratio, sign=sign, t_step=t_step)
+    write_raw(folder / "agc_up.raw", agc_envelope(**up))
+    write_raw(folder / "agc_down.raw", agc_envelope(**dict(up, sign=-sign, **(down or {}))))
     (folder / "run.log").write_text(f"t_step_us = {t_step * 1e6:g}\n")
     return folder
 
@@ -204,3 +214,29 @@ def ol_stage_runs(folder, tau1, tau2, attenuation=0.2, gains=(5.7, 5.7), delay=5
         "v(xdut.g2)": 0.5 * out2, "v(xdut.f2)": -0.5 * out2,
         "v(xdut.a)": -0.5 * amp[1] * out2, "v(xdut.b)": 0.5 * amp[1] * out2,
     }, binary=False, plotname="AC Analysis")
+
+
+def agc_loop_gain(f, gain=200.0, dominant_hz=1e3, envelope_hz=20e3, zero_hz=60e3, pole_hz=450e3):
+    """An amplitude loop: a dominant pole, the envelope's pole, the filter zero and the ig node pole."""
+    s = 1j * np.asarray(f, dtype=float)
+    return gain * (1 + s / zero_hz) / ((1 + s / dominant_hz) * (1 + s / envelope_hz) * (1 + s / pole_hz))
+
+
+def agc_probe_record(freqs, stop=520e-6, amplitude=10e-3, **loop):
+    """Time, x and y of a loop broken by a series source of tones, v(y) - v(x) = sum of tones.
+
+    Both sides also carry the ring's detector ripple at 4 MHz and a slow settling drift.
+    """
+    rng = np.random.default_rng(7)
+    t = np.concatenate([[0.0], np.cumsum(rng.uniform(0.5, 1.0, size=int(stop / 5e-9)) * 10e-9)])
+    t = t[t <= stop]
+    common = 0.8 + 0.02 * np.exp(-t / 40e-6) + 2e-3 * np.cos(2 * np.pi * 4e6 * t)
+    x, y = common.copy(), common.copy()
+    for f in freqs:
+        loop_gain = agc_loop_gain(f, **loop)
+        tone_y = amplitude / (1 + loop_gain)
+        tone_x = -loop_gain * tone_y
+        phasor = np.exp(2j * np.pi * f * t)
+        x += np.real(tone_x * phasor)
+        y += np.real(tone_y * phasor)
+    return t, x, y
