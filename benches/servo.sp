@@ -19,7 +19,7 @@ xmz1 pzt pzt 0 0 sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76
 xmz2 ibg pzt 0 0 sg13_hv_nmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xmzp ibg ibg vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xmzq ibgo ibg vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-big pig 0 i=2.3u*(temper+273.15)/300.15
+big pig 0 i=4.6u*(temper+273.15)/300.15
 xmg1 pig pig vdd vdd sg13_hv_pmos w=10u l=4u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xmg2 ig pig vdd vdd sg13_hv_pmos w=10u l=4u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
 xd1 vdd vdd d1 0 npn13G2 Nx=1 selft=0

@@ -96,16 +96,16 @@ Xmi2 enbar en vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.38p ad=0.38p ps=2.76u pd=
 Xmrs filter enbar vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * STEERING
-* ig1 and ig2 are sourced into the gain stages' NMOS diodes, 1 uA fixed plus 1 uA steered (PTAT, at 27 C).
+* ig1 and ig2 are sourced into the gain stages' NMOS diodes, 2 uA fixed plus 2.6 uA steered (PTAT, at 27 C).
 * The ports must stay below 1.0 V for full I_G. A low filter node gives full I_G.
-Xmf1 ig1 pbias vdd vdd sg13_hv_pmos w=7.68u l=16u ng=1 as=2.92p ad=2.92p ps=16.1u pd=16.1u  ; 1 uA fixed, 123 um2 for the I/Q gain match
-Xmf2 ig2 pbias vdd vdd sg13_hv_pmos w=7.68u l=16u ng=1 as=2.92p ad=2.92p ps=16.1u pd=16.1u
-Xmv1 stail1 pbias vdd vdd sg13_hv_pmos w=10u l=16u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u  ; 1.3 uA steered, so that every mismatch sample of the ring still starts
-Xmv2 stail2 pbias vdd vdd sg13_hv_pmos w=10u l=16u ng=1 as=3.8p ad=3.8p ps=20.76u pd=20.76u
-Xms1a ig1 filter stail1 stail1 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u  ; fully steered 0.5 V either side of the reference
-Xms1b vss steer stail1 stail1 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
-Xms2a ig2 filter stail2 stail2 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
-Xms2b vss steer stail2 stail2 sg13_hv_pmos w=3u l=6u ng=1 as=1.14p ad=1.14p ps=6.76u pd=6.76u
+Xmf1 ig1 pbias vdd vdd sg13_hv_pmos w=15.36u l=16u ng=1 as=5.84p ad=5.84p ps=31.48u pd=31.48u  ; 2 uA fixed, 246 um2 for the I/Q gain match
+Xmf2 ig2 pbias vdd vdd sg13_hv_pmos w=15.36u l=16u ng=1 as=5.84p ad=5.84p ps=31.48u pd=31.48u
+Xmv1 stail1 pbias vdd vdd sg13_hv_pmos w=20u l=16u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u  ; 2.6 uA steered, so that every mismatch sample of the ring still starts
+Xmv2 stail2 pbias vdd vdd sg13_hv_pmos w=20u l=16u ng=1 as=7.6p ad=7.6p ps=40.76u pd=40.76u
+Xms1a ig1 filter stail1 stail1 sg13_hv_pmos w=6u l=6u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u  ; fully steered 0.5 V either side of the reference
+Xms1b vss steer stail1 stail1 sg13_hv_pmos w=6u l=6u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u
+Xms2a ig2 filter stail2 stail2 sg13_hv_pmos w=6u l=6u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u
+Xms2b vss steer stail2 stail2 sg13_hv_pmos w=6u l=6u ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u
 
 * WIRE LOADS (ESTIMATED)
 Xw1 detect vss cparasitic c=20f

@@ -29,14 +29,16 @@ Xre1 emitp tail vss rppd w=2u l=3.23u  ; 420 ohm, gain 5.45 at full I_G into the
 Xre2 emitn tail vss rppd w=2u l=3.23u
 
 * GAIN CURRENT
-* The AGC sources ig into this diode (PTAT, 1 to 2 uA at 27 C). The port sits at 0.65 to 0.85 V,
-* so the steering drain must comply down to 0.6 V. The tail gets eight times ig.
-Xmg ig ig vss vss sg13_hv_nmos w=17u l=17u ng=1 as=6.46p ad=6.46p ps=34.76u pd=34.76u  ; 289 um2, its offset sets the I/Q gain match
-Xmt tail ig vss vss sg13_hv_nmos w=136u l=17u ng=8 as=51.68p ad=51.68p ps=278.08u pd=278.08u  ; 1:8, 17 uA at full I_G
+* The AGC sources ig into this diode (PTAT, 2 to 4.6 uA at 27 C). The port sits at 0.65 to 0.85 V,
+* so the steering drain must comply down to 0.6 V. The tail gets four times ig.
+* The ig node is a pole of the amplitude loop. Twice the current into half the gate area of a
+* 1:8 mirror at 17 um puts it near 1.2 MHz (0.33 MHz before), well above the loop's crossover.
+Xmg ig ig vss vss sg13_hv_nmos w=24u l=12u ng=1 as=9.12p ad=9.12p ps=48.76u pd=48.76u  ; 288 um2, its offset sets the I/Q gain match
+Xmt tail ig vss vss sg13_hv_nmos w=96u l=12u ng=8 as=36.48p ad=36.48p ps=198.08u pd=198.08u  ; 1:4, 17 uA at full I_G
 
 * COMPLEMENT SINKS
-* The outputs also sink eight times (3 uA - ig), so the loads always carry 24 uA and V_L does not move with I_G.
-Xmg1 comp ig vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+* The outputs also sink eight times (3 uA - ig/2), so the loads always carry 24 uA and V_L does not move with I_G.
+Xmg1 comp ig vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u  ; half of Xmg's W/L
 Xmc comp comp vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 Xmo1 outp comp vss vss sg13_hv_nmos w=16u l=4u ng=4 as=6.08p ad=6.08p ps=35.04u pd=35.04u
 Xmo2 outn comp vss vss sg13_hv_nmos w=16u l=4u ng=4 as=6.08p ad=6.08p ps=35.04u pd=35.04u

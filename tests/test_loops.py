@@ -219,3 +219,14 @@ def test_tone_fit_of_a_garbled_record_fails():
     x[1000] = np.nan
     with pytest.raises(MeasureError):
         loops.tone_loop_gain(t, x, y, AGC_FREQS, loops.AGC_FIT_START)
+
+
+def test_tone_margin_needs_rising_tones():
+    gain = records.agc_loop_gain(AGC_FREQS)
+    with pytest.raises(MeasureError, match="rise"):
+        loops.tone_margin(AGC_FREQS[::-1], gain[::-1])
+
+
+def test_tone_margin_without_a_crossing_fails():
+    with pytest.raises(MeasureError, match="stays above 1"):
+        loops.tone_margin(AGC_FREQS, records.agc_loop_gain(AGC_FREQS, gain=5000.0))
