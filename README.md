@@ -116,4 +116,6 @@ make test                             # pytest, then signoff run on every config
 - The ring benches step with gear integration at 10 ns at most. The first settled run, at 5 ns with trapezoidal integration and an I_F mirror of 219 separate devices, had not finished after 20 minutes, and trapezoidal integration took about four times the steps of gear on the same record. At 100 points a cycle the integration error should move both stages alike, so into the frequency rather than the I/Q phase; a comparison against a 5 ns run has not been made.
 - The closed-loop ring benches start Newton from the tt operating point (benches/gen/op_hints.inc, nodesets only, rewritten by `make hints`), and gmin is 1e-10 S. The ol bench takes no nodesets, because on the extracted core they sent each of its mismatch samples through gmin stepping.
 - The start-up bench injects seeded Gaussian current noise (trrandom) between the I nodes, sized from the noise bench, because ngspice's devices are silent in a transient. Its envelope is the fitted fundamental of each cycle, averaged over five cycles.
+- The amplitude loop exists only while the ring oscillates, so no AC run can see it. The agc_loop bench (`python3 -m tabby_quad.loops agc`) opens it in a settled transient instead. A copy of tq_agc as simulated moves the steering gates (Xms1a, Xms2a) off the filter node, and six 3 mV tones from 29 to 261 kHz sit in series between the two. Each side is fitted at every tone at once over 400 us after 120 us of settling, T = -v(x)/v(y) at each tone, and the crossover and phase margin are interpolated between the tones. The fit refuses a window with fewer than ten periods of a tone. One run is about 52,000 steps at 10 ns, 380 to 400 s on a loaded machine.
+- The agc bench steps the supply up from 3.0 V to the corner's supply and down from 3.6 V to it, and row agc_stability takes the worse decay ratio. A corner at a range end takes a 0.3 V step in its empty direction (3.0 to 3.3 V, or 3.6 to 3.3 V). A later envelope excursion below 0.5 % of the settled amplitude counts as none.
 - The open-loop bench does not cut the ring. It injects a test current into one ring node pair at a time at the balanced operating point, so each stage's response is the ratio of the two pairs' voltages with every real load in place. The amplitude loop sits at full I_G there, because the operating point has no signal.
