@@ -4,10 +4,12 @@
 .param code=16
 
 * OPERATING POINT
-* gmin back at ngspice's 1e-12 S for this deck alone. At the configuration's 1e-10 S
-* gmin stepping failed in one mismatch sample (seed 39) and the fallback transient
-* operating point stalled; at 1e-12 S the same sample converges.
+* gmin back at ngspice's 1e-12 S for this deck alone, and Newton starts from the
+* tt operating point. At the configuration's 1e-10 S gmin stepping failed in one
+* mismatch sample (seed 39), and without the start values in another (seed 3),
+* whose fallback transient operating point then settled a wrong state.
 .option gmin=1e-12
+.include $ROOT/benches/gen/op_hints.inc
 
 Vsup vsrc 0 {vdd}
 Rsup vsrc vdd 1

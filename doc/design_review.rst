@@ -117,3 +117,28 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - S
      - A Tian probe on each local loop of the bias cell. The V_BE/R loop measured -2.4 degrees at 269 MHz (tt), so it was unstable; a 1 pF MIM on vbegate gives 88 degrees at 4.6 MHz. The delta-V_BE loop is positive feedback with a gain of 0.32, a 10 dB small-gain margin. The AGC and servo OTAs have no loop of their own: theirs close through the ring (agc_stability, servo_ring).
      - loops (bias_vbe_margin, bias_ptat_margin at every corner)
+   * - R8
+     - The output buffers add phase error that no row saw: each follower lags about 3.7 degrees into 2 pF at 5 uA, so 1 % of sink-current difference between the I and Q buffers is 0.037 degree at the pins, and separate bias diodes with small sinks gave about 3 % sigma.
+     - S
+     - One tq_buf holds the I and Q followers on one sink diode fed by ibo1 and ibo2 together, with three 2u/12u sink units a follower at 6 uA (about 0.35 % sigma a sink by hand). The ol bench saves the pins and prints the pin-referred figures, and a bench of its own gives the phase error per percent of load difference between the I and Q pins.
+     - ol (phase_err_pin_mc, 50 samples at tt); load_skew (pin_load_skew at every corner); make mc's closed-loop samples (doc/mc.md)
+   * - R9
+     - Detector offset (single Qti/Qtq devices, 2u/4u mirrors, about 85 nA against the 1 uA peak) modulates I_G at f and raised HD2 under mismatch.
+     - S
+     - Eight unit npn13G2 a side in each transconductor pair, 5u/5u PMOS and 4u/8u NMOS copy mirrors; the 1.2 MHz pole of the detector sum stays. agc_det prints each detector's offset current.
+     - agc_det (offset_i_na, offset_q_na; 50 samples at tt in doc/mc.md); make mc's closed-loop samples at tt and at both extremes (doc/mc.md)
+   * - R10
+     - The ig node of each gain stage put a pole near 0.33 MHz into the amplitude loop, which measured 37 degrees at a 169 kHz crossover at tt once probed, and the agc bench stepped the supply one way only.
+     - S
+     - A transient probe of the loop in the oscillating ring (six tones into the filter node, sine fit, at least ten periods a tone). The ig current doubled into a 1:4 mirror of the same gate area, which moves the ig pole to about 1.2 MHz. The agc bench steps the supply both ways with an absolute floor beside the ripple floor.
+     - agc_loop (agc_loop_margin at every corner); agc (agc_stability, both steps, at every corner); make crossings (doc/crossings.md)
+   * - R11
+     - The trim's mismatch records are optimistic (the schematic merges each code group of the mirror into one device) and the share of parts that trim at the process extremes is short.
+     - S
+     - Not fixed yet: the mirror's schematic as drawn units, a smaller I_F spread from the bias cell and a centred range are the next design step.
+     - pending (trim_yield, trim_step_mismatch)
+   * - R12
+     - Measurement code, configuration and documents: a pending row that blamed signoff for what its help documents, merge-conflict markers in the README, a Tian formula tested only against itself, I_F written as I_U (57 + code), the model's tt mismatch applied at every corner without saying so, the workplace's Python in the Makefile, a datasheet stamped with HEAD, and documents citing older runs.
+     - M
+     - The crossings run from sweeps/crossings.toml alone, whose rows hold there; the README's Use block is whole; the Tian formulas are tested on raw records of a known loop, with a reversed injection and swapped probe nodes; I_F = I_U (58 + code); doc/model.md and the datasheet say that the yields draw the tt spread; the Makefile's own Python builds and renders the layout, and .ci/run installs klayout; make datasheet needs RUN_COMMIT; each document names its run.
+     - tests/test_tian.py; make crossings; make datasheet

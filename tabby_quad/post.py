@@ -19,6 +19,7 @@ from .rawfile import read_raw
 START_FRACTION = 0.9  # bias current at t = 0 against its final value
 OFF_FRACTION = 0.1    # ring amplitude just before en rises, against the final amplitude
 OFF_CYCLES = 5        # cycles ahead of the en edge in which the ring must be off
+OP_FALLBACK = re.compile(r"^\s*Note: Transient op started", re.M)
 
 
 def run_dir():
@@ -90,6 +91,19 @@ def vce_max(deck, vectors, top="tq_top", instance="xdut", bindings=None):
         ve = 0.0 if emitter == "0" else vector(vectors, f"v({emitter})")
         worst = max(worst, float(np.max(vc - ve)))
     return worst, len(devices)
+
+
+def check_operating_point(log):
+    """Raise when ngspice fell back to a transient operating point.
+
+    The fallback can settle a self-biased cell or the servos in a wrong state,
+    and the AC runs from it then give a plausible but wrong response.
+    """
+    log = Path(log)
+    if not log.exists():
+        raise MeasureError(f"{log} is missing")
+    if OP_FALLBACK.search(log.read_text(errors="replace")):
+        raise MeasureError(f"the operating point of {log} fell back to a transient one")
 
 
 def check_started(log, idd_final):
@@ -296,6 +310,7 @@ def buffer_skew(folder, h1, h2):
 
 
 def ol(folder, log="run.log", deck="run.sp"):
+    check_operating_point(Path(folder) / log)
     f, h1, h2 = stage_responses(folder)
     freq, phase1, phase2, db1, db2 = f180(f, h1, h2)
     if db1 + db2 < -6.0:

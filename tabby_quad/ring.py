@@ -179,6 +179,7 @@ def closed_loop_freq(folder, code, temp, vdd):
 
 def open_loop_freq(folder, code, temp, vdd):
     simulate(folder, "ol_seed", bench_deck("ol_seed", "ol.sp", code, temp, vdd))
+    post.check_operating_point(Path(folder) / "ol_seed.log")
     freq = post.f180(*post.stage_responses(folder))[0]
     print(f"open loop code {code}: f180 {freq * 1e-6:.5f} MHz", file=sys.stderr)
     return freq

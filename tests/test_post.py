@@ -350,3 +350,20 @@ def test_trim_search_runs_the_neighbour_near_half_a_step(monkeypatch):
     monkeypatch.setattr(ring, "seed_code", lambda folder: 14)
     code, freq = ring.trim_search(None)
     assert runs == [14, 13] and code == 14 and freq == pytest.approx(1.0065e6)
+
+
+# OPERATING POINT OF THE OL DECK
+
+def test_ol_from_a_transient_operating_point_fails(tmp_path):
+    records.ol_runs(tmp_path)
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n"
+                                      "Note: Transient op finished successfully\n")
+    with pytest.raises(MeasureError, match="transient"):
+        post.ol(tmp_path)
+
+
+def test_ol_without_its_log_fails(tmp_path):
+    records.ol_runs(tmp_path)
+    (tmp_path / "run.log").unlink()
+    with pytest.raises(MeasureError, match="missing"):
+        post.ol(tmp_path)

@@ -94,6 +94,7 @@ def ol_runs(folder, phase1_deg=-90.0, phase2_deg=-90.0, gain1=2.0, gain2=2.0, fl
         "v(xdut.a)": 0.5 * crossing * h2 * vq, "v(xdut.b)": -0.5 * crossing * h2 * vq,
         "v(xdut.m)": 0.5 * vq, "v(xdut.n)": -0.5 * vq,
     }, crossing * h2 * vq, vq), binary=False, plotname="AC Analysis")
+    (Path(folder) / "run.log").write_text("Note: Dynamic gmin stepping completed\n")
 
 
 # CLOSED LOOP
