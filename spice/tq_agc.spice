@@ -103,15 +103,18 @@ Xmnr senser senser vss vss sg13_hv_nmos w=6u l=24u ng=1 as=2.28p ad=2.28p ps=12.
 
 * OTA
 Xmot otail pbias vdd vdd sg13_hv_pmos w=8u l=8u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u  ; 2 uA, so the filter crosses the clamp margin in a few us
-Xmo1 omirror sensed otail otail sg13_hv_pmos w=16u l=10u ng=2 as=6.08p ad=6.08p ps=33.52u pd=33.52u  ; 160 um2 against offset, V_ov near 0.15 V
-Xmo2 filter senser otail otail sg13_hv_pmos w=16u l=10u ng=2 as=6.08p ad=6.08p ps=33.52u pd=33.52u
+Xmo1 omirror sensed otail otail sg13_hv_pmos w=12u l=14u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u  ; W/L 0.86 sets the crossover near 125 kHz, 168 um2 against offset
+Xmo2 filter senser otail otail sg13_hv_pmos w=12u l=14u ng=1 as=4.56p ad=4.56p ps=24.76u pd=24.76u
 Xmo3 omirror omirror vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 Xmo4 filter omirror vss vss sg13_hv_nmos w=4u l=8u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
 * LOOP FILTER
+* The detector sum carries a ripple at f as well as at 4f, because the rectifier's diode half-wave
+* lags its follower half-wave at 1 MHz. The gain pairs turn the ripple at f into second harmonic,
+* so the OTA's gm and Cp trade the crossover against the ripple that reaches ig1 and ig2.
 Xrz filter zero vss rppd w=0.5u l=428u  ; 220 kohm
 Xcz zero vss cap_cmim w=146u l=146u  ; 32 pF, zero near 23 kHz below the crossover
-Xcp filter vss cap_cmim w=20u l=20u  ; 0.6 pF
+Xcp filter vss cap_cmim w=31.6u l=31.6u  ; 1.5 pF, pole near 0.4 MHz against the ripple at f and 4f
 
 * CLAMPS AND RESET
 * Both clamps take their gate from the steering reference, so they stay near the ends of the

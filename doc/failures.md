@@ -46,6 +46,9 @@ Each entry gives what failed, the cause and the fix. A figure in an entry comes 
 - **Amplitude loop underdamped after an upward supply step at 105 C.** The agc bench gave decay ratios of 0.33 at ff MOS, wcs passives, 105 C and 3.0 V and 0.46 at fast_hot and 3.0 V (row 0.25), and at the first of these the start-up bench's envelope swung by up to 4.9 % under the seeded noise with a period near 11 us (39.2 and 37.0 us start-up, 188.2 us at commit 35b4790). The loop's gain near its crossover was too high for the lead of its 23 kHz zero: 1.3 times the steered current made the first case 0.57, half the OTA tail 0.25 and twice the zero capacitor 0.18 (agc bench, scratch copies). Not fixed: 64 pF in the zero branch, zero near 11 kHz, gave 0.18 and 0.32, so fast_hot at 3.0 V still missed, and start-up took 17 to 49 us longer (106.6 us at slow_cold). Halving rz as well gave 0.22 and 0.24 but let the noise wander grow, and start-up at ff, wcs, 105 C, 3.0 V took 150.7 us. Neither step reduces the noise wander, and neither was kept (32 pF, 220 kohm stand). The next step is a probe of the loop's own gain and phase. Figures in doc/crossings.md.
 - **Amplitude loop margin 37 degrees at tt.** The first probe of the loop in the oscillating ring (`signoff sim signoff/tabby_quad.toml agc_loop --corner tt` on the circuit of commit 3b91f33 with 10 mV tones, extracted core and schematic blocks) crossed at 169 kHz with 37.4 degrees, where the block benches had suggested 50 to 75 kHz and about 50 degrees. Cause: the ig node of each gain stage, Xmg (17/17 um at 1.7 uA) into the gates of its 1:8 mirror (2600 um2 of gate), made a pole at 0.33 MHz that no block bench loads as the ring does (AC run of one gain stage at tt, schematic). It took about 27 degrees at the crossover. Fix: twice the gain current (2 uA fixed and 2.6 uA steered, +4.6 uA) into a 1:4 mirror at 12 um length, with Xmg kept at 288 um2 for the I/Q gain match, which moves the pole to 1.2 MHz. The probe with 3 mV tones then gives 54.0, 55.1 and 52.9 degrees at 173, 185 and 154 kHz at tt, slow_cold and fast_hot (commit d2f7fef). The agc bench reads 0 in both step directions at every corner and at fast_hot and 3.0 V, where the earlier one-way step read 0.46.
 - **THD at tt rose from 0.22 to 0.41 % with the faster ig node.** The osc bench at tt gives 0.41 / 0.40 % on I / Q at commit d2f7fef against 0.22 / 0.21 % on the circuit of 3b91f33 (extracted core and schematic blocks). The rise is second harmonic alone, 0.41 / 0.39 % against 0.21 / 0.20 %, with the third harmonic at 0.06 % in both. The 0.33 MHz ig pole had been filtering the detector's ripple at f, which the gain pair turns into second harmonic, to 0.31 at 1 MHz, and the 1.2 MHz pole passes 0.77 of it. Not fixed: the row (1 %) still holds at nominal, but the detector-offset ripple of the mismatch samples will pass about twice as strongly. A pole low enough to filter that ripple costs its phase at the crossover wherever it sits (on the ig node or on the filter node), so the next step is a crossover near 60 kHz with a deliberate filter pole near 0.3 MHz.
+- **The ring's second harmonic comes from the rectifier, not from an offset.** A settled osc run at tt with zero-volt probes in the four detector outputs (a scratch copy of the osc deck on the circuit of commit 165a5bf, extracted core and schematic blocks) gives each half-wave of the I rectifier 473 and 475 nA at f, but 188 degrees apart instead of 180. The diode-mirror half-wave lags the follower half-wave by about 22 ns, as expected from Xmni3 in weak inversion for most of the half-wave, loaded by the gates of its own mirror. The detector sum therefore carries 85 nA at f (6.8 % of its 1.25 uA mean) beside 148 nA at 4f (11.9 %). With the 1.2 MHz ig pole this moved each gain stage's tail current by 0.65 % at f, which gives the 0.42 % of second harmonic. A mirror standby of about 7 nA also makes the diode half-wave carry 14 nA more than the follower half-wave. Not changed in the rectifier: the loop filter now holds this ripple back (next entry), and the rectifier sizes stay as the offset record has them.
+- **A 71 kHz crossover wrecked the start-up.** The OTA input pair at 8/32 um (W/L 0.25) and 2.3 pF of Cp put the crossover at 70.9 kHz with 60.1 degrees and the filter pole near 0.29 MHz (agc_loop at tt), and THD fell to 0.11 / 0.10 % (osc deck at tt with more saves). Start-up at tt then took 189.2 us (ramp) and 110.4 us (en) against 41.2 and 34.9 us (startup at tt). Two causes. Near 0.4 V of V_ov the detector, which saturates near twice its peak current, no longer drives the OTA to its full 2 uA, so the envelope overshot to 3.4 times its final value. After that, the seeded noise moved the envelope by up to 6 % because the loop gain near 60 kHz had fallen by 2.4 times. Fix: a crossover of 115 to 131 kHz (next entry). Every reduction of the crossover costs start-up in this way, so the filter pole and the crossover have to be traded together.
+- **THD restored with a 125 kHz crossover and a 0.4 MHz filter pole.** The OTA input pair went from 16/10 um (W/L 1.6) to 12/14 um (W/L 0.86, 168 um2), which cuts gm by about 0.72, and Cp went from 0.6 pF to 1.5 pF (31.6 x 31.6 um, 600 um2 more cap_cmim), which puts the filter pole near 0.4 MHz. The tail-current ripple at f fell from 0.65 % to 0.29 % (osc deck at tt with more saves), and the detector-offset ripple of a mismatch sample passes through the same path with the same factor. Results on the circuit of this entry's commit (extracted core and schematic blocks) are in the table below.
 - **The agc bench missed half of the loop's behaviour.** It stepped the supply one way only, down by 0.3 V or up where that left the range, so at fast_hot the step started from 3.6 V and read 0 while the crossings at 105 C and 3.0 V read 0.33 and 0.46. Fix: the bench steps up from 3.0 V and down from 3.6 V to the corner's supply, and the row takes the worse. A later excursion under 0.5 % of the amplitude counts as none, because the first version of the two-way bench read 0.02 and 0.05 at tt from second lobes of 0.15 and 0.33 mVpp (agc at tt, commit 3b91f33).
 - **Start-up figure ruled by noise, not settling.** The seeded noise moved single-cycle amplitudes by about 4 %, so a max - min envelope left the 5 % band late in the record. Fix: the envelope is the least-squares fundamental of each cycle, averaged over five cycles.
 - **The en case had no operating point at slow_cold.** With en low at a steady supply every current is off and the high-impedance nodes float, so gmin and source stepping failed. Fix: both cases start from the all-zero state and ramp vdd; in the en case en rises 30 us into a steady supply.
