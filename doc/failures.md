@@ -48,7 +48,18 @@ Each entry gives what failed, the cause and the fix. A figure in an entry comes 
 - **THD at tt rose from 0.22 to 0.41 % with the faster ig node.** The osc bench at tt gives 0.41 / 0.40 % on I / Q at commit d2f7fef against 0.22 / 0.21 % on the circuit of 3b91f33 (extracted core and schematic blocks). The rise is second harmonic alone, 0.41 / 0.39 % against 0.21 / 0.20 %, with the third harmonic at 0.06 % in both. The 0.33 MHz ig pole had been filtering the detector's ripple at f, which the gain pair turns into second harmonic, to 0.31 at 1 MHz, and the 1.2 MHz pole passes 0.77 of it. Not fixed: the row (1 %) still holds at nominal, but the detector-offset ripple of the mismatch samples will pass about twice as strongly. A pole low enough to filter that ripple costs its phase at the crossover wherever it sits (on the ig node or on the filter node), so the next step is a crossover near 60 kHz with a deliberate filter pole near 0.3 MHz.
 - **The ring's second harmonic comes from the rectifier, not from an offset.** A settled osc run at tt with zero-volt probes in the four detector outputs (a scratch copy of the osc deck on the circuit of commit 165a5bf, extracted core and schematic blocks) gives each half-wave of the I rectifier 473 and 475 nA at f, but 188 degrees apart instead of 180. The diode-mirror half-wave lags the follower half-wave by about 22 ns, as expected from Xmni3 in weak inversion for most of the half-wave, loaded by the gates of its own mirror. The detector sum therefore carries 85 nA at f (6.8 % of its 1.25 uA mean) beside 148 nA at 4f (11.9 %). With the 1.2 MHz ig pole this moved each gain stage's tail current by 0.65 % at f, which gives the 0.42 % of second harmonic. A mirror standby of about 7 nA also makes the diode half-wave carry 14 nA more than the follower half-wave. Not changed in the rectifier: the loop filter now holds this ripple back (next entry), and the rectifier sizes stay as the offset record has them.
 - **A 71 kHz crossover wrecked the start-up.** The OTA input pair at 8/32 um (W/L 0.25) and 2.3 pF of Cp put the crossover at 70.9 kHz with 60.1 degrees and the filter pole near 0.29 MHz (agc_loop at tt), and THD fell to 0.11 / 0.10 % (osc deck at tt with more saves). Start-up at tt then took 189.2 us (ramp) and 110.4 us (en) against 41.2 and 34.9 us (startup at tt). Two causes. Near 0.4 V of V_ov the detector, which saturates near twice its peak current, no longer drives the OTA to its full 2 uA, so the envelope overshot to 3.4 times its final value. After that, the seeded noise moved the envelope by up to 6 % because the loop gain near 60 kHz had fallen by 2.4 times. Fix: a crossover of 115 to 131 kHz (next entry). Every reduction of the crossover costs start-up in this way, so the filter pole and the crossover have to be traded together.
-- **THD restored with a 125 kHz crossover and a 0.4 MHz filter pole.** The OTA input pair went from 16/10 um (W/L 1.6) to 12/14 um (W/L 0.86, 168 um2), which cuts gm by about 0.72, and Cp went from 0.6 pF to 1.5 pF (31.6 x 31.6 um, 600 um2 more cap_cmim), which puts the filter pole near 0.4 MHz. The tail-current ripple at f fell from 0.65 % to 0.29 % (osc deck at tt with more saves), and the detector-offset ripple of a mismatch sample passes through the same path with the same factor. Results on the circuit of this entry's commit (extracted core and schematic blocks) are in the table below.
+- **THD restored with a 125 kHz crossover and a 0.4 MHz filter pole.** The OTA input pair went from 16/10 um (W/L 1.6) to 12/14 um (W/L 0.86, 168 um2), which cuts gm by about 0.72, and Cp went from 0.6 pF to 1.5 pF (31.6 x 31.6 um, 600 um2 more cap_cmim), which puts the filter pole near 0.4 MHz. The tail-current ripple at f fell from 0.65 % to 0.29 % (osc deck at tt with more saves), and the detector-offset ripple of a mismatch sample passes through the same path with the same factor. Figures on the circuit of commit 8bcd357 (`signoff sim signoff/tabby_quad.toml BENCH --corner CORNER`, extracted core and schematic blocks), with the circuit of 165a5bf in parentheses:
+
+| bench, figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| agc_loop, crossover | 125.0 kHz (173) | 130.6 kHz (185) | 114.9 kHz (154) |
+| agc_loop, phase margin | 52.9 deg (54.0) | 55.7 deg (55.1) | 51.5 deg (52.9) |
+| osc, THD I / Q | 0.218 / 0.203 % (0.42 / 0.44) | 0.266 / 0.248 % (0.50 / 0.52) | 0.187 / 0.174 % (0.35 / 0.37) |
+| osc, amplitude I / Q | 97.8 / 97.9 mVpp | 100.1 / 100.1 mVpp | 97.0 / 97.1 mVpp |
+| startup, ramp / en | 44.6 / 37.2 us (41.2 / 34.9) | 70.7 / 64.4 us (58.7 / 53.4) | 32.5 / 26.2 us (27.7 / 24.3) |
+| agc, decay ratio up / down | 0 / 0 | 0 / 0 | 0 / 0 |
+
+The supply current at tt is 248.9 uA. Start-up grows most at slow_cold (12 us), where the lower loop gain lets the envelope settle more slowly after its overshoot. No closed-loop mismatch sample has been run on this circuit.
 - **The agc bench missed half of the loop's behaviour.** It stepped the supply one way only, down by 0.3 V or up where that left the range, so at fast_hot the step started from 3.6 V and read 0 while the crossings at 105 C and 3.0 V read 0.33 and 0.46. Fix: the bench steps up from 3.0 V and down from 3.6 V to the corner's supply, and the row takes the worse. A later excursion under 0.5 % of the amplitude counts as none, because the first version of the two-way bench read 0.02 and 0.05 at tt from second lobes of 0.15 and 0.33 mVpp (agc at tt, commit 3b91f33).
 - **Start-up figure ruled by noise, not settling.** The seeded noise moved single-cycle amplitudes by about 4 %, so a max - min envelope left the 5 % band late in the record. Fix: the envelope is the least-squares fundamental of each cycle, averaged over five cycles.
 - **The en case had no operating point at slow_cold.** With en low at a steady supply every current is off and the high-impedance nodes float, so gmin and source stepping failed. Fix: both cases start from the all-zero state and ramp vdd; in the en case en rises 30 us into a steady supply.
