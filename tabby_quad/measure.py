@@ -270,8 +270,10 @@ def latest(values):
 def decay_ratio(t, x, final, floor=0.0, least=0.0):
     """Second excursion of x about final over the first (0 when x does not cross back).
 
-    Lobes whose peak is below floor are taken as ripple, not excursions. A later
-    excursion below least also counts as none, however small the first was.
+    Lobes whose peak is below floor are taken as ripple, not excursions. An
+    excursion below least counts as none too, the first as well as a later one:
+    the cycle that straddles a supply step can read a small lobe of the wrong
+    sign ahead of the real excursion, which would otherwise be taken as the first.
     """
     t, (x,) = check_record(t, x, min_points=3)
     e = x - final
@@ -280,9 +282,11 @@ def decay_ratio(t, x, final, floor=0.0, least=0.0):
     bounds = np.nonzero(np.diff(sign))[0] + 1
     lobes = np.split(e, bounds)
     peaks = [np.max(np.abs(lobe)) for lobe in lobes]
-    big = [k for k, p in enumerate(peaks) if p > floor]
-    if not big:
+    if not any(p > floor for p in peaks):
         raise MeasureError("no excursion above the floor")
+    big = [k for k, p in enumerate(peaks) if p > max(floor, least)]
+    if not big:
+        return 0.0
     first = big[0]
     if peaks[first] == 0:
         raise MeasureError("no excursion")

@@ -164,3 +164,20 @@ def test_running_mean():
     assert np.allclose(measure.running_mean([1, 2, 3, 4, 5], 3), [2, 3, 4])
     with pytest.raises(MeasureError):
         measure.running_mean([1, 2], 3)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_decay_ratio_skips_a_small_lobe_ahead_of_the_excursion(sign):
+    # one cycle 0.26 % the wrong way at the step, then a 7 % overdamped excursion
+    t = np.linspace(0, 100e-6, 10001)
+    x = 1.0 + sign * 0.07 * (np.exp(-t / 10e-6) - np.exp(-t / 1e-6))
+    x[t < 1e-6] = 1.0 - sign * 0.0026
+    assert measure.decay_ratio(t, x, 1.0, floor=1e-4, least=5e-3) == 0.0
+    assert measure.decay_ratio(t, x, 1.0, floor=1e-4) > 10.0
+
+
+def test_decay_ratio_with_every_lobe_under_least_is_zero():
+    t = np.linspace(0, 100e-6, 10001)
+    x = 1.0 + 0.002 * np.exp(-t / 10e-6) * np.cos(2 * np.pi * 50e3 * t)
+    assert measure.decay_ratio(t, x, 1.0, floor=1e-4, least=5e-3) == 0.0
+    assert measure.decay_ratio(t, x, 1.0, floor=1e-4) > 0.1

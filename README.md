@@ -16,39 +16,41 @@ All circuits are hand-written ngspice subcircuits in spice/, one block a file, o
 
 ## Results
 
-The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME (commit 928b78c, 2026-12-24), except where a line says otherwise. The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads. The block benches (bias, idac, servo) simulate their block's schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs). The datasheet (doc/datasheet.md, `make datasheet`) is generated from the same run's records and the model's, and gives every row with its source.
+The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME and shared/ beside it (commit 729a897, 2026-12-24), except where a line says otherwise. The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads. The block benches (bias, idac, servo, load_skew) simulate their block's schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs). The datasheet (doc/datasheet.md) was generated from the records of commit 928b78c and has not been regenerated on this circuit (see signoff/pending).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| frequency after trim at 27 C, 3.3 V (code) | +/-1 % | -0.17 % (14) | +0.09 % (30) | -0.18 % (0) |
-| I/Q phase error, closed loop at the trim seed code | +/-0.3 deg (tt), +/-1 deg | -0.030 deg (14) | -0.032 deg (29) | -0.028 deg (0) |
-| phase error, open loop, mean -/+ 3 sigma of 50 samples | +/-1 deg (stretch 0.5) | -0.267 to +0.226 deg | | |
-| phase error, core alone, mean -/+ 3 sigma of 50 samples (tq_core) | +/-1 deg | -0.292 to +0.220 deg | | |
-| I/Q amplitude match, mean -/+ 3 sigma of 50 samples | +/-0.2 dB | -0.085 to +0.070 dB | | |
-| amplitude, I and Q | 85 to 115 mVpp | 97.9 | 99.5 | 97.7 |
-| THD, I / Q | at most 1 % | 0.22 / 0.21 % | 0.27 / 0.25 % | 0.19 / 0.18 % |
-| supply current | at most 300 uA (tt) | 241.0 uA | 185.1 uA | 313.6 uA |
-| largest npn13G2 V_CE | at most 1.5 V | 0.93 V | 1.18 V | 0.75 V |
+| frequency after trim at 27 C, 3.3 V (code) | +/-1 % | +0.52 % (15) | +0.41 % (31) | -0.70 % (0) |
+| I/Q phase error, closed loop at the trim seed code | +/-0.3 deg (tt), +/-1 deg | -0.030 deg (14) | -0.033 deg (29) | -0.029 deg (1) |
+| phase error at the ring nodes, open loop, mean -/+ 3 sigma of 50 samples | +/-1 deg (stretch 0.5) | -0.260 to +0.219 deg | | |
+| phase error at the pins, open loop, mean -/+ 3 sigma of the same 50 samples | +/-1 deg | -0.259 to +0.220 deg | | |
+| I/Q amplitude match, mean -/+ 3 sigma of 50 samples | +/-0.2 dB | -0.090 to +0.077 dB | | |
+| phase error per % of load difference between the I and Q pins (load_skew) | at most 0.05 deg/% (project) | 0.032 | 0.038 | 0.026 |
+| amplitude, I and Q | 85 to 115 mVpp | 97.8 | 100.1 | 97.0 |
+| THD, I / Q | at most 1 % | 0.22 / 0.20 % | 0.27 / 0.25 % | 0.19 / 0.17 % |
+| supply current | at most 300 uA (tt) | 248.9 uA | | |
+| largest npn13G2 V_CE | at most 1.5 V | 0.96 V | 1.18 V | 0.80 V |
 | I_F trim at code 0 / 31 against mid-code | -20 / +20 % | -21.09 / +21.09 % | same | same |
 | largest code step | at most 1.4 % | 1.361 % | 1.361 % | 1.361 % |
 | PTAT cell start-up / decay ratio | 20 us / 0.25 | 5.7 us / 0 | 6.8 us / 0 | 5.1 us / 0 |
 | V_BE/R loop phase margin, delta-V_BE loop gain margin | 45 deg, 6 dB | 87.9 deg, 10.05 dB | 88.3 deg, 10.01 dB | 87.4 deg, 10.10 dB |
-| offset servo decay ratio / residual / unity gain, alone | 0.25 / 2 mV / 8 kHz | 0 / 0.20 mV / 22.1 kHz | 0 / 0.20 mV / 17.8 kHz | 0 / 0.20 mV / 27.2 kHz |
-| offset servo in the ring, phase margin / unity gain | 45 deg / 8 kHz | 52.3 deg / 15.4 kHz | 54.2 deg / 11.1 kHz | 50.1 deg / 21.3 kHz |
-| noise at one all-pass input, 1 MHz (stretch, .noise estimate) | at most 30 nV/rtHz | 96.4 nV/rtHz | | |
-| frequency drift, code held, -40/105 C and 3.0/3.6 V | +/-5 % | -1.79 to +0.54 % | -1.57 to +0.84 % | -1.76 to +0.48 % |
-| amplitude loop decay ratio after a 0.3 V supply step | at most 0.25 | 0.04 | 0.16 | 0 |
-| start-up to within 5 %, supply ramp / en edge | at most 150 us | 41.2 / 34.9 us | 59.9 / 53.4 us | 27.7 / 24.3 us |
-| model against the closed-loop transistors, code 16 (model) | +/-2 % | +0.30 % | +0.60 % | +0.23 % |
+| offset servo decay ratio / residual / unity gain, alone | 0.25 / 2 mV / 8 kHz | 0 / 0.20 mV / 21.9 kHz | 0 / 0.20 mV / 17.6 kHz | 0 / 0.20 mV / 27.0 kHz |
+| offset servo in the ring, phase margin / unity gain | 45 deg / 8 kHz | 52.9 deg / 15.3 kHz | 54.8 deg / 11.0 kHz | 50.7 deg / 21.2 kHz |
+| amplitude loop in the oscillating ring, phase margin / crossover (agc_loop) | at least 45 deg (project) | 52.9 deg / 125.0 kHz | 55.7 deg / 130.6 kHz | 51.5 deg / 114.9 kHz |
+| amplitude loop decay ratio, supply stepped up and down | at most 0.25 | 0 / 0 | 0 / 0 | 0 / 0 |
+| noise at one all-pass input, 1 MHz (stretch, .noise estimate) | at most 30 nV/rtHz | 95.2 nV/rtHz | | |
+| frequency drift, code held, -40/105 C and 3.0/3.6 V | +/-5 % | -1.13 to +1.23 % | -1.26 to +1.16 % | -2.28 to -0.04 % |
+| start-up to within 5 %, supply ramp / en edge | at most 150 us | 44.6 / 37.2 us | 70.7 / 64.4 us | 32.5 / 26.2 us |
+| model against the closed-loop transistors, code 16 (model) | +/-2 % | +0.34 % | +0.92 % | +0.12 % |
 | model phase error at code 16 (model) | +/-0.3 deg (tt) | -0.036 deg | | |
 
-The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 V gives, which is the trimmed code at tt and fast_hot and one code below it at slow_cold (29 against 30). The supply current at fast_hot is above 300 uA, which the specification does not bound there.
+The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 V gives, which is within two codes of the trimmed code (14 against 15 at tt, 29 against 31 at slow_cold, 1 against 0 at fast_hot). The supply current at fast_hot is 324.7 uA in the osc bench, which the specification does not bound there. slow_cold now trims at code 31, the end of the range, so a slow part has no code to spare; the trim range is the next design step (signoff/pending, trim_yield).
 
-With the matched output buffers (commit 758868f, `signoff sim` runs outside CI, extracted core with schematic blocks), the phase error at the pins over the 50 ol samples at tt is -0.275 to +0.228 deg (mean -/+ 3 sigma) against -0.267 to +0.226 deg at the ring nodes, and 1 % of load difference between the I and Q pins moves it by 0.032, 0.038 and 0.026 deg at tt, slow_cold and fast_hot (load_skew, schematic).
+The output buffers add little to the phase error under mismatch: over the 50 ol samples the phase error at the pins spreads 0.080 deg sigma, the same to the printed digit as at the ring nodes, and the pins' own share (pin minus ring) is 0.014 deg sigma (`signoff sim signoff/tabby_quad.toml ol --corner tt --samples 50 -j 2` at commit 758868f, outside CI, before the loop changes). Closed loop, ten mismatch samples at tt spread 0.098 deg sigma (make mc, doc/mc.md), where the earlier buffers gave 0.164 deg.
 
-Records made outside CI, each in its own document: the model's 32-code sweep and 500-sample yields at every corner (`make model`, doc/model.md, commit f0a8b44, whose circuit is that of 928b78c; phase error mean + 3 sigma 0.27 deg, amplitude match 0.08 dB, trim share 100 / 91.6 / 69.4 % at tt / slow_cold / fast_hot), the mismatch records (`make mc`, doc/mc.md), the crossings (`make crossings`, doc/crossings.md) and the noise split (`make noise`, doc/noise.md). What they leave open is in signoff/pending.
+Records made outside CI, each in its own document: the closed-loop mismatch samples at tt and at both extremes (`make mc`'s osc runs, doc/mc.md, this circuit), the crossings (`make crossings`'s benches startup, agc and osc, doc/crossings.md, this circuit), the model's 32-code sweep and 500-sample yields (`make model`, doc/model.md, commit f0a8b44, an earlier circuit), and the noise split (`make noise`, doc/noise.md, an earlier circuit). What they leave open is in signoff/pending.
 
-That run's verdicts: tq_core SIGNOFF PASS (DRC 31 s, LVS 16 s, extraction 14 s, the core rows 96 s, the layout fault 19 s) and tabby_quad SIGNOFF PASS (26 of 26 rows, 1064 s; the three faults 107 s), with 302 pytest tests passed. The two configurations run side by side. The whole .ci/run took 20.2 minutes of wall time (1211 s) on 8 otherwise idle cores. An earlier whole run of the same circuit (commit 585bb07) took 31.4 minutes with three other simulation jobs on the machine. A later whole run at commit c12c5f6, after a change to the measurement code only, passed again in 20.7 minutes (1242 s) with 309 pytest tests and the same values.csv.
+That run's verdicts: tq_core SIGNOFF PASS (DRC 76 s, LVS 25 s, extraction 23 s, the core rows 174 s, the layout fault 41 s) and tabby_quad SIGNOFF PASS (29 of 29 rows, 3216 s; the three faults 136 s), with 363 pytest tests passed in 126 s. The whole .ci/run took 58.5 minutes of wall time (3511 s), on 8 cores shared with the mismatch and crossing records (up to seven other ngspice runs, load 12 to 21). That run does not show that the whole run fits in 30 minutes on idle cores; the last whole run on idle cores (commit 928b78c, before the agc_loop and load_skew benches and the two-way agc bench) took 20.2 minutes.
 
 ## Model
 
@@ -74,7 +76,7 @@ tq_core is drawn by a Magic script, layout/tq_core.tcl, which places the kit's d
 | ip, in | output | I, differential, near VDD - 2 V_BE - V_L, into 2 pF each |
 | qp, qn | output | Q, lagging I by 90 degrees, same levels |
 
-Block ports follow the plan, with one change: tq_gain has two more ports, adjp and adjn, the sources of its input followers. The offset servo of the ring node pair that a gain stage drives trims those follower currents, so the gain pair itself runs balanced (tq_servo's cp/cn go there instead of onto the ring nodes). With the correction on the loads instead, the gain pair carried the all-pass stage's output offset, and the I/Q amplitude match missed its row (doc/failures.md).
+Block ports follow the plan, with two changes. First, tq_gain has two more ports, adjp and adjn, the sources of its input followers. The offset servo of the ring node pair that a gain stage drives trims those follower currents, so the gain pair itself runs balanced (tq_servo's cp/cn go there instead of onto the ring nodes). With the correction on the loads instead, the gain pair carried the all-pass stage's output offset, and the I/Q amplitude match missed its row (doc/failures.md). Second, tq_buf holds the I and the Q followers on one sink diode, which ibo1 and ibo2 feed together, so the diode and the bias mirrors move both buffers alike and only the sinks set the I/Q difference at the pins.
 
 | block | ports |
 |---|---|
@@ -114,7 +116,7 @@ make test                             # pytest, then signoff run on every config
 
 - Every npn13G2 runs with selft=0. The kit's self-heating network returns NaN from a zero-current start, and some mismatch samples then had no operating point. At these currents a device warms by well under 1 K.
 - The ring benches step with gear integration at 10 ns at most. The first settled run, at 5 ns with trapezoidal integration and an I_F mirror of 219 separate devices, had not finished after 20 minutes, and trapezoidal integration took about four times the steps of gear on the same record. At 100 points a cycle the integration error should move both stages alike, so into the frequency rather than the I/Q phase; a comparison against a 5 ns run has not been made.
-- The closed-loop ring benches start Newton from the tt operating point (benches/gen/op_hints.inc, nodesets only, rewritten by `make hints`), and gmin is 1e-10 S. The ol bench takes no nodesets, because on the extracted core they sent each of its mismatch samples through gmin stepping.
+- The closed-loop ring benches start Newton from the tt operating point (benches/gen/op_hints.inc, nodesets only, rewritten by `make hints`), and gmin is 1e-10 S. The ol bench takes the same start values at gmin 1e-12 S. Without them one mismatch sample (seed 3) fell back to a transient operating point that settled a wrong state and seeded code 31 instead of 15, and at 1e-10 S another (seed 39) failed gmin stepping. With them every sample goes through dynamic gmin stepping, which costs time, and a run whose operating point falls back to a transient one gives no figure.
 - The start-up bench injects seeded Gaussian current noise (trrandom) between the I nodes, sized from the noise bench, because ngspice's devices are silent in a transient. Its envelope is the fitted fundamental of each cycle, averaged over five cycles.
 - The amplitude loop exists only while the ring oscillates, so no AC run can see it. The agc_loop bench (`python3 -m tabby_quad.loops agc`) opens it in a settled transient instead. A copy of tq_agc as simulated moves the steering gates (Xms1a, Xms2a) off the filter node, and six 3 mV tones from 29 to 261 kHz sit in series between the two. Each side is fitted at every tone at once over 400 us after 120 us of settling, T = -v(x)/v(y) at each tone, and the crossover and phase margin are interpolated between the tones. The fit refuses a window with fewer than ten periods of a tone. One run is about 52,000 steps at 10 ns, 380 to 400 s on a loaded machine.
 - The agc bench steps the supply up from 3.0 V to the corner's supply and down from 3.6 V to it, and row agc_stability takes the worse decay ratio. A corner at a range end takes a 0.3 V step in its empty direction (3.0 to 3.3 V, or 3.6 to 3.3 V). A later envelope excursion below 0.5 % of the settled amplitude counts as none.
