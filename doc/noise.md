@@ -2,7 +2,7 @@
 
 The noise bench (benches/noise.sp) holds the whole ring at its operating point and cuts it ahead of APF2 for AC only, so GAIN2 drives the I nodes with its own output impedance and noise, and GAIN1 loads APF1. The figure is the spot noise at 1 MHz at g1/f1, divided by the gain from APF1's input pins (ap/an, behind the attenuator) to g1/f1. It is a .noise estimate. The core (the I_F mirror and both all-pass stages) is Magic's extraction of the drawn core, and every other block is its schematic with estimated wire loads.
 
-The bench reads 96.41 nV/rtHz at tt against the stretch limit of 30 nV/rtHz. Its `noise` analysis keeps every device's density (points per summary 1) and writes them to noise_split.raw in the run folder, together with the stage gain. `python3 -m tabby_quad.noise_split` adds the device powers by group, checks that they add up to onoise_spectrum within 0.1 %, and divides by the gain.
+The bench read 96.41 nV/rtHz at tt against the stretch limit of 30 nV/rtHz in the run below (commit 415f6a6), and the split is from that run. The whole CI run that the README cites (commit 729a897, after the output buffer, detector and amplitude loop changes) reads 95.19 nV/rtHz; the split has not been rerun on that circuit. Its `noise` analysis keeps every device's density (points per summary 1) and writes them to noise_split.raw in the run folder, together with the stage gain. `python3 -m tabby_quad.noise_split` adds the device powers by group, checks that they add up to onoise_spectrum within 0.1 %, and divides by the gain.
 
 ## Split at tt
 
@@ -38,7 +38,7 @@ We see two steps, in order of cost.
 
 | step | servo | gain stage | core | total, nV/rtHz | supply current at tt |
 |---|---|---|---|---|---|
-| now (split above) | 61.65 | 57.66 | 46.6 | 96.41 | 241.0 uA (README results, commit 869f841) |
+| now (split above) | 61.65 | 57.66 | 46.6 | 96.41 | 241.0 uA (whole CI run of commit 869f841) |
 | followers at 8 uA | 7.6 | 21.0 | 46.6 | about 52 | about 264 uA |
 | and core scaled by 5.4 | 7.6 | 21.0 | 20.0 | about 30 | about 545 uA |
 
