@@ -2,13 +2,13 @@
 
 The rows of signoff/tabby_quad.toml judge mismatch only through the open-loop ol bench (50 samples) and the core bench. The records here cover what those rows leave out: the absolute I_F and its code step under mismatch, the frequency at both ends of the code range, the closed loop under mismatch, start-up against planted offsets and the ring without its offset servos. They take too long for CI, so they live in sweeps/mc.toml and run through `make mc`.
 
-sweeps/mc.toml holds the locked corners tt, slow_cold and fast_hot, the library and drawn core of signoff/tabby_quad.toml, and its own benches and rows. A row with a limit copies the limit of its locked row, and it is applied to every sample. A row without a limit is a record (stretch, no bound). It is there because signoff writes each sample's value to spec/values.csv, and `python3 -m tabby_quad.mc report build/mc` reads those files and prints every figure below (the ring without servos is the exception, see there). `make mc` fails when a run misses a row or fails, or when the report cannot read a record. With this record it fails: trim_step_mc, phase_err_osc_mc and thd_osc_mc miss, and one sample of the ring without servos gave no value. signoff's seeds are fixed, so sample k of a bench is the same draw in every run. We did not establish whether two different netlists (the ring with and without servos) draw alike for the same sample number.
+sweeps/mc.toml holds the locked corners tt, slow_cold and fast_hot, the library and drawn core of signoff/tabby_quad.toml, and its own benches and rows. A row with a limit copies the limit of its locked row, and it is applied to every sample. A row without a limit is a record (stretch, no bound). It is there because signoff writes each sample's value to spec/values.csv, and `python3 -m tabby_quad.mc report build/mc` reads those files and prints every figure below (the ring without servos is the exception, see there). `make mc` fails when a run misses a row or fails, or when the report cannot read a record. With the records of 2026-12-23 it failed: trim_step_mc, phase_err_osc_mc and thd_osc_mc missed, and one sample of the ring without servos gave no value. The closed-loop runs of 2026-12-24 (see Closed loop under mismatch) meet phase_err_osc_mc and thd_osc_mc, and the other runs were not repeated on that circuit. signoff's seeds are fixed, so sample k of a bench is the same draw in every run. We did not establish whether two different netlists (the ring with and without servos) draw alike for the same sample number.
 
 `signoff sim` ran mismatch samples at slow_cold too when asked (`--corner slow_cold --samples 2` on if_spread), so it does not hold mismatch to the typical corner. Every record here is at tt.
 
 ## Runs
 
-All runs were made on 2026-12-23 from this branch, at commits 342c5d8 to 3773cb7, and each bench file they ran is unchanged since its run. We ran the eight commands of `make mc` one at a time, in the background, sharing the 8 cores with other simulation jobs. The osc run used two jobs where `make mc` gives it three, and we have not run `make mc` in one go.
+The runs in the table below were made on 2026-12-23 at commits 342c5d8 to 3773cb7, before the buffer, detector and amplitude loop changes, and each bench file they ran is unchanged since its run. We ran the eight commands of `make mc` one at a time, in the background, sharing the 8 cores with other simulation jobs. The osc run used two jobs where `make mc` gives it three, and we have not run `make mc` in one go.
 
 | run | command (`signoff sim sweeps/mc.toml ...`) | cores | wall time | tq_core |
 |---|---|---|---|---|
@@ -20,6 +20,8 @@ All runs were made on 2026-12-23 from this branch, at commits 342c5d8 to 3773cb7
 | startup_offset | `startup_offset --corner tt --samples 0 -j 1 --out build/mc/startup_offset` | 1 | 404 s | extracted, units merged |
 | osc_noservo | `osc_noservo --corner tt --samples 10 -j 3 --out build/mc/osc_noservo` | 3 | 747 s | extracted (Magic's netlist) |
 | startup | `startup --corner tt --samples 3 -j 3 --out build/mc/startup` | 3 | 1135 s | extracted (Magic's netlist) |
+| osc (2026-12-24) | `osc --corner tt --samples 10 -j 3 --out build/mc/osc`, commit 729a897 | 3 | about 40 min, loaded | extracted (Magic's netlist) |
+| osc_extremes (2026-12-24) | `osc --corner slow_cold,fast_hot --samples 5 -j 3 --out build/mc/osc_extremes`, commit 729a897 | 3 | about 25 min, loaded | extracted (Magic's netlist) |
 
 The closed-loop command benches merge the core's parallel units at nominal only, and every run with mismatch models simulates Magic's netlist whole (tabby_quad/ring.py, cells_include). Every other block is its schematic with estimated wire loads. signoff words every verdict "on the schematic", because those blocks have no layout.
 
@@ -52,9 +54,49 @@ A part at fast_hot's process still trims within +1 % if code 0 runs it no faster
 
 ## Closed loop under mismatch
 
+The osc bench seeds each sample's code from its own open-loop run at 27 C and 3.3 V, as in the locked rows, so the frequency below is that of the seed code and not a trimmed figure. This record is of the circuit with the matched output buffers, the detector's unit arrays and the amplitude loop with its 0.4 MHz filter pole (commit 729a897, whose circuit is that of the README's whole CI run). It was made with two of `make mc`'s runs, one after the other, on 2026-12-24, while other simulations shared the 8 cores:
+
+- `signoff sim sweeps/mc.toml osc --corner tt --samples 10 -j 3 --out build/mc/osc`
+- `signoff sim sweeps/mc.toml osc --corner slow_cold,fast_hot --samples 5 -j 3 --out build/mc/osc_extremes`
+
+Both simulate Magic's netlist of the core whole, with every other block as its schematic. The table is the output of `python3 -m tabby_quad.mc`'s closed-loop report over those two records, with the codes from each sample's command log.
+
+| sample (extracted core) | code | phase error | I / Q amplitude | THD I / Q | frequency |
+|---|---|---|---|---|---|
+| tt 1 | 13 | +0.013 deg | 98.87 / 98.86 mVpp | 0.41 / 0.32 % | 0.99128 MHz |
+| tt 2 | 15 | +0.021 deg | 97.50 / 97.48 mVpp | 0.20 / 0.38 % | 0.99517 MHz |
+| tt 3 | 15 | -0.069 deg | 99.36 / 99.76 mVpp | 0.40 / 0.31 % | 0.99872 MHz |
+| tt 4 | 14 | +0.058 deg | 99.51 / 99.37 mVpp | 0.10 / 0.16 % | 0.99237 MHz |
+| tt 5 | 15 | -0.109 deg | 97.06 / 97.43 mVpp | 0.66 / 0.49 % | 0.99541 MHz |
+| tt 6 | 17 | -0.011 deg | 99.09 / 99.22 mVpp | 0.33 / 0.40 % | 0.98727 MHz |
+| tt 7 | 16 | -0.016 deg | 93.35 / 93.42 mVpp | 0.46 / 0.75 % | 0.99306 MHz |
+| tt 8 | 15 | +0.196 deg | 99.91 / 99.83 mVpp | 0.95 / 0.76 % | 0.98879 MHz |
+| tt 9 | 14 | -0.032 deg | 99.38 / 99.31 mVpp | 0.42 / 0.58 % | 0.98853 MHz |
+| tt 10 | 13 | +0.175 deg | 99.94 / 99.95 mVpp | 0.51 / 0.61 % | 0.98799 MHz |
+| tt mean / sigma | | +0.023 / 0.098 deg | 98.4 / 98.5 mVpp, 2.0 mVpp sigma | 0.44 / 0.48 % | 0.9919 MHz, 0.38 % sigma |
+| slow_cold 1 | 28 | +0.016 deg | 101.45 / 101.41 mVpp | 0.51 / 0.39 % | 0.98877 MHz |
+| slow_cold 2 | 30 | +0.030 deg | 100.52 / 100.50 mVpp | 0.29 / 0.50 % | 0.98666 MHz |
+| slow_cold 3 | 30 | -0.053 deg | 101.71 / 102.15 mVpp | 0.45 / 0.32 % | 0.99197 MHz |
+| slow_cold 4 | 29 | +0.078 deg | 101.87 / 101.69 mVpp | 0.12 / 0.18 % | 0.98663 MHz |
+| slow_cold 5 | 30 | -0.119 deg | 99.25 / 99.68 mVpp | 0.83 / 0.65 % | 0.98739 MHz |
+| fast_hot 1 | 0 | +0.005 deg | 97.93 / 97.97 mVpp | 0.35 / 0.27 % | 0.99143 MHz |
+| fast_hot 2 | 1 | +0.006 deg | 96.01 / 95.98 mVpp | 0.14 / 0.29 % | 0.98678 MHz |
+| fast_hot 3 | 1 | -0.060 deg | 98.44 / 98.80 mVpp | 0.36 / 0.29 % | 0.98842 MHz |
+| fast_hot 4 | 1 | +0.059 deg | 98.80 / 98.71 mVpp | 0.11 / 0.16 % | 0.99660 MHz |
+| fast_hot 5 | 1 | -0.116 deg | 96.12 / 96.44 mVpp | 0.54 / 0.38 % | 0.98662 MHz |
+
+Every one of the 20 samples meets the THD row (largest 0.95 % at tt sample 8, 0.83 % at slow_cold, 0.54 % at fast_hot), the amplitude row (93.4 to 102.2 mVpp) and the +/-0.3 deg of the nominal phase-error row (largest 0.196 deg). `signoff sim` judged the copied rows at the two extremes too, where the specification gives +/-1 deg.
+
+The closed-loop phase error spreads 0.098 deg sigma at tt over ten samples (0.077 and 0.068 deg over five at slow_cold and fast_hot). The ol bench's 50 samples at tt give 0.080 deg at the ring nodes and at the pins alike (whole CI run of commit 729a897; the pins' own share, pin minus ring, is 0.014 deg sigma at commit 758868f). Before the buffers were matched, the closed loop gave 0.164 deg, twice the open-loop figure, and the buffers' sink and diode mismatch explains that gap (about 0.11 deg sigma by hand, doc/design_review.rst R8). What is left now, 0.098 against 0.080 deg, is inside the sampling error of a ten-sample sigma: its 90 % interval is 0.73 to 1.65 times the estimate, so the two figures cannot be told apart without more closed-loop samples. The closed loop also differs from the ol bench in ways that we have not split out: each sample runs at its own code (13 to 17) where ol runs code 16, the all-pass stages run at the full 100 mVpp, and the servo residuals and the detector offset act only in the closed loop.
+
+Sample k draws the same seed as before, but the buffers and the detector arrays added instances, and we have not established that the kit's draws of the other devices stay the same when the instance list changes. Sample 8, the worst before, is again the worst in THD and in phase error (+0.196 deg, code 15), so the draws of the ring's own devices look the same; the figures of a sample should still be compared with care across the two records.
+
+The record before the buffer, detector and loop changes follows (run osc, 10 at tt, commit 3773cb7):
+
+
 The osc bench seeds each sample's code from its own open-loop run at 27 C and 3.3 V, as in the locked rows, so the frequency below is that of the seed code and not a trimmed figure.
 
-| sample (run osc, 10 at tt, extracted core) | code | phase error | I / Q amplitude | THD I / Q | frequency |
+| sample (run osc, 10 at tt, extracted core, commit 3773cb7) | code | phase error | I / Q amplitude | THD I / Q | frequency |
 |---|---|---|---|---|---|
 | 1 | 13 | +0.028 deg | 98.35 / 98.29 mVpp | 0.53 / 0.43 % | 0.99748 MHz |
 | 2 | 14 | +0.055 deg | 94.23 / 94.49 mVpp | 0.41 / 0.57 % | 0.98886 MHz |
@@ -69,7 +111,7 @@ The osc bench seeds each sample's code from its own open-loop run at 27 C and 3.
 | mean | | +0.008 deg | 97.9 / 98.0 mVpp | 0.45 / 0.52 % | 0.9930 MHz |
 | sigma | | 0.164 deg | 2.22 / 2.09 mVpp | 0.22 / 0.26 % | 0.42 % |
 
-The codes are from each sample's command log. The closed-loop phase error spreads 0.164 deg sigma, about twice the open-loop figure of the ol bench, so mean + 3 sigma is 0.50 deg. That is inside the +/-1 deg of the mismatch row and on the 0.5 deg stretch. Sample 8 is above the +/-0.3 deg that the specification gives for the nominal part at tt. THD rises from 0.22 % nominal to 0.45 to 0.52 % mean, and sample 8 misses the 1 % row on both outputs (1.04 and 1.11 %). Every amplitude is inside 85 to 115 mVpp. We have not found the cause of sample 8 (doc/failures.md).
+The codes are from each sample's command log. The closed-loop phase error spreads 0.164 deg sigma, about twice the open-loop figure of the ol bench, so mean + 3 sigma is 0.50 deg. That is inside the +/-1 deg of the mismatch row and on the 0.5 deg stretch. Sample 8 is above the +/-0.3 deg that the specification gives for the nominal part at tt. THD rises from 0.22 % nominal to 0.45 to 0.52 % mean, and sample 8 misses the 1 % row on both outputs (1.04 and 1.11 %). Every amplitude is inside 85 to 115 mVpp. The review traced the spread to the output buffers and the THD of sample 8 to the detector's offset (doc/design_review.rst, R8 and R9), and the record above is on the mended circuit.
 
 ## Ring node pair offsets and planted offsets
 
@@ -166,7 +208,7 @@ The larger mirrors put their poles near 5 to 7 MHz (12 and 25 MHz before), so a 
 
 The arrays run each unit at an eighth of the current, so V_BE falls by V_T ln 8 and the transconductor's V_CE with it. The PMOS diodes went to W/L 1 to give that back: at fast_hot the lowest V_CE is 0.42 V, as before, where 3 x 6 um diodes left 0.35 V.
 
-The closed loop after the change, from `signoff sim sweeps/mc.toml osc --corner tt --samples 3 -j 2 --out build/sim_osc_mc` at commit 9ff6cb7 (extracted core, Magic's netlist):
+The closed loop right after the detector change, before the buffer and loop changes, from `signoff sim sweeps/mc.toml osc --corner tt --samples 3 -j 2 --out build/sim_osc_mc` at commit 9ff6cb7 (extracted core, Magic's netlist). The section on the closed loop above has the record of the whole circuit.
 
 | sample (run osc, 3 at tt, extracted core) | code | phase error | I / Q amplitude | THD I / Q | frequency |
 |---|---|---|---|---|---|
