@@ -20,8 +20,8 @@ The runs in the table below were made on 2026-12-23 at commits 342c5d8 to 3773cb
 | startup_offset | `startup_offset --corner tt --samples 0 -j 1 --out build/mc/startup_offset` | 1 | 404 s | extracted, units merged |
 | osc_noservo | `osc_noservo --corner tt --samples 10 -j 3 --out build/mc/osc_noservo` | 3 | 747 s | extracted (Magic's netlist) |
 | startup | `startup --corner tt --samples 3 -j 3 --out build/mc/startup` | 3 | 1135 s | extracted (Magic's netlist) |
-| osc (2026-12-24) | `osc --corner tt --samples 10 -j 3 --out build/mc/osc`, commit 729a897 | 3 | about 40 min, loaded | extracted (Magic's netlist) |
-| osc_extremes (2026-12-24) | `osc --corner slow_cold,fast_hot --samples 5 -j 3 --out build/mc/osc_extremes`, commit 729a897 | 3 | about 25 min, loaded | extracted (Magic's netlist) |
+| osc (2026-12-24) | `osc --corner tt --samples 10 -j 3 --out build/mc/osc`, commit 729a897 | 3 | 41 min, loaded | extracted (Magic's netlist) |
+| osc_extremes (2026-12-24) | `osc --corner slow_cold,fast_hot --samples 5 -j 3 --out build/mc/osc_extremes`, commit 729a897 | 3 | 27 min, loaded | extracted (Magic's netlist) |
 
 The closed-loop command benches merge the core's parallel units at nominal only, and every run with mismatch models simulates Magic's netlist whole (tabby_quad/ring.py, cells_include). Every other block is its schematic with estimated wire loads. signoff words every verdict "on the schematic", because those blocks have no layout.
 
