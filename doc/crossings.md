@@ -11,6 +11,35 @@ The locked corners pair each transistor extreme with the passives, supply and te
 
 sweeps/crossings.toml holds the eight passive crossings as its own corners, with the library, the drawn core and the benches of signoff/tabby_quad.toml. It includes nothing locked. Its rows are copies of those rows of tabby_quad that these benches feed, with the same limits, so that each run prints its verdicts. `make crossings` runs every case, start-up included, at all ten.
 
+## Amplitude loop, start-up and closed loop on the current circuit
+
+The circuit of commit 729a897 (matched output buffers, detector arrays, ig current into a 1:4 mirror and the 0.4 MHz loop filter pole) was run at all ten crossings with the benches that the amplitude loop changes move:
+
+- `signoff sim sweeps/crossings.toml startup agc osc --corner ff_wcs_hot_3v0,ff_wcs_hot_3v6,fast_hot_3v0,ff_wcs_cold_3v0,ff_wcs_cold_3v6,ss_bcs_hot_3v0,ss_bcs_hot_3v6,ss_bcs_cold_3v0,ss_bcs_cold_3v6,slow_cold_3v6 -j 4 --out build/crossings/loop` (commit 729a897, 2026-12-24, 74 minutes on cores shared with other runs)
+- `signoff sim sweeps/crossings.toml agc --corner ff_wcs_hot_3v0,ff_wcs_hot_3v6 -j 2 --out build/crossings/agc_hot` (commit 8f9c304, whose circuit is the same, with the decay-ratio fix below)
+
+`make crossings` runs these benches and the block benches in one call. The block benches and the trim search were not rerun on this circuit, so their figures below are those of commit 3126016. sweeps/crossings.toml now holds the two supply crossings of the locked corners (slow_cold_3v6 and fast_hot_3v0) as corners of its own, so every crossing runs from one configuration whose rows hold there, and the supply current is a plain figure.
+
+| crossing | seed code | amplitude I / Q | THD I / Q | phase error | supply current | largest V_CE | start-up, ramp / en | agc decay, up / down |
+|---|---|---|---|---|---|---|---|---|
+| ff wcs 105 C 3.0 V | 29 | 97.0 / 97.0 mVpp | 0.10 / 0.09 % | -0.032 deg | 262.9 uA | 0.86 V | 167.9 / 127.7 us (missed) | 0 / 0 |
+| ff wcs 105 C 3.6 V | 29 | 97.9 / 98.0 mVpp | 0.11 / 0.10 % | -0.031 deg | 266.1 uA | 0.87 V | 189.1 / 148.9 us (missed) | 0 / 0 |
+| fast_hot 3.0 V | 1 | 97.7 / 97.8 mVpp | 0.18 / 0.17 % | -0.030 deg | 320.9 uA | 0.79 V | 33.3 / 25.4 us | 0 / 0 |
+| ff wcs -40 C 3.0 V | 29 | 99.4 / 99.4 mVpp | 0.28 / 0.26 % | -0.032 deg | 193.1 uA | 1.28 V | 66.2 / 54.3 us | 0 / 0 |
+| ff wcs -40 C 3.6 V | 29 | 97.9 / 98.0 mVpp | 0.29 / 0.27 % | -0.030 deg | 197.1 uA | 1.20 V | 65.2 / 57.8 us | 0 / 0 |
+| ss bcs 105 C 3.0 V | 1 | 98.0 / 98.1 mVpp | 0.18 / 0.16 % | -0.030 deg | 318.3 uA | 0.71 V | 32.2 / 22.9 us | 0 / 0 |
+| ss bcs 105 C 3.6 V | 1 | 97.3 / 97.4 mVpp | 0.18 / 0.17 % | -0.029 deg | 321.8 uA | 0.71 V | 33.6 / 30.7 us | 0 / 0 |
+| ss bcs -40 C 3.0 V | 1 | 98.5 / 98.6 mVpp | 0.34 / 0.32 % | -0.030 deg | 232.4 uA | 1.14 V | 49.7 / 43.4 us | 0 / 0 |
+| ss bcs -40 C 3.6 V | 1 | 97.2 / 97.3 mVpp | 0.35 / 0.33 % | -0.028 deg | 236.7 uA | 1.05 V | 46.6 / 42.1 us | 0 / 0 |
+| slow_cold 3.6 V | 29 | 98.7 / 98.8 mVpp | 0.28 / 0.26 % | -0.031 deg | 194.6 uA | 1.09 V | 64.5 / 59.0 us | 0 / 0 |
+
+The amplitude loop row agc_stability is met at every crossing, both steps, and so are amplitude, THD, quadrature and the largest V_CE. The start-up row is missed at ff MOS with wcs passives at 105 C, at both supplies.
+
+- **agc decay at ff, wcs, 105 C.** The first run printed 26.3 and 91.1 for the upward step there. The envelope in those records rises by 7 % at the step and falls back without crossing its final value, but the cycle that straddles the step read 0.26 % the other way, and the decay ratio took that lobe as the first excursion. measure.decay_ratio now applies the absolute floor (0.5 % of the amplitude) to the first excursion as to the later ones (commit ba8dd2f, with tests). Read again with that code, the same records give 0 and 0, and so does the second run above.
+- **Start-up at ff, wcs, 105 C.** The envelope settles within about 50 us, then wanders by up to 5 % under the bench's seeded noise, and the row waits for the last time it leaves the 5 % band (ramp case at 3.6 V: +2.1 % at 50 us, -4.8 % at 100 us, -3.3 % at 190 us). This crossing has the least loop gain. The 0.4 MHz filter pole and the lower OTA transconductance that brought THD back to 0.22 % (crossover 173 to 125 kHz at tt) gave the noise more room. The loop before that change, with the 37 deg margin, read 39.2 / 37.0 us and 41.3 / 31.8 us at these crossings (commit 3126016, below), but its THD under mismatch reached 1.48 % (doc/failures.md). This stays open in signoff/pending.
+
+The sections below are the full crossing record of commit 3126016, before the buffer, detector and amplitude loop changes.
+
 ## Runs
 
 Every figure below is from one of these runs, made on 2026-12-23 with signoff's fixed seed (the start-up noise is trrandom, which repeats with that seed). `make crossings` is P, P3, S1 and S2 in that order, run at commit 3126016, whose circuit is that of 44629cb. The runs marked M are on the mend of the amplitude loop (see the findings): M1 to M6 on commit b987e46 or 99f933f, which have the same circuit, and M7 and M8 on a5ba012.
