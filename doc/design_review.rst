@@ -121,17 +121,17 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The output buffers add phase error that no row saw: each follower lags about 3.7 degrees into 2 pF at 5 uA, so 1 % of sink-current difference between the I and Q buffers is 0.037 degree at the pins, and separate bias diodes with small sinks gave about 3 % sigma.
      - S
      - One tq_buf holds the I and Q followers on one sink diode fed by ibo1 and ibo2 together, with three 2u/12u sink units a follower at 6 uA (about 0.35 % sigma a sink by hand). The ol bench saves the pins and prints the pin-referred figures, and a bench of its own gives the phase error per percent of load difference between the I and Q pins.
-     - ol (phase_err_pin_mc, 50 samples at tt); load_skew (pin_load_skew at every corner); make mc's closed-loop samples (doc/mc.md)
+     - ol (phase_err_pin_mc, 50 samples at tt, -0.259 to +0.220 degree); load_skew (pin_load_skew at every corner, at most 0.038 degree per %); make mc's closed-loop samples (0.098 degree sigma at tt, doc/mc.md)
    * - R9
      - Detector offset (single Qti/Qtq devices, 2u/4u mirrors, about 85 nA against the 1 uA peak) modulates I_G at f and raised HD2 under mismatch.
      - S
      - Eight unit npn13G2 a side in each transconductor pair, 5u/5u PMOS and 4u/8u NMOS copy mirrors; the 1.2 MHz pole of the detector sum stays. agc_det prints each detector's offset current.
-     - agc_det (offset_i_na, offset_q_na; 50 samples at tt in doc/mc.md); make mc's closed-loop samples at tt and at both extremes (doc/mc.md)
+     - agc_det (offset_i_na, offset_q_na: 38.3 / 32.9 nA sigma over 50 samples at tt, doc/mc.md); make mc's closed-loop samples, 10 at tt and 5 at each extreme, THD at most 0.95 % (doc/mc.md)
    * - R10
      - The ig node of each gain stage put a pole near 0.33 MHz into the amplitude loop, which measured 37 degrees at a 169 kHz crossover at tt once probed, and the agc bench stepped the supply one way only.
      - S
-     - A transient probe of the loop in the oscillating ring (six tones into the filter node, sine fit, at least ten periods a tone). The ig current doubled into a 1:4 mirror of the same gate area, which moves the ig pole to about 1.2 MHz. The agc bench steps the supply both ways with an absolute floor beside the ripple floor.
-     - agc_loop (agc_loop_margin at every corner); agc (agc_stability, both steps, at every corner); make crossings (doc/crossings.md)
+     - A transient probe of the loop in the oscillating ring (six tones into the filter node, sine fit, at least ten periods a tone). The ig current doubled into a 1:4 mirror of the same gate area, which moves the ig pole to about 1.2 MHz (37 to 54 degrees at tt). That let the rectifier's ripple at f through, so the OTA's transconductance fell by about 0.72 and a 1.5 pF filter capacitor puts a pole near 0.4 MHz: 51.5 to 55.7 degrees at 115 to 131 kHz, THD 0.17 to 0.27 % at the corners and at most 0.95 % in 20 closed-loop mismatch samples. The agc bench steps the supply both ways with an absolute floor beside the ripple floor, for the first excursion as for the later ones. Start-up at ff MOS, wcs passives and 105 C misses 150 us at the crossings (pending).
+     - agc_loop (agc_loop_margin at every corner); agc (agc_stability, both steps, at every corner); make crossings' startup, agc and osc at all ten crossings (doc/crossings.md, pending crossings)
    * - R11
      - The trim's mismatch records are optimistic (the schematic merges each code group of the mirror into one device) and the share of parts that trim at the process extremes is short.
      - S
@@ -141,4 +141,4 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Measurement code, configuration and documents: a pending row that blamed signoff for what its help documents, merge-conflict markers in the README, a Tian formula tested only against itself, I_F written as I_U (57 + code), the model's tt mismatch applied at every corner without saying so, the workplace's Python in the Makefile, a datasheet stamped with HEAD, and documents citing older runs.
      - M
      - The crossings run from sweeps/crossings.toml alone, whose rows hold there; the README's Use block is whole; the Tian formulas are tested on raw records of a known loop, with a reversed injection and swapped probe nodes; I_F = I_U (58 + code); doc/model.md and the datasheet say that the yields draw the tt spread; the Makefile's own Python builds and renders the layout, and .ci/run installs klayout; make datasheet needs RUN_COMMIT; each document names its run.
-     - tests/test_tian.py; make crossings; make datasheet
+     - tests/test_tian.py and tests/test_mc.py; make crossings (one configuration); make datasheet (refuses to run without RUN_COMMIT); pending datasheet (not regenerated on this circuit)
