@@ -434,6 +434,8 @@ tabby-quad is a 1 MHz sine quadrature oscillator on IHP SG13G2. Two fully balanc
 
 The corners are {corners}.
 
+{load_text}
+
 ## Electrical characteristics
 
 Transistor figures come from the signoff records in `{signoff}` ({run}), and the source column names the bench in parentheses. The benches that use the drawn core simulate Magic's extraction of it (capacitance only), with every other block as its schematic and estimated wire loads. The block benches simulate their block's schematic. Where a row is judged at several temperatures and supplies, or at several outputs, the cell gives the range, and a mismatch row gives mean - 3 sigma and mean + 3 sigma. The status is signoff's verdict in its own words, which say "on the schematic" for every row because the blocks around the core have no layout; the source column says what was simulated.
@@ -629,6 +631,15 @@ def write(args):
     for row in values:
         by_row.setdefault(row["row"], []).append(row)
 
+    skew = {c: [r["value"] for r in by_row.get("pin_load_skew", []) if corner_of(r["where"]) == c] for c in CORNERS}
+    if not all(skew.values()):
+        raise MeasureError("pin_load_skew has no value at every corner in these records")
+    load_text = ("A difference between the loads of the I and the Q pins moves the phase error: each percent of "
+                 "load capacitance that one pair carries above the other adds "
+                 + ", ".join(f"{max(skew[c]):.3f} deg at {c}" for c in CORNERS)
+                 + f" (load_skew bench, output buffers at the ring level, schematic, {run}). "
+                 "Routing that keeps the four pin loads within 1 % of each other keeps this below 0.04 deg.")
+
     ol_stats = statistics(ol[:, 0])
     model_stats = statistics(models["tt"]["samples_table"][:, 0])
     phase_text = (f"Phase error at tt. The model's {model_stats['samples']} samples give a mean of "
@@ -678,6 +689,7 @@ def write(args):
         records=(f"`{spec}/table.md`, `values.csv` and the run folders there, `{args.model}/{{{','.join(CORNERS)}}}`, "
                  f"`{args.config}` and `{args.pending}`. The records were made at commit {args.commit}"),
         corners="; ".join(f"{c} ({CORNER_TEXT[c]})" for c in CORNERS),
+        load_text=load_text,
         signoff=signoff, run=run,
         electrical=electrical_table(specs, values, table),
         model_table=model_table(models),

@@ -334,3 +334,22 @@ def test_mismatch_rows_fill_the_typical_cell():
     table = [{"Row": "phase error, mean -/+ 3 sigma", "Limit": "at least -1, at most 1", "Status": "met"}]
     line = datasheet.electrical_table(specs, values, table).splitlines()[-1]
     assert "| -0.2674 / 0.2258 |  |  |" in line and "no value" not in line
+
+
+def test_load_skew_of_every_corner(tmp_path):
+    args = records.project(tmp_path)
+    assert datasheet.main(args) == 0
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "adds 0.032 deg at tt, 0.038 deg at slow_cold, 0.026 deg at fast_hot" in text
+
+
+def test_missing_load_skew_fails(tmp_path, capsys):
+    args = records.project(tmp_path)
+    found = sorted(tmp_path.rglob("values.csv"))
+    assert found
+    for path in found:
+        lines = [line for line in path.read_text().splitlines()
+                 if not (line.startswith("pin_load_skew,") and ",slow_cold," in line)]
+        path.write_text("\n".join(lines) + "\n")
+    assert datasheet.main(args) == 1
+    assert "pin_load_skew" in capsys.readouterr().err

@@ -155,6 +155,7 @@ def signoff_run(folder):
         values.append(f"thd,{corner},0.21,%,schematic")
         values.append(f"startup,{corner},41.2,us,schematic")
         values.append(f"startup,{corner},34.9,us,schematic")
+        values.append(f"pin_load_skew,{corner},{(0.032, 0.038, 0.026)[CORNERS.index(corner)]},deg/%,schematic")
     values.append("idd,tt,241.0,uA,schematic")
     for corner, ratio in zip(CORNERS, (0.0, 0.01, 0.0)):
         values.append(f"servo_stability,{corner},{ratio},,schematic")
