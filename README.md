@@ -16,7 +16,7 @@ All circuits are hand-written ngspice subcircuits in spice/, one block a file, o
 
 ## Results
 
-The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME and shared/ beside it (commit 729a897, 2026-12-24), except where a line says otherwise; a second whole run at commit 8f9c304 gave the same values.csv. The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads. The block benches (bias, idac, servo, load_skew) simulate their block's schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs). The datasheet (doc/datasheet.md) was generated from the records of commit 928b78c and has not been regenerated on this circuit (see signoff/pending).
+The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME and shared/ beside it (commit 729a897, 2026-12-24), except where a line says otherwise; a second whole run at commit 8f9c304 gave the same values.csv. The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads. The block benches (bias, idac, servo, load_skew) simulate their block's schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs). The datasheet (doc/datasheet.md, `make datasheet RUN_COMMIT=8f9c304`) is generated from the second whole run's records (commit 8f9c304, the same circuit) and from `make model` at commit 07c0532 (the same circuit), and gives every row with its source.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 
 
 The output buffers add little to the phase error under mismatch: over the 50 ol samples the phase error at the pins spreads 0.080 deg sigma, the same to the printed digit as at the ring nodes, and the pins' own share (pin minus ring) is 0.014 deg sigma (`signoff sim signoff/tabby_quad.toml ol --corner tt --samples 50 -j 2` at commit 758868f, outside CI, before the loop changes). Closed loop, ten mismatch samples at tt spread 0.098 deg sigma (make mc, doc/mc.md), where the earlier buffers gave 0.164 deg.
 
-Records made outside CI, each in its own document: the closed-loop mismatch samples at tt and at both extremes (`make mc`'s osc runs, doc/mc.md, this circuit), the crossings (`make crossings`'s benches startup, agc and osc, doc/crossings.md, this circuit), the model's 32-code sweep and 500-sample yields (`make model`, doc/model.md, commit f0a8b44, an earlier circuit), and the noise split (`make noise`, doc/noise.md, an earlier circuit). What they leave open is in signoff/pending.
+Records made outside CI, each in its own document: the closed-loop mismatch samples at tt and at both extremes (`make mc`'s osc runs, doc/mc.md, this circuit), the crossings (`make crossings`'s benches startup, agc and osc, doc/crossings.md, this circuit), the model's 32-code sweep and 500-sample yields (`make model` at commit 07c0532 on this circuit, in doc/datasheet.md; doc/model.md describes the model with the tables of commit f0a8b44, an earlier circuit), and the noise split (`make noise`, doc/noise.md, an earlier circuit). What they leave open is in signoff/pending.
 
 That run's verdicts: tq_core SIGNOFF PASS (DRC 76 s, LVS 25 s, extraction 23 s, the core rows 174 s, the layout fault 41 s) and tabby_quad SIGNOFF PASS (29 of 29 rows, 3216 s; the three faults 136 s), with 363 pytest tests passed. That run shared the 8 cores with the mismatch and crossing records (load 12 to 21) and took 58.5 minutes. A second whole run in a fresh clone with an empty HOME, at commit 8f9c304 (the same circuit, benches and configurations, with the decay-ratio fix and its tests), took 29.7 minutes of wall time (1779 s) with two other ngspice runs on the machine during its first ten minutes: both configurations SIGNOFF PASS, 366 pytest tests passed in 77 s, tabby_quad's rows 1563 s and its faults 115 s, tq_core's rows 116 s, and a values.csv equal to the first run's line for line. The whole run is therefore close to its 30-minute budget on 8 cores; the agc_loop probe (about 52,000 steps a corner) and the two-way agc bench are what it added since the 20.2-minute run of commit 928b78c.
 

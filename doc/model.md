@@ -24,6 +24,8 @@ The fitted stages must give the ol bench's own f180 within 0.2 %, or the run fai
 
 ## Results
 
+`make model` was run again at commit 07c0532, on the circuit with the matched buffers, the detector arrays and the 0.4 MHz loop filter pole; doc/datasheet.md gives its figures (phase error mean + 3 sigma 0.26 to 0.27 deg, amplitude match 0.09 dB, trim share 100 / 82.8 / 80.2 % at tt / slow_cold / fast_hot). The tables below are those of the earlier run.
+
 Run: `make model` at commit f0a8b44. Its first step is a 50-sample mismatch run at tt (`signoff sim signoff/tabby_quad.toml ol idac bias apf_ac gain_ac --corner tt --samples 50`). For these records that run was made in two calls with the same seeds, ol, idac and bias (22.7 minutes at two jobs on a shared machine) and then apf_ac and gain_ac (12.8 minutes at one job), and the folders were merged. The model bench then ran at each corner (5.4 minutes for the three). Source: model, with its parameters from the extracted core and the schematic blocks.
 
 | figure | tt | slow_cold | fast_hot |
