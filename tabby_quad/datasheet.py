@@ -638,7 +638,8 @@ def write(args):
                  "load capacitance that one pair carries above the other adds "
                  + ", ".join(f"{max(skew[c]):.3f} deg at {c}" for c in CORNERS)
                  + f" (load_skew bench, output buffers at the ring level, schematic, {run}). "
-                 "Routing that keeps the four pin loads within 1 % of each other keeps this below 0.04 deg.")
+                 f"Routing that keeps the four pin loads within 1 % of each other keeps this at or below "
+                 f"{max(max(v) for v in skew.values()):.3f} deg.")
 
     ol_stats = statistics(ol[:, 0])
     model_stats = statistics(models["tt"]["samples_table"][:, 0])

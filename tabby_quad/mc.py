@@ -24,7 +24,6 @@ OPERATING_POINTS = 3   # codes 0, 16 and 31 of the if_spread deck
 
 # ngspice falls back to a transient operating point once source stepping fails,
 # and that can settle a self-biased cell in a wrong state.
-OP_FALLBACK = re.compile(r"^\s*Note: Transient op started", re.M)
 OP_SOLVED = re.compile(r"^\s*No\. of Data Rows : 1\s*$", re.M)
 SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
 
@@ -36,7 +35,7 @@ def check_operating_points(log, expected=OPERATING_POINTS):
     if not log.exists():
         raise MeasureError(f"{log} is missing")
     text = log.read_text(errors="replace")
-    if OP_FALLBACK.search(text):
+    if post.OP_FALLBACK.search(text):
         raise MeasureError(f"an operating point of {log} fell back to a transient one")
     solved = len(OP_SOLVED.findall(text))
     if solved != expected:

@@ -49,24 +49,28 @@ def write_differential(folder, name="pair", current_sign=1.0, swap=False, common
     records.write_raw(folder / f"{name}_i.raw", currents, plotname="AC Analysis")
 
 
-# SINGLE-ENDED
+# BOTH PROBES
+# The single-ended probe reads loop_v.raw / loop_i.raw, the differential one pair_v.raw / pair_i.raw.
 
-def test_single_ended_gives_a_zi_over_zi_plus_zo(tmp_path):
-    write_single(tmp_path)
-    f, t = loops.single_ended(tmp_path, "loop")
+PROBES = {"single": (write_single, loops.single_ended, "loop"),
+          "differential": (write_differential, loops.differential, "pair")}
+
+
+@pytest.mark.parametrize("kind", PROBES)
+def test_probe_gives_a_zi_over_zi_plus_zo(tmp_path, kind):
+    write, read, name = PROBES[kind]
+    write(tmp_path)
+    f, t = read(tmp_path, name)
     assert np.allclose(f, F)
     assert np.allclose(t, EXPECTED, rtol=1e-6)
 
 
-def test_single_ended_with_the_current_reversed_is_wrong(tmp_path):
-    write_single(tmp_path, current_sign=-1.0)
-    _, t = loops.single_ended(tmp_path, "loop")
-    assert not np.allclose(t, EXPECTED, rtol=1e-2)
-
-
-def test_single_ended_with_the_probe_nodes_swapped_is_wrong(tmp_path):
-    write_single(tmp_path, swap=True)
-    _, t = loops.single_ended(tmp_path, "loop")
+@pytest.mark.parametrize("kind", PROBES)
+@pytest.mark.parametrize("damage", [{"current_sign": -1.0}, {"swap": True}])
+def test_probe_with_reversed_current_or_swapped_nodes_is_wrong(tmp_path, kind, damage):
+    write, read, name = PROBES[kind]
+    write(tmp_path, **damage)
+    _, t = read(tmp_path, name)
     assert not np.allclose(t, EXPECTED, rtol=1e-2)
 
 
@@ -84,27 +88,6 @@ def test_single_ended_without_the_current_run_fails(tmp_path):
     (tmp_path / "loop_i.raw").unlink()
     with pytest.raises((MeasureError, FileNotFoundError)):
         loops.single_ended(tmp_path, "loop")
-
-
-# DIFFERENTIAL
-
-def test_differential_gives_a_zi_over_zi_plus_zo(tmp_path):
-    write_differential(tmp_path)
-    f, t = loops.differential(tmp_path, "pair")
-    assert np.allclose(f, F)
-    assert np.allclose(t, EXPECTED, rtol=1e-6)
-
-
-def test_differential_with_the_current_reversed_is_wrong(tmp_path):
-    write_differential(tmp_path, current_sign=-1.0)
-    _, t = loops.differential(tmp_path, "pair")
-    assert not np.allclose(t, EXPECTED, rtol=1e-2)
-
-
-def test_differential_with_the_probe_nodes_swapped_is_wrong(tmp_path):
-    write_differential(tmp_path, swap=True)
-    _, t = loops.differential(tmp_path, "pair")
-    assert not np.allclose(t, EXPECTED, rtol=1e-2)
 
 
 def test_differential_without_a_vector_fails(tmp_path):

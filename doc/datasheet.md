@@ -25,7 +25,7 @@ tabby-quad is a 1 MHz sine quadrature oscillator on IHP SG13G2. Two fully balanc
 
 The corners are tt (tt, 3.3 V, 27 C); slow_cold (ss MOS, wcs passives and npn13G2, 3.0 V, -40 C); fast_hot (ff MOS, bcs passives and npn13G2, 3.6 V, 105 C).
 
-A difference between the loads of the I and the Q pins moves the phase error: each percent of load capacitance that one pair carries above the other adds 0.032 deg at tt, 0.038 deg at slow_cold, 0.026 deg at fast_hot (load_skew bench, output buffers at the ring level, schematic, commit 8f9c304). Routing that keeps the four pin loads within 1 % of each other keeps this below 0.04 deg.
+A difference between the loads of the I and the Q pins moves the phase error: each percent of load capacitance that one pair carries above the other adds 0.032 deg at tt, 0.038 deg at slow_cold, 0.026 deg at fast_hot (load_skew bench, output buffers at the ring level, schematic, commit 8f9c304). Routing that keeps the four pin loads within 1 % of each other keeps this at or below 0.038 deg.
 
 ## Electrical characteristics
 

@@ -61,7 +61,7 @@ Each entry gives what failed, the cause and the fix. A figure in an entry comes 
 
 The supply current at tt is 248.9 uA. Start-up grows most at slow_cold (12 us), where the lower loop gain lets the envelope settle more slowly after its overshoot. No closed-loop mismatch sample has been run on this circuit.
 - **One closed-loop mismatch sample at 1.48 % THD with the 173 kHz loop.** On the circuit of commit 165a5bf (matched buffers, detector arrays, ig pole at 1.2 MHz, crossover 173 kHz), ten closed-loop samples at tt gave THD up to 1.48 / 1.28 % (sample 8) and 0.93 % (sample 7), almost all second harmonic (`signoff sim sweeps/mc.toml osc --corner tt --samples 10 -j 3`, extracted core, run in a scratch checkout). The nominal ripple at f from the rectifier and the sample's detector offset both reached the gain stages unfiltered. Fix: the 0.4 MHz filter pole and the 125 kHz crossover above; the same ten samples then give at most 0.95 % (doc/mc.md).
-- **Start-up at ff MOS, wcs passives, 105 C misses 150 us after the THD mend.** With the 125 kHz loop the start-up bench gives 167.9 / 127.7 us at 3.0 V and 189.1 / 148.9 us at 3.6 V there (make crossings' startup bench, commit 729a897), where the 173 kHz loop had not been run and the loop of commit 3126016 gave 39.2 / 37.0 and 41.3 / 31.8 us. The envelope settles within about 50 us and then wanders by up to 5 % under the seeded noise at the crossing with the least loop gain. Not fixed: a faster loop brings back the second harmonic under mismatch, and a rectifier whose half-waves match (no ripple at f to filter) is the way to both. The locked corners meet the row (70.7 us worst, slow_cold).
+- **Start-up at ff MOS, wcs passives, 105 C misses 150 us after the THD mend.** With the 125 kHz loop the start-up bench gives 167.9 / 127.7 us at 3.0 V and 189.1 / 148.9 us at 3.6 V there (make crossings' startup bench, commit 729a897), where the 173 kHz loop had not been run and the loop of commit 3126016 gave 39.2 / 37.0 and 41.3 / 31.8 us. The envelope settles within about 50 us and then wanders by up to 5 % under the seeded noise at the crossing with the least loop gain. Not fixed: a faster loop brings back the second harmonic under mismatch, and a rectifier whose half-waves match (no ripple at f to filter) is the way to both. The locked corners meet the row (70.7 us worst, slow_cold). Three loop settings are recorded here (173 kHz: THD 1.48 % in one mismatch sample; 71 kHz: start-up 189.2 us at tt; 125 kHz, kept), and the crossing's start-up stays on signoff/pending with 189.1 us, the kept setting's figure; the other two were not run at that crossing.
 - **An ol mismatch sample seeded code 31 instead of 15.** Sample 3 of the closed-loop run on the circuit of 729a897 without start values: gmin and source stepping of the ol seed deck failed, the transient fallback settled a wrong state, and its f180 of 0.734 MHz seeded code 31 (1.204 MHz closed loop, scratch run). Fix: the ol deck starts Newton from the tt operating point (benches/gen/op_hints.inc), which converged that sample through dynamic gmin stepping, and both the ol row and the closed-loop benches' seed refuse a log that shows a transient operating point.
 - **The agc bench missed half of the loop's behaviour.** It stepped the supply one way only, down by 0.3 V or up where that left the range, so at fast_hot the step started from 3.6 V and read 0 while the crossings at 105 C and 3.0 V read 0.33 and 0.46. Fix: the bench steps up from 3.0 V and down from 3.6 V to the corner's supply, and the row takes the worse. A later excursion under 0.5 % of the amplitude counts as none, because the first version of the two-way bench read 0.02 and 0.05 at tt from second lobes of 0.15 and 0.33 mVpp (agc at tt, commit 3b91f33).
 - **Start-up figure ruled by noise, not settling.** The seeded noise moved single-cycle amplitudes by about 4 %, so a max - min envelope left the 5 % band late in the record. Fix: the envelope is the least-squares fundamental of each cycle, averaged over five cycles.
