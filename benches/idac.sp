@@ -6,7 +6,8 @@ Vdac vdd_dac 0 {vdd}
 * REFERENCE MIRROR
 Iref reference 0 5u
 Xrefd reference reference vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-Xrefo ipf reference vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Xrefo ipfm reference vdd vdd sg13_hv_pmos w=4u l=4u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
+Vipf ipfm ipf 0
 
 * TRIM INPUTS
 Vt0 source0 0 0
@@ -35,6 +36,7 @@ setplot const
 let current1 = vector(32) * 0
 let current2 = vector(32) * 0
 let supply = vector(32) * 0
+let reference = vector(32) * 0
 let code = 0
 while code < 32
   let rest = code
@@ -54,6 +56,7 @@ while code < 32
   let const.current1[code] = 0 - i(vif1)
   let const.current2[code] = 0 - i(vif2)
   let const.supply[code] = 0 - i(vdac)
+  let const.reference[code] = i(vipf)
   setplot const
   let code = code + 1
 end
@@ -94,6 +97,10 @@ if (mid1 < 1u) or (mid2 < 1u)
   echo "idac: no output current"
   quit 1
 end
+if reference[16] < 1u
+  echo "idac: no reference current"
+  quit 1
+end
 echo "low_pct = $&low_pct"
 echo "high_pct = $&high_pct"
 echo "step_pct = $&step_pct"
@@ -105,6 +112,8 @@ echo "match_pct = $&match_pct"
 echo "idd_code14_ua = $&idd_code14_ua"
 let ratio_code16_pct = ratio[16]
 echo "ratio_code16_pct = $&ratio_code16_pct"
+let ipf_ua = reference[16] / 1u
+echo "ipf_ua = $&ipf_ua"
 
 * EVERY CODE
 let code = 0

@@ -7,7 +7,13 @@
 * RING WITH I_F PROBES
 * tq_top with its core opened into tq_idac and the two tq_apf, and a 0 V probe in each
 * I_F line. At DC the drawn core differs from these schematics only by its wire
-* capacitance, so the operating point is the ring's own.
+* capacitance.
+* The ring's DC loop is opened: each ring node is held at the ring's balanced level at tt
+* (vring, the ophint bench's operating point) through 1 kohm, against the gain stages'
+* 36 kohm loads. Every block stays in place and loads the bias cell as in the ring, and
+* the tails sit at the ring's own voltages. With the loop closed, the operating point missed
+* in a third of the mismatch samples once the bias cell had its 64:256 arrays, whatever
+* start values, gmin or solver were tried (doc/failures.md).
 .subckt ring_if_probe vdd vss en trim0 trim1 trim2 trim3 trim4 ip in qp qn
 Xbias vdd vss en ipf iba1 iba2 ibg1 ibg2 ibs1 ibs2 ibc ibo ibo izr tq_bias
 Xidac vdd vss trim0 trim1 trim2 trim3 trim4 ipf if1 if2 tq_idac
@@ -25,7 +31,13 @@ Xwa a vss cparasitic c=50f
 Xwb b vss cparasitic c=50f
 Xwm m vss cparasitic c=50f
 Xwn n vss cparasitic c=50f
+Vhold hold vss {vring}
+Rha hold a 1k
+Rhb hold b 1k
+Rhm hold m 1k
+Rhn hold n 1k
 .ends ring_if_probe
+.param vring=2.111
 
 Vsup vsrc 0 {vdd}
 Rsup vsrc vdd 1

@@ -4,10 +4,14 @@
 .param code=16
 
 * OPERATING POINT
+* Each ac solves its own operating point, so the deck runs no separate op: with
+* mismatch models an op takes about as long as an ac sweep with its op.
 * gmin back at ngspice's 1e-12 S for this deck alone, and Newton starts from the
 * tt operating point. At the configuration's 1e-10 S gmin stepping failed in one
 * mismatch sample (seed 39), and without the start values in another (seed 3),
-* whose fallback transient operating point then settled a wrong state.
+* whose fallback transient operating point then settled a wrong state. With the
+* 64:256 bias cell, 2 of 32 samples miss it at 1e-12 S and solve it at 1e-10 S;
+* the ol command runs this deck and tries such a sample again at 1e-10, then 1e-11 S.
 .option gmin=1e-12
 .include $ROOT/benches/gen/op_hints.inc
 
@@ -27,9 +31,10 @@ Iinj_q xdut.m xdut.n dc 0 ac 0
 
 .control
 set filetype=binary
-op
-let idd0 = -i(vsup)*1e6
-echo "idd_start_ua = $&idd0"
+* No transient fallback (step size 0 turns it off): its 10 us settled wrong states, and
+* where it failed it took minutes. A missed operating point then fails the run at once,
+* and the ol command tries it again at another gmin (tabby_quad/ring.py, ol_run).
+optran 1 1 1 0 1u 0
 ac lin 401 0.5meg 1.7meg
 write ol_i.raw
 alter @iinj_i[acmag] = 0

@@ -26,8 +26,9 @@ foreach name {vdd vss trim0 trim1 trim2 trim3 trim4 ipf if1 if2} {
 }
 
 puts "tq_idac: [format %.2f [expr {$x2 - $x1}]] x [format %.2f [expr {$y2 - $y1}]] um"
-dict for {name point} $part {
+dict for {name point} [dict remove $part oxide] {
     puts "  $name $point"
 }
 gds write [file join $out tq_idac.gds]
+idac::add_oxide [file join $out tq_idac.gds] tq_idac [dict get $part oxide]
 quit -noprompt

@@ -3,8 +3,8 @@ namespace eval idac {
     variable y0 0
 
     # UNIT ARRAY
-    variable unit_w 0.85
-    variable unit_l 79.0
+    variable unit_w 2.5          ;# sigma(I_U) near 0.17 %, for the code step under mismatch
+    variable unit_l 200.0
     variable columns 5           ;# 3 units and a dummy at each end
     variable rows 69             ;# r = -34..34
     variable array_x 5.0
@@ -312,6 +312,26 @@ proc idac::inverters {bit} {
     vline $trim 0 $top
 }
 
+# THICK OXIDE IN THE GDS
+
+proc idac::add_oxide {gds cell box} {
+    global env
+    set python python3
+    if {[info exists env(LAYOUT_PYTHON)]} { set python $env(LAYOUT_PYTHON) }
+    exec $python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+cell = layout.cell(sys.argv[2])
+if cell is None:
+    sys.exit(f"no cell {sys.argv[2]} in {sys.argv[1]}")
+x1, y1, x2, y2 = (round(float(value) / layout.dbu) for value in sys.argv[3:7])
+cell.shapes(layout.layer(44, 0)).insert(db.Box(x1, y1, x2, y2))
+layout.write(sys.argv[1])
+} $gds $cell {*}$box
+}
+
 # PART
 
 proc idac::draw {x y} {
@@ -409,7 +429,12 @@ proc idac::draw {x y} {
     via2 [dict get $line vdd] $rail
     via2 $vdd_right $rail
 
-    set ports [dict create bbox [list $x $y [snap [expr {$x + $width}]] [snap [expr {$y + $height}]]]]
+    # Thick oxide over the whole unit array: Magic writes it per cell, and the
+    # units' and taps' pieces leave gaps under the 0.86 um spacing between rows
+    set oxide [list [snap [expr {$x + $array_x - 0.6}]] [snap [expr {$y + [row_y 0] - 0.27}]] \
+        [snap [expr {$x + $array_end + 0.3}]] [snap [expr {$y + [row_y [expr {$rows - 1}]] + $pitch_y}]]]
+    set ports [dict create bbox [list $x $y [snap [expr {$x + $width}]] [snap [expr {$y + $height}]]] \
+        oxide $oxide]
     foreach {name layer px py} [list \
             vdd metal2 0 [expr {$height - 2.0}] \
             vss metal2 0 2.0 \

@@ -39,14 +39,15 @@ load tq_core
 # The stages sit right-aligned over the mirror, so the mirror's outputs at its
 # top right corner meet the tails with short, equal-layer runs across a 20 um channel.
 set mirror [idac::draw 0 0]
-set stages_x 212.08
-set stages_y 243.9
+lassign [dict get $mirror bbox] mx1 my1 mx2 my2
+set stages_x [expr {$mx2 - 234.8}]
+set stages_y [expr {$my2 + 20.0}]
 set stages [apf::draw $stages_x $stages_y]
 
 # TAIL CURRENTS
 # if1 and if2 leave the mirror on Metal3, cross the channel at two heights and
 # climb to the stages' Metal4 tail trunks.
-foreach {net height} {if1 230.0 if2 236.0} {
+foreach {net height} [list if1 [expr {$my2 + 6.1}] if2 [expr {$my2 + 12.1}]] {
     lassign [dict get $mirror $net] layer xm ym
     lassign [dict get $stages ports $net] layer4 xs ys
     core::vwire metal3 $xm $ym $height
@@ -57,7 +58,6 @@ foreach {net height} {if1 230.0 if2 236.0} {
 
 # VSS
 # A Metal2 strap down the left side joins the two bottom rails.
-lassign [dict get $mirror bbox] mx1 my1 mx2 my2
 core::rect metal2 -10 0 0 4
 core::rect metal2 -10 0 -6 [expr {$stages_y + 3.0}]
 core::rect metal2 -10 $stages_y [expr {$stages_x + 1.0}] [expr {$stages_y + 3.0}]
@@ -90,4 +90,5 @@ foreach name {vdd vss trim0 trim1 trim2 trim3 trim4 ipf ib1 ib2 a b g1 f1 m n g2
 set gds [file join $out tq_core.gds]
 gds write $gds
 apf::add_extblock $gds
+idac::add_oxide $gds tq_core [dict get $mirror oxide]
 quit -noprompt

@@ -6,7 +6,8 @@ selft=0, as every npn13G2 of the schematics has: the extraction keeps no
 instance parameter, and the kit's self-heating network returns NaN from a
 zero-current start in some mismatch samples. reduce_netlist merges the parallel
 sg13_hv MOS units of one size into one device of m = N and drops the devices
-whose terminals all sit on one net, for nominal runs.
+whose terminals all sit on one net, for nominal runs. merge_npn_netlist does the
+same for the parallel npn13G2 units of a schematic cell.
 """
 
 import re
@@ -143,6 +144,64 @@ def reduce_netlist(text, cell):
     end = next(k for k in range(start + 1, len(lines)) if lines[k] == tail)
     note = f"* {cell}: {dropped} shorted dummies dropped, {merged} parallel MOS units merged"
     return "\n".join(lines[:start] + [note, head] + reduced + [tail] + lines[end + 1:]) + "\n", (dropped, merged)
+
+
+def merge_npn(lines):
+    """The body lines with each set of parallel npn13G2 units as one instance of m = N.
+
+    Units merge when their four nets and every parameter but m are the same. The
+    merged instance takes the place and the name of the first unit of its set.
+    """
+    kept = []
+    groups = OrderedDict()
+    merged = 0
+    for line in lines:
+        code = line.split(";", 1)[0].rstrip()
+        if not code.strip() or code.startswith("*") or code[0].lower() != "x":
+            kept.append(line)
+            continue
+        plain = [w for w in code.split()[1:] if "=" not in w]
+        if not plain or plain[-1].lower() != "npn13g2":
+            kept.append(line)
+            continue
+        name, nets, model, params = device(code)
+        units = int(value(params.get("m", "1")))
+        sizes = tuple(sorted((k, v.lower()) for k, v in params.items() if k != "m"))
+        key = (tuple(nets), sizes)
+        if key in groups:
+            groups[key]["units"] += units
+            groups[key]["members"] += 1
+            merged += 1
+        else:
+            words = [w for w in code.split() if not w.lower().startswith("m=")]
+            groups[key] = {"line": line, "words": words, "units": units, "members": 1}
+            kept.append(key)
+    out = []
+    for item in kept:
+        if isinstance(item, str):
+            out.append(item)
+        else:
+            group = groups[item]
+            if group["members"] == 1:
+                out.append(group["line"])
+            else:
+                out.append(" ".join(group["words"] + [f"m={group['units']}"]))
+    return out, merged
+
+
+def merge_npn_netlist(text, cell):
+    """TEXT with the parallel npn13G2 units of the subcircuit CELL merged, and the count merged."""
+    head, body, tail = subcircuit(text, cell)
+    merged_body, merged = merge_npn(body)
+    lines = text.splitlines()
+    start = next((k for k, line in enumerate(lines) if line == head), None)
+    if start is None:
+        raise MeasureError(f"subcircuit {cell} has continuation lines, which the merge cannot place")
+    end = next(k for k in range(start + 1, len(lines)) if lines[k] == tail)
+    if end - start - 1 != len(body):
+        raise MeasureError(f"subcircuit {cell} has continuation lines, which the merge cannot place")
+    note = f"* {cell}: {merged} parallel npn13G2 units merged"
+    return "\n".join(lines[:start] + [note, head] + merged_body + [tail] + lines[end + 1:]) + "\n", merged
 
 
 def self_heating_off(lines):

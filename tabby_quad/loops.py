@@ -13,8 +13,7 @@ which is the return ratio of the loop with both sides loaded as in the circuit.
 
 import re
 import sys
-import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -36,7 +35,7 @@ class Probe:
 
 
 # LOOPS OF THE BIAS CELL
-PTAT = Probe("tq_bias", ("Xm2a", "Xm2b"), 1, "pgate")  # mirror into the delta-V_BE pair
+PTAT = Probe("tq_bias", ("Xm2a", "Xm2b", "Xm2c", "Xm2d"), 1, "pgate")  # mirror into the delta-V_BE pair
 VBE = Probe("tq_bias", ("Xmf",), 1, "vbegate")         # follower of the V_BE/R loop
 
 # AMPLITUDE LOOP: the steering gates of both gain currents leave the filter node
@@ -175,7 +174,7 @@ def ring_deck(servo, name):
             tokens[6:8] = ["sxp", "sxn"]
             line = " ".join(tokens)
         out.append(line)
-    fixture = (ROOT / "benches" / "ring_fixture.sp").read_text()
+    fixture = ring.bench_text("ring_fixture.sp")
     fixture, count = re.subn(r"^(Xdut .* qn) tq_top$", rf"\1 xp xn yp yn tq_top_{name}", fixture,
                              flags=re.M)
     if count != 1:
@@ -212,31 +211,48 @@ AGC_TONES_HZ = (29e3, 42e3, 67e3, 118e3, 181e3, 261e3)
 AGC_TONE_V = 3e-3  # each; the six move the envelope by about 5 %
 AGC_FIT_START = 120e-6  # ring settled at every corner (start-up 60 us at slow_cold)
 AGC_STOP = 520e-6       # 11.6 periods of the lowest tone in the fit, about 52,000 steps
+AGC_STEP = 10e-9
+
+# A ring of another frequency scales each time and tone above by the ratio of
+# its period to the 1 MHz ring's, so the probe takes the same number of steps.
 
 
-def agc_deck(name, code, temp, vdd):
-    """The ring at this code and corner, the amplitude loop opened at the filter node."""
-    cells = Path(ring.environment("SIGNOFF_NETLIST")).read_text()
-    agc = "\n".join(opened(subckt(cells, AGC.cell), AGC, f"tq_agc_{name}"))
+def time_scale(variant):
+    return ring.ONE_MHZ.target_hz / variant.target_hz
+
+
+def agc_deck(name, code, temp, vdd, variant=ring.ONE_MHZ):
+    """The ring at this code and corner, the amplitude loop opened at the filter node of its xagc."""
+    scale = time_scale(variant)
     top = []
-    for line in (ROOT / "spice" / "tq_top.spice").read_text().splitlines():
+    probe = None
+    for line in (ROOT / "spice" / f"{variant.top}.spice").read_text().splitlines():
         tokens = line.split(";")[0].split()
         if tokens and tokens[0].lower() == ".subckt":
-            line = " ".join([".subckt", f"tq_top_{name}"] + tokens[2:] + ["agc_x", "agc_y"])
-        elif tokens and tokens[-1] == AGC.cell:
-            line = " ".join(tokens[:-1] + ["agc_x", "agc_y", f"tq_agc_{name}"])
+            line = " ".join([".subckt", f"{variant.top}_{name}"] + tokens[2:] + ["agc_x", "agc_y"])
+        elif tokens and tokens[0].lower() == "xagc":
+            if probe is not None:
+                raise MeasureError(f"spice/{variant.top}.spice has two xagc instances")
+            probe = replace(AGC, cell=tokens[-1])
+            line = " ".join(tokens[:-1] + ["agc_x", "agc_y", f"{probe.cell}_{name}"])
         elif tokens and tokens[0].lower() == ".ends":
             line = ".ends"
         top.append(line)
-    if sum(f"tq_agc_{name}" in line for line in top) != 1:
-        raise MeasureError("spice/tq_top.spice has no single tq_agc instance")
-    fixture = (ROOT / "benches" / "ring_fixture.sp").read_text()
-    fixture, count = re.subn(r"^(Xdut .* qn) tq_top$", rf"\1 x y tq_top_{name}", fixture, flags=re.M)
+    if probe is None:
+        raise MeasureError(f"spice/{variant.top}.spice has no xagc instance")
+    cells = Path(ring.environment("SIGNOFF_NETLIST")).read_text()
+    agc = "\n".join(opened(subckt(cells, probe.cell), probe, f"{probe.cell}_{name}"))
+    fixture = ring.bench_text(variant.fixture)
+    fixture, count = re.subn(rf"^(Xdut .* qn) {variant.top}$", rf"\1 x y {variant.top}_{name}", fixture,
+                             flags=re.M)
     if count != 1:
-        raise MeasureError("benches/ring_fixture.sp has no single Xdut tq_top line")
+        raise MeasureError(f"benches/{variant.fixture} has no single Xdut {variant.top} line")
     nodes = ["y"] + [f"inj{k}" for k in range(1, len(AGC_TONES_HZ))] + ["x"]
-    sources = "\n".join(f"Vinj{k} {nodes[k]} {nodes[k + 1]} dc 0 sin(0 {AGC_TONE_V:g} {f:g})"
+    sources = "\n".join(f"Vinj{k} {nodes[k]} {nodes[k + 1]} dc 0 sin(0 {AGC_TONE_V:g} {f / scale:g})"
                         for k, f in enumerate(AGC_TONES_HZ))
+    params = "\n".join(f".param {key}={value}" for key, value in (("code", code),) + variant.params)
+    kick = " ".join(f"{t * scale:g} {i}" for t, i in ((0, 0), (0.1e-6, "1u"), (1e-6, "1u"), (1.1e-6, 0)))
+    step = AGC_STEP * scale
     return f"""* {name}: amplitude loop gain in the oscillating ring
 {ring.corner_header()}
 .temp {temp}
@@ -244,14 +260,14 @@ def agc_deck(name, code, temp, vdd):
 {ring.cells_include()}
 {agc}
 {chr(10).join(top)}
-.param code={code}
+{params}
 {fixture}
 .include {ROOT}/benches/gen/op_hints.inc
 Vsup vsrc 0 {{vdd}}
 Rsup vsrc vdd 1
 Ven ensrc 0 {{vdd}}
 Ren ensrc en 1k
-Ikick xdut.a xdut.b dc 0 pwl(0 0 0.1u 1u 1u 1u 1.1u 0)
+Ikick xdut.a xdut.b dc 0 pwl({kick})
 
 * INJECTION
 * v(y) - v(x) is the sum of the tones: x is the OTA and filter side, y the steering gates.
@@ -261,7 +277,7 @@ Ikick xdut.a xdut.b dc 0 pwl(0 0 0.1u 1u 1u 1u 1.1u 0)
 
 .control
 set filetype=binary
-tran 10n {AGC_STOP:g} 0 10n
+tran {step:g} {AGC_STOP * scale:g} 0 {step:g}
 write {name}.raw
 rusage accept
 .endc
@@ -298,27 +314,25 @@ def tone_margin(freqs, gain):
     return freq, 180.0 + phase[k] + frac * (phase[k + 1] - phase[k])
 
 
-def agc_probe(folder, name="agc_probe"):
-    code = ring.seed_code(folder)
+def agc_probe(folder, name="agc_probe", variant=ring.ONE_MHZ):
+    scale = time_scale(variant)
+    code = ring.seed_code(folder, variant)
     temp, vdd = ring.corner()
-    began = time.monotonic()
-    ring.simulate(folder, name, agc_deck(name, code, temp, vdd))
-    seconds = time.monotonic() - began
+    ring.simulate(folder, name, agc_deck(name, code, temp, vdd, variant))
     vectors = read_raw(Path(folder) / f"{name}.raw")
     t = np.real(vector(vectors, "time"))
-    if t[-1] < 0.999 * AGC_STOP:
+    if t[-1] < 0.999 * AGC_STOP * scale:
         raise MeasureError(f"{name} stopped at {t[-1] * 1e6:.1f} us")
     centres, envelope = measure.cycle_envelope(t, np.real(vector(vectors, "v(ip)") - vector(vectors, "v(in)")))
-    settled = envelope[centres > AGC_FIT_START]
+    settled = envelope[centres > AGC_FIT_START * scale]
     if settled.size < 100 or settled.mean() < 0.02:
         raise MeasureError("the ring does not oscillate through the fitted window")
-    freqs = np.array(AGC_TONES_HZ)
+    freqs = np.array(AGC_TONES_HZ) / scale
     gain = tone_loop_gain(t, np.real(vector(vectors, "v(x)")), np.real(vector(vectors, "v(y)")),
-                          freqs, AGC_FIT_START)
+                          freqs, AGC_FIT_START * scale)
     for f, g in zip(freqs, gain):
         print(f"tone {f * 1e-3:g} kHz: |T| {abs(g):.4g}, phase {np.degrees(np.angle(g)):.2f} deg",
               file=sys.stderr)
-    print(f"{name}: {t.size} steps, {seconds:.0f} s", file=sys.stderr)
     fu, pm = tone_margin(freqs, gain)
     return code, [("fu_khz", fu * 1e-3), ("pm_deg", pm), ("amp_mvpp", float(settled.mean()) * 1e3),
                   ("amp_swing_pct", 50.0 * float(np.ptp(settled) / settled.mean())),

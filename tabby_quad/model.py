@@ -23,11 +23,19 @@ MODEL_MISMATCH naming the spec/ folder of a mismatch run at tt (ol, idac, bias,
 apf_ac and gain_ac benches, `make model`), it also draws 500 samples of the stage
 parameters and of I_F, prints the phase-error, amplitude-match and trim yields, and
 splits the phase-error sigma by block from the block benches' own samples.
+
+The all-pass stage's share is split further by mechanism: its two capacitors, the
+Q1/Q2 area ratio and its I_F. Each comes from AC runs of the apf_ac circuit with
+that one element moved either side of nominal (a slope and a curvature of ln tau),
+times the element's sigma: the kit's for the capacitors and the npn13G2 areas, the
+idac samples' for I_F. The apf_ac samples carry the bench's own tail mirror instead
+of the product's, so the closure against their f90 spread uses that mirror's spread.
 """
 
 import csv
 import json
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -50,6 +58,16 @@ REFERENCE_HZ = 1.0e6    # where the mismatch samples' excess phase and gain are 
 LIMITS = ring.ROOT / "signoff" / "tabby_quad.limits.toml"
 RING_SAVES = ("v(xdut.a)", "v(xdut.b)")
 
+# kit mismatch: cap_cmim scales C by 1 % over sqrt(area in um2), npn13G2 its area by 10 %
+CAP_MISMATCH_UM = 0.01
+NPN_AREA_SIGMA = 0.10
+CAP_STEP = 0.02      # relative area of one capacitor
+SPLIT_STEP = 0.05    # relative area of the Q1 side (Nx of each Q1 unit)
+IF_STEP = 0.02       # relative reference current of the bench's tail mirror
+SPLIT_DEVICES = re.compile(r"xq1[a-z]*$", re.I)
+PAIR_DEVICES = re.compile(r"xq2[a-z]*$", re.I)
+CLOSURE_TOLERANCE = 0.2  # two sigma of a sigma estimated from 50 samples
+
 
 @dataclass(frozen=True)
 class Stage:
@@ -58,10 +76,11 @@ class Stage:
     delay: float         # s, excess delay of the all-pass and gain stages
     f: np.ndarray        # Hz, the band of the gain record
     gain_db: np.ndarray  # dB, stage gain over that band
+    lead: float = 0.0    # rad Hz, a phase lead falling as 1/f (the offset servo's, at low n)
 
     def phase(self, f, scale=1.0):
         w = 2 * np.pi * f
-        return -2 * np.arctan(w * self.tau * scale) + self.theta - w * self.delay
+        return -2 * np.arctan(w * self.tau * scale) + self.theta - w * self.delay + self.lead / f
 
     def gain(self, f):
         return float(np.interp(f, self.f, self.gain_db))
@@ -97,6 +116,19 @@ def fit_excess(f, response):
     return float(theta), float(delay)
 
 
+def fit_excess_lead(f, response):
+    """Flat phase, delay and a lead in 1/f of a gain stage, fitted over the band."""
+    phase = np.unwrap(np.angle(response))
+    phase -= 2 * np.pi * np.round(phase[len(phase) // 2] / (2 * np.pi))
+    centre = f[len(f) // 2]
+    design = np.column_stack([np.ones_like(f), -f / centre, centre / f])  # scaled, so lstsq keeps every column
+    solution, *_ = np.linalg.lstsq(design, phase, rcond=None)
+    if np.max(np.abs(phase - design @ solution)) > np.radians(FIT_LIMIT_DEG):
+        raise MeasureError("the gain stage's phase is not a flat phase, a delay and a lead in 1/f")
+    theta, slope, lead = solution
+    return float(theta), float(slope / (2 * np.pi * centre)), float(lead * centre)
+
+
 def stage_blocks(folder):
     """All-pass and gain-stage responses of both stages from the ol bench's two sweeps.
 
@@ -121,15 +153,18 @@ def stage_blocks(folder):
     ]
 
 
-def fit_stages(folder):
-    """Both stages, and the attenuation (the all-pass stages' mean magnitude at 1 MHz)."""
+def fit_stages(folder, reference_hz=REFERENCE_HZ, lead=False):
+    """Both stages, and the attenuation (the all-pass stages' mean magnitude at reference_hz).
+
+    With LEAD the gain stage's excess phase also takes a term in 1/f.
+    """
     f, blocks = stage_blocks(folder)
     stages, attenuation = [], []
     for allpass, gain in blocks:
         tau, t_apf = fit_allpass(f, allpass)
-        theta, t_gain = fit_excess(f, gain)
-        stages.append(Stage(tau, theta, t_apf + t_gain, f, 20 * np.log10(np.abs(allpass * gain))))
-        attenuation.append(float(np.interp(REFERENCE_HZ, f, np.abs(allpass))))
+        theta, t_gain, lead_term = fit_excess_lead(f, gain) if lead else (*fit_excess(f, gain), 0.0)
+        stages.append(Stage(tau, theta, t_apf + t_gain, f, 20 * np.log10(np.abs(allpass * gain)), lead_term))
+        attenuation.append(float(np.interp(reference_hz, f, np.abs(allpass))))
     return stages, float(np.mean(attenuation))
 
 
@@ -188,7 +223,7 @@ def idac_currents(log):
 def block_runs(folder, temp, vdd):
     """The ol, idac and npn_vt benches at this temperature and supply."""
     folder.mkdir(parents=True, exist_ok=True)
-    ring.simulate(folder, "ol", ring.bench_deck("ol", "ol.sp", CODE, temp, vdd))
+    ring.ol_run(folder, CODE, temp, vdd)
     stages, attenuation = fit_stages(folder)
     ring.simulate(folder, "idac", ring.bench_deck("idac", "idac.sp", None, temp, vdd))
     currents = idac_currents(folder / "idac.log")
@@ -201,9 +236,9 @@ def block_runs(folder, temp, vdd):
     return stages, attenuation, currents, nvt
 
 
-def ring_amplitude(folder, temp, vdd):
+def ring_amplitude(folder, temp, vdd, variant=ring.ONE_MHZ):
     """Frequency and ring-node amplitude (Vpp, fundamental) of a closed-loop run at code 16."""
-    fit, vectors = ring.closed_loop_run(folder, CODE, temp, vdd, saves=RING_SAVES)
+    fit, vectors = ring.closed_loop_run(folder, CODE, temp, vdd, saves=RING_SAVES, variant=variant)
     t = post.vector(vectors, "time")
     va = post.vector(vectors, "v(xdut.a)") - post.vector(vectors, "v(xdut.b)")
     start = t[-1] - fit.cycles / fit.freq_hz
@@ -232,7 +267,7 @@ def stage_deviations(spec):
             row += [np.log(stage.tau), stage.phase(REFERENCE_HZ) + 2 * np.arctan(2 * np.pi * REFERENCE_HZ * stage.tau),
                     stage.gain(REFERENCE_HZ)]
         rows.append(row)
-        measured.append(dict(post.ol(folder))["phase_err_deg"])
+        measured.append(dict(post.ol(folder, log="ol.log", deck="ol.sp"))["phase_err_deg"])
     rows = np.array(rows)
     return rows - rows.mean(axis=0), np.array(measured)
 
@@ -281,6 +316,16 @@ def sensitivity(stages, factor, deviation):
     return quadrature(perturbed(stages, deviation), factor)[1] - quadrature(stages, factor)[1]
 
 
+def mirror_gain_spread(spec):
+    """Relative sigma of the mirror's own gain, I_F1 at code 16 over its reference, over the idac samples."""
+    outputs = sample_figures(spec, "idac", "if1_code16_ua")
+    references = sample_figures(spec, "idac", "ipf_ua")
+    if np.any(references <= 0):
+        raise MeasureError("idac printed an ipf_ua that is not positive")
+    found = values.statistics(outputs / references)
+    return found["sigma"] / found["mean"]
+
+
 def if_ratio_sigma(spec):
     """Sigma of ln(I_F1 / I_F2) at code 16 over the idac samples."""
     return values.statistics(np.log1p(sample_figures(spec, "idac", "ratio_code16_pct") / 100))["sigma"]
@@ -312,7 +357,7 @@ def row_limit(name):
     raise MeasureError(f"row {name} is not in {LIMITS}")
 
 
-def mismatch_yield(spec, stages, factor, frequencies):
+def mismatch_yield(spec, stages, factor, frequencies, mechanisms):
     """Phase-error, amplitude-match and trim yields from the tt mismatch records."""
     deviations, measured = stage_deviations(spec)
     draws = draw(deviations)
@@ -324,7 +369,10 @@ def mismatch_yield(spec, stages, factor, frequencies):
     ratio = if_ratio_sigma(spec)
     up = quadrature(perturbed(stages, [-ratio / 2, 0, 0, ratio / 2, 0, 0]), factor)[1]
     down = quadrature(perturbed(stages, [ratio / 2, 0, 0, -ratio / 2, 0, 0]), factor)[1]
-    sigma_if = float(np.sqrt(spread(spec, "idac", "if1_code16_ua") ** 2 + spread(spec, "bias", "ipf_ua") ** 2))
+    # I_F: the mirror's own gain and the bias cell's ipf, the idac bench's reference left out
+    sigma_mirror = mirror_gain_spread(spec)
+    sigma_bias = spread(spec, "bias", "ipf_ua")
+    sigma_if = float(np.sqrt(sigma_mirror ** 2 + sigma_bias ** 2))
 
     # one block at a time, from its own bench's samples; the stages' blocks are independent
     tau = log_sigma(spec, "apf_ac", "f90_mhz")
@@ -333,6 +381,7 @@ def mismatch_yield(spec, stages, factor, frequencies):
     sigma_gain = np.sqrt(2) * abs(sensitivity(stages, factor, [0, gain_phase, 0, 0, 0, 0]))
     sigma_ratio = abs(up - down) / 2
     sigma_blocks = float(np.sqrt(sigma_apf ** 2 + sigma_gain ** 2 + sigma_ratio ** 2))
+    split, largest = mechanism_shares(spec, stages, factor, mechanisms, sigma_apf)
     figures = {
         "pe_mean_deg": phase["mean"], "pe_sigma_deg": phase["sigma"],
         "pe_3sigma_deg": phase["mean_plus_3sigma"], "pe_share": phase["share_within"],
@@ -346,9 +395,261 @@ def mismatch_yield(spec, stages, factor, frequencies):
         "apf_tau_sigma_pct": 100 * tau, "gain_phase_sigma_deg": float(np.degrees(gain_phase)),
         "if_ratio_sigma_pct": 100 * ratio,
         "if_sigma_pct": 100 * sigma_if,
+        "if_mirror_sigma_pct": 100 * sigma_mirror, "if_bias_sigma_pct": 100 * sigma_bias,
         "trim_share": trim_share(frequencies, sigma_if, row_limit("freq_trimmed")),
+        **split,
     }
-    return figures, phase, match, results
+    return figures, largest, phase, match, results
+
+
+# MECHANISMS OF THE ALL-PASS STAGE
+
+TAU_CONTROL = """.control
+save v(inp) v(inn) v(outp) v(outn) i(vif)
+op
+let if_ua = i(vif) * 1e6
+set if_text = "$&if_ua"
+ac dec 2000 200k 5meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let ph = 180 / pi * cph(h)
+let f90_hz = -1
+meas ac f90_hz when ph=-90
+if f90_hz < 0
+  echo "apf_tau: no -90 degree crossing"
+  quit 1
+end
+let f90_mhz = f90_hz / 1e6
+echo "f90_mhz = $&f90_mhz"
+echo "if_ua = $if_text"
+.endc"""
+
+SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def si_value(text):
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not found:
+        raise MeasureError(f"{text} is not a number")
+    return float(found.group(1)) * SI.get(found.group(2), 1.0)
+
+
+def subcircuit_span(text, name):
+    """Line indices of a subcircuit's body in a netlist."""
+    lines = text.splitlines()
+    start = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{name}\s", line, re.I)]
+    if len(start) != 1:
+        raise MeasureError(f"{len(start)} definitions of {name} in the netlist")
+    for k in range(start[0] + 1, len(lines)):
+        if re.match(r"\.ends\b", lines[k], re.I):
+            return lines, range(start[0] + 1, k)
+    raise MeasureError(f"{name} has no .ends")
+
+
+def apf_devices(text, pattern):
+    """Instance lines of tq_apf whose name matches PATTERN."""
+    lines, span = subcircuit_span(text, "tq_apf")
+    return [(k, lines[k]) for k in span if lines[k].split() and pattern.match(lines[k].split()[0])]
+
+
+def parameter(line, name):
+    found = re.search(rf"\b{name}=(\S+)", line, re.I)
+    if not found:
+        raise MeasureError(f"no {name}= on: {line}")
+    return found
+
+
+def scaled(line, name, factor):
+    found = parameter(line, name)
+    return line[:found.start(1)] + f"{si_value(found.group(1)) * factor:.8g}" + line[found.end(1):]
+
+
+def capacitors(text):
+    """Names and areas (um2) of the cap_cmim of tq_apf."""
+    found = []
+    for _, line in apf_devices(text, re.compile(r"x", re.I)):
+        words = line.split()
+        if len(words) > 3 and words[3].lower() == "cap_cmim":
+            area = si_value(parameter(line, "w").group(1)) * si_value(parameter(line, "l").group(1)) * 1e12
+            found.append((words[0], area))
+    if not found:
+        raise MeasureError("tq_apf has no cap_cmim")
+    return found
+
+
+def split_units(text):
+    """Number of npn13G2 units on each side of the low-pass pair."""
+    q1, q2 = len(apf_devices(text, SPLIT_DEVICES)), len(apf_devices(text, PAIR_DEVICES))
+    if q1 == 0 or q1 != q2:
+        raise MeasureError(f"the low-pass pair has {q1} and {q2} units a side")
+    return q1
+
+
+def perturb_capacitor(text, name, factor):
+    """The netlist with one capacitor's area times FACTOR (its width)."""
+    lines, _ = subcircuit_span(text, "tq_apf")
+    hits = [k for k, line in apf_devices(text, re.compile(rf"{re.escape(name)}$", re.I))]
+    if len(hits) != 1:
+        raise MeasureError(f"{len(hits)} instances {name} in tq_apf")
+    lines[hits[0]] = scaled(lines[hits[0]], "w", factor)
+    return "\n".join(lines) + "\n"
+
+
+def perturb_split(text, factor):
+    """The netlist with every Q1 unit's Nx times FACTOR."""
+    lines, _ = subcircuit_span(text, "tq_apf")
+    units = apf_devices(text, SPLIT_DEVICES)
+    if not units:
+        raise MeasureError("tq_apf has no Q1 units")
+    for k, line in units:
+        lines[k] = scaled(line, "nx", factor)
+    return "\n".join(lines) + "\n"
+
+
+def perturb_tail(deck, factor):
+    """The apf_ac deck with its tail mirror's reference times FACTOR."""
+    deck, count = re.subn(r"^(bif\s+\S+\s+\S+\s+i=)", rf"\g<1>{factor:.8g}*", deck, flags=re.M | re.I)
+    if count != 1:
+        raise MeasureError("the apf_ac deck has no single bif line")
+    return deck
+
+
+def response(x_minus, y_minus, x_plus, y_plus):
+    """Slope and curvature of y = a x + b x^2 through the origin and one point either side."""
+    if not x_minus < 0 < x_plus:
+        raise MeasureError(f"the steps {x_minus:g} and {x_plus:g} do not straddle nominal")
+    b = (y_plus / x_plus - y_minus / x_minus) / (x_plus - x_minus)
+    a = y_plus / x_plus - b * x_plus
+    return float(a), float(b)
+
+
+def response_sigma(a, b, sigma):
+    """Sigma of a x + b x^2 for x normal with this sigma."""
+    return float(np.sqrt((a * sigma) ** 2 + 2 * (b * sigma ** 2) ** 2))
+
+
+def largest_share(shares):
+    """Name of the largest share."""
+    if not shares:
+        raise MeasureError("no shares to compare")
+    return max(shares, key=lambda name: shares[name])
+
+
+def tau_run(folder, name, cells, temp, vdd, tail=1.0):
+    """ln tau (as -ln f90, to an offset that cancels) and ln I_F of one perturbed run."""
+    path = folder / f"cells_{name}.spice"
+    path.write_text(cells)
+    deck = ring.bench_deck(name, "apf_ac.sp", None, temp, vdd, control=TAU_CONTROL)
+    deck, count = re.subn(rf"^(\.param vdd={re.escape(str(vdd))}\n)\.include .*$", rf"\g<1>.include {path}", deck,
+                          count=1, flags=re.M)
+    if count != 1:
+        raise MeasureError("no cells .include in the apf_ac deck")
+    if tail != 1.0:
+        deck = perturb_tail(deck, tail)
+    ring.simulate(folder, name, deck)
+    figures = dict(ring.deck_figures(folder / f"{name}.log"))
+    for key in ("f90_mhz", "if_ua"):
+        if key not in figures:
+            raise MeasureError(f"{key} is not in {folder / f'{name}.log'}")
+        if not figures[key] > 0:
+            raise MeasureError(f"{name} printed {key} = {figures[key]:g}")
+    return -np.log(figures["f90_mhz"]), np.log(figures["if_ua"])
+
+
+def mechanism_runs(folder, temp, vdd):
+    """Slope and curvature of ln tau against each element, and the element's kit sigma.
+
+    Returns {mechanism: [(a, b, sigma), ...]} for the capacitors and the Q1/Q2 split;
+    I_F has no kit sigma here, so its entry carries None.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(ring.environment("SIGNOFF_NETLIST")).read_text()
+    tau0, if0 = tau_run(folder, "apf_tau", text, temp, vdd)
+    found = {"cap": [], "split": [], "if": []}
+
+    for name, area in capacitors(text):
+        shifts = [tau_run(folder, f"apf_tau_{name.lower()}_{side}", perturb_capacitor(text, name, 1 + step),
+                          temp, vdd)[0] - tau0 for side, step in (("down", -CAP_STEP), ("up", CAP_STEP))]
+        a, b = response(np.log(1 - CAP_STEP), shifts[0], np.log(1 + CAP_STEP), shifts[1])
+        found["cap"].append((a, b, CAP_MISMATCH_UM / np.sqrt(area)))
+
+    units = split_units(text)
+    shifts = [tau_run(folder, f"apf_tau_split_{side}", perturb_split(text, 1 + step), temp, vdd)[0] - tau0
+              for side, step in (("down", -SPLIT_STEP), ("up", SPLIT_STEP))]
+    a, b = response(np.log(1 - SPLIT_STEP), shifts[0], np.log(1 + SPLIT_STEP), shifts[1])
+    found["split"].append((a, b, NPN_AREA_SIGMA * np.sqrt(2.0 / units)))
+
+    runs = [tau_run(folder, f"apf_tau_if_{side}", text, temp, vdd, tail=1 + step)
+            for side, step in (("down", -IF_STEP), ("up", IF_STEP))]
+    a, b = response(runs[0][1] - if0, runs[0][0] - tau0, runs[1][1] - if0, runs[1][0] - tau0)
+    found["if"].append((a, b, None))
+    return found
+
+
+def mechanism_tau_sigma(entries, sigma=None):
+    """Sigma of ln tau from independent elements; SIGMA replaces the entries' own."""
+    total = 0.0
+    for a, b, own in entries:
+        value = own if sigma is None else sigma
+        if value is None:
+            raise MeasureError("an element has no sigma")
+        total += response_sigma(a, b, value) ** 2
+    return float(np.sqrt(total))
+
+
+def sample_slope(spec, bench, y_name, x_name):
+    """Slope of ln Y against ln X over a bench's mismatch samples."""
+    x = np.log(sample_figures(spec, bench, x_name))
+    y = np.log(sample_figures(spec, bench, y_name))
+    if x.size != y.size or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise MeasureError(f"{bench} has unequal or unusable {x_name} and {y_name} records")
+    if np.std(x) == 0:
+        raise MeasureError(f"{x_name} does not spread over the {bench} samples")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def untailed_sigma(spec, slope):
+    """Sigma of ln tau over the apf_ac samples with the bench tail's part (SLOPE ln I_F) taken out."""
+    tau = -np.log(sample_figures(spec, "apf_ac", "f90_mhz"))
+    tail = np.log(sample_figures(spec, "apf_ac", "if_ua"))
+    if tau.size != tail.size or not np.all(np.isfinite(tau)) or not np.all(np.isfinite(tail)):
+        raise MeasureError("apf_ac has unequal or unusable f90_mhz and if_ua records")
+    return values.statistics(tau - slope * tail)["sigma"]
+
+
+def mechanism_shares(spec, stages, factor, mechanisms, sigma_apf):
+    """Phase-error sigma (deg) of each all-pass mechanism and their closure on the apf_ac samples."""
+    def share(tau_sigma):
+        return float(np.sqrt(2) * abs(sensitivity(stages, factor, [tau_sigma, 0, 0, 0, 0, 0])))
+
+    # the product's I_F of one stage: half the variance of the two outputs' ratio
+    product_if = if_ratio_sigma(spec) / np.sqrt(2)
+    bench_if = log_sigma(spec, "apf_ac", "if_ua")
+    tau = {"cap": mechanism_tau_sigma(mechanisms["cap"]), "split": mechanism_tau_sigma(mechanisms["split"]),
+           "if": mechanism_tau_sigma(mechanisms["if"], product_if),
+           "if_bench": mechanism_tau_sigma(mechanisms["if"], bench_if)}
+    tau["own"] = untailed_sigma(spec, mechanisms["if"][0][0])
+    shares = {name: share(value) for name, value in tau.items()}
+    closure = float(np.sqrt(shares["cap"] ** 2 + shares["split"] ** 2 + shares["if_bench"] ** 2))
+    figures = {
+        "pe_sigma_apf_cap_deg": shares["cap"], "pe_sigma_apf_split_deg": shares["split"],
+        "pe_sigma_apf_if_deg": shares["if"], "pe_sigma_apf_if_bench_deg": shares["if_bench"],
+        "pe_sigma_apf_mechanisms_deg": closure,
+        "pe_sigma_apf_closure": closure / sigma_apf,
+        "pe_sigma_apf_rest_deg": float(np.sqrt(max(sigma_apf ** 2 - closure ** 2, 0.0))),
+        "pe_sigma_apf_own_deg": shares["own"],
+        "apf_cap_tau_sigma_pct": 100 * tau["cap"], "apf_split_tau_sigma_pct": 100 * tau["split"],
+        "apf_if_tau_sigma_pct": 100 * tau["if"], "apf_if_bench_tau_sigma_pct": 100 * tau["if_bench"],
+        "apf_own_tau_sigma_pct": 100 * tau["own"],
+        "apf_cap_slope": sum(a for a, _, _ in mechanisms["cap"]),
+        "apf_split_slope": mechanisms["split"][0][0], "apf_split_curvature": mechanisms["split"][0][1],
+        "apf_if_slope": mechanisms["if"][0][0],
+        "apf_if_slope_samples": -sample_slope(spec, "apf_ac", "f90_mhz", "if_ua"),
+    }
+    if abs(closure / sigma_apf - 1) > CLOSURE_TOLERANCE:
+        print(f"model: the all-pass mechanisms add to {closure / sigma_apf:.3f} times the share of the apf_ac "
+              f"samples, outside +/-{100 * CLOSURE_TOLERANCE:g} %", file=sys.stderr)
+    largest = largest_share({name: shares[name] for name in ("cap", "split", "if")})
+    return figures, largest
 
 
 # RECORDS
@@ -387,9 +688,10 @@ def main(argv):
         code, residual, step = pick(frequencies)
 
         mismatch = os.environ.get("MODEL_MISMATCH")
-        results = None
+        results, largest = None, None
         if mismatch:
-            extra, phase, match, results = mismatch_yield(mismatch, stages, factor, frequencies)
+            mechanisms = mechanism_runs(folder / "apf_tau", temp, vdd)
+            extra, largest, phase, match, results = mismatch_yield(mismatch, stages, factor, frequencies, mechanisms)
         else:
             extra, phase, match = {}, None, None
             print("model: no yield, MODEL_MISMATCH is not set (make model sets it)", file=sys.stderr)
@@ -416,6 +718,7 @@ def main(argv):
         "residual_pct": residual, "largest_step_pct": step,
         "sweep": [[c, float(value)] for c, value in enumerate(frequencies)],
         "phase_err_deg": phase, "amp_match_db": match, "trim_share": extra.get("trim_share"),
+        "apf_largest_mechanism": largest,
         "figures": figures,
     }
     write_records(folder, record, results)

@@ -72,8 +72,8 @@ def deck_text(deck):
     return text
 
 
-def vce_max(deck, vectors, top="tq_top", instance="xdut", bindings=None):
-    """Largest V_CE of any npn13G2 under INSTANCE over the record, and the device count."""
+def npn_vce(deck, vectors, top="tq_top", instance="xdut", bindings=None):
+    """V_CE over the record of every npn13G2 under INSTANCE, by the device's path."""
     text = deck_text(deck)
     subcircuits = netlist.parse_subcircuits(text)
     devices = netlist.npn_devices(subcircuits, top, instance)
@@ -84,13 +84,38 @@ def vce_max(deck, vectors, top="tq_top", instance="xdut", bindings=None):
         raise MeasureError(f"no npn13G2 under {instance}")
     if bindings is None:
         bindings = {p: ("0" if p == "vss" else p) for p in subcircuits[top][0]}
-    devices = netlist.bind_ports(devices, bindings)
-    worst = -np.inf
-    for _, collector, emitter in devices:
+    vce = {}
+    for path, collector, emitter in netlist.bind_ports(devices, bindings):
         vc = 0.0 if collector == "0" else vector(vectors, f"v({collector})")
         ve = 0.0 if emitter == "0" else vector(vectors, f"v({emitter})")
-        worst = max(worst, float(np.max(vc - ve)))
-    return worst, len(devices)
+        vce[path] = vc - ve + np.zeros_like(vector(vectors, "time"))
+    return vce
+
+
+def vce_max(deck, vectors, top="tq_top", instance="xdut", bindings=None):
+    """Largest V_CE of any npn13G2 under INSTANCE over the record, and the device count."""
+    vce = npn_vce(deck, vectors, top, instance, bindings)
+    return max(float(np.max(v)) for v in vce.values()), len(vce)
+
+
+# The gain stages' pairs, each side of each stage a group of unit devices
+GAIN_PAIRS = ("xdut.xgain1.xq1", "xdut.xgain1.xq2", "xdut.xgain2.xq1", "xdut.xgain2.xq2")
+
+
+def vce_min(vce, groups, keep):
+    """Lowest V_CE over the samples KEEP of the devices whose path starts with one of GROUPS.
+
+    Every group must hold a device, so a renamed or missing device fails the probe.
+    """
+    if not np.any(keep):
+        raise MeasureError("no sample in the window")
+    worst = np.inf
+    for group in groups:
+        found = [v for path, v in vce.items() if path.startswith(group)]
+        if not found:
+            raise MeasureError(f"no npn13G2 under {group}")
+        worst = min(worst, *(float(np.min(v[keep])) for v in found))
+    return worst
 
 
 def check_operating_point(log):
@@ -144,7 +169,8 @@ def check_off_before(t, v, t_edge, final_cycles=20):
 
 # BENCHES
 
-def osc(folder, log="run.log", deck="run.sp"):
+def osc(folder, log="run.log", deck="run.sp", top="tq_top", gain_pairs=False):
+    """Figures of the settled ring; gain_pairs adds the lowest V_CE of the gain pairs over the fit."""
     folder = Path(folder)
     vectors = read_raw(folder / "osc.raw")
     t = vector(vectors, "time")
@@ -154,8 +180,8 @@ def osc(folder, log="run.log", deck="run.sp"):
     window = t >= t[-1] - fit.cycles / fit.freq_hz
     idd = float(np.mean(supply_current(vectors, "vsup")[window])) * 1e6
     check_started(folder / log, idd)
-    vce, _ = vce_max(folder / deck, vectors)
-    return [
+    vce = npn_vce(folder / deck, vectors, top)
+    figures = [
         ("phase_err_deg", fit.phase_err_deg),
         ("amp_mvpp", fit.i.amp_pp * 1e3),
         ("amp_mvpp", fit.q.amp_pp * 1e3),
@@ -163,8 +189,11 @@ def osc(folder, log="run.log", deck="run.sp"):
         ("thd_pct", fit.q.thd_pct),
         ("freq_mhz", fit.freq_hz * 1e-6),
         ("idd_ua", idd),
-        ("vce_max_v", vce),
+        ("vce_max_v", max(float(np.max(v)) for v in vce.values())),
     ]
+    if gain_pairs:
+        figures.append(("pair_vce_min_v", vce_min(vce, GAIN_PAIRS, window)))
+    return figures
 
 
 ENVELOPE_CYCLES = 5  # envelope averaged over this many cycles, well inside the loop's settling
@@ -188,38 +217,50 @@ def startup_time(t, vi, vq, t0, final_cycles=20):
     return measure.latest(times)
 
 
-def startup(folder, log="run.log", deck="run.sp"):
+def startup_case(folder, case, log="run.log"):
+    """Start-up time of one case, ramp or en, from startup_CASE.raw and its start t0_CASE_us."""
     folder = Path(folder)
-    figures = []
-    for case in ("ramp", "en"):
-        vectors = read_raw(folder / f"startup_{case}.raw")
-        t = vector(vectors, "time")
-        vi = vector(vectors, "v(ip)") - vector(vectors, "v(in)")
-        vq = vector(vectors, "v(qp)") - vector(vectors, "v(qn)")
-        t0 = log_value(folder / log, f"t0_{case}_us") * 1e-6
-        if case == "en":
-            check_off_before(t, vector(vectors, "v(xdut.a)") - vector(vectors, "v(xdut.b)"), t0)
-        figures.append(("time_us", startup_time(t, vi, vq, t0) * 1e6))
-    return figures
+    vectors = read_raw(folder / f"startup_{case}.raw")
+    t = vector(vectors, "time")
+    vi = vector(vectors, "v(ip)") - vector(vectors, "v(in)")
+    vq = vector(vectors, "v(qp)") - vector(vectors, "v(qn)")
+    t0 = log_value(folder / log, f"t0_{case}_us") * 1e-6
+    if case == "en":
+        check_off_before(t, vector(vectors, "v(xdut.a)") - vector(vectors, "v(xdut.b)"), t0)
+    return startup_time(t, vi, vq, t0)
+
+
+def startup(folder, log="run.log", deck="run.sp"):
+    return [("time_us", startup_case(folder, case, log) * 1e6) for case in ("ramp", "en")]
 
 
 AGC_LEAST = 0.005  # of the final amplitude: a later envelope excursion below this counts as none
 
 
-def envelope_decay(t, vi, t_step):
-    """Decay ratio of the envelope of vi after a supply step at t_step."""
+SUPPLY_EDGE = 1e-6  # rise and fall time of the agc decks' supply step
+
+
+def envelope_decay(t, vi, t_step, period=1e-6):
+    """Decay ratio of the envelope of vi after a supply step at t_step, the ring near PERIOD.
+
+    Cycles that overlap the supply edge are left out, because at a period near the
+    edge's length one cycle's fit reads the edge itself as an envelope lobe. The
+    ripple ahead of the step is taken about a straight line through the envelope,
+    so that an envelope still settling there does not raise the floor.
+    """
     centres, pp = measure.cycle_envelope(t, vi)
-    before = (centres < t_step) & (centres > t_step - 20e-6)
-    after = centres > t_step
+    before = (centres < t_step - period / 2) & (centres > t_step - 20 * period)
+    after = centres > t_step + SUPPLY_EDGE + period / 2
     if before.sum() < 5 or after.sum() < 30:
         raise MeasureError("too few cycles around the supply step")
-    ripple = float(np.max(np.abs(pp[before] - np.mean(pp[before]))))
+    trend = np.polyval(np.polyfit(centres[before], pp[before], 1), centres[before])
+    ripple = float(np.max(np.abs(pp[before] - trend)))
     final = float(np.mean(pp[after][-20:]))
     return measure.decay_ratio(centres[after], pp[after], final, floor=1.5 * ripple,
                                least=AGC_LEAST * final)
 
 
-def agc(folder, log="run.log", deck="run.sp"):
+def agc(folder, log="run.log", deck="run.sp", period=1e-6):
     """The worse decay ratio of the supply stepped up and stepped down."""
     folder = Path(folder)
     t_step = log_value(folder / log, "t_step_us") * 1e-6
@@ -228,7 +269,7 @@ def agc(folder, log="run.log", deck="run.sp"):
         vectors = read_raw(folder / f"agc_{direction}.raw")
         t = vector(vectors, "time")
         vi = vector(vectors, "v(ip)") - vector(vectors, "v(in)")
-        figures.append((f"decay_{direction}", envelope_decay(t, vi, t_step)))
+        figures.append((f"decay_{direction}", envelope_decay(t, vi, t_step, period)))
     return [("decay_ratio", max(value for _, value in figures))] + figures
 
 
@@ -254,12 +295,15 @@ def stage_responses(folder):
     return f, h1, h2
 
 
-def f180(f, h1, h2):
-    """Frequency where the two stages sum to -180 degrees, with both phases there."""
+def f180(f, h1, h2, centre_hz=1e6):
+    """Frequency where the two stages sum to -180 degrees, with both phases there.
+
+    The sum is unwrapped so that it lies within 180 degrees of -180 at centre_hz.
+    """
     phase1 = np.degrees(np.unwrap(np.angle(h1)))
     phase2 = np.degrees(np.unwrap(np.angle(h2)))
     total = phase1 + phase2
-    total -= 360.0 * np.round((total[np.argmin(np.abs(f - 1e6))] + 180.0) / 360.0)
+    total -= 360.0 * np.round((total[np.argmin(np.abs(f - centre_hz))] + 180.0) / 360.0)
     k = np.nonzero(np.diff(np.sign(total + 180.0)))[0]
     if k.size != 1:
         raise MeasureError(f"{k.size} crossings of -180 degrees in the sweep")
@@ -309,10 +353,10 @@ def buffer_skew(folder, h1, h2):
     return from_i, from_q
 
 
-def ol(folder, log="run.log", deck="run.sp"):
+def ol(folder, log="run.log", deck="run.sp", centre_hz=1e6):
     check_operating_point(Path(folder) / log)
     f, h1, h2 = stage_responses(folder)
-    freq, phase1, phase2, db1, db2 = f180(f, h1, h2)
+    freq, phase1, phase2, db1, db2 = f180(f, h1, h2, centre_hz)
     if db1 + db2 < -6.0:
         raise MeasureError(f"loop gain {db1 + db2:.1f} dB at f180: the operating point has no gain")
     phase_err = 0.5 * (phase2 - phase1)

@@ -113,3 +113,76 @@ def test_command_on_a_missing_file_fails(tmp_path):
                             capture_output=True, text=True, cwd=Path(__file__).parent.parent)
     assert result.returncode == 1
     assert "missing" in result.stderr
+
+
+# NPN MERGE
+
+def merged_npn(text):
+    head, body, tail = reduce.subcircuit(text, "cell")
+    return reduce.merge_npn(body)
+
+
+def npn_lines(lines):
+    return {line.split()[0]: line for line in lines if "npn13G2" in line and not line.startswith("*")}
+
+
+def test_parallel_npn_units_merge_to_their_count():
+    lines, merged = merged_npn((CASES / "npn_units.spice").read_text())
+    assert merged == 3
+    npn = npn_lines(lines)
+    assert sorted(npn) == ["Xq1a", "Xq2a", "Xq3", "Xq4"]
+    assert npn["Xq1a"] == "Xq1a base base vss vss npn13G2 Nx=1 selft=0 m=3"
+    assert npn["Xq2a"] == "Xq2a coll base emit vss npn13G2 Nx=1 selft=0 m=3"
+    assert npn["Xq3"] == "Xq3 coll coll vss vss npn13G2 Nx=1 selft=0"
+    assert npn["Xq4"].endswith("Nx=2 selft=0")
+    assert "Xw1 base vss cparasitic c=20f" in lines
+    assert any(line.startswith("Xm1 coll vdd vdd vdd sg13_hv_pmos") for line in lines)
+
+
+def test_npn_merge_counts_the_same_in_either_order():
+    text = (CASES / "npn_units.spice").read_text()
+    lines = text.splitlines()
+    # Q2's units ahead of Q1's, and Q2's m=2 unit last
+    order = lines[:2] + [lines[7], lines[2], lines[3], lines[4], lines[6], lines[5]] + lines[8:]
+    forward, _ = merged_npn(text)
+    backward, _ = merged_npn("\n".join(order))
+
+    def units(lines):
+        found = {}
+        for line in npn_lines(lines).values():
+            words = line.split()
+            found[(tuple(words[1:5]), words[6])] = words[-1] if words[-1].startswith("m=") else "m=1"
+        return found
+
+    assert units(forward) == units(backward)
+    assert units(backward)[(("base", "base", "vss", "vss"), "Nx=1")] == "m=3"
+    assert units(backward)[(("coll", "base", "emit", "vss"), "Nx=1")] == "m=3"
+    assert npn_lines(backward)["Xq2b"].endswith("m=3")
+
+
+def test_npn_merge_of_the_netlist_places_the_cell_and_counts():
+    text = "* cells\n.subckt other a\nXq9 a a 0 0 npn13G2 Nx=1 selft=0\nXq8 a a 0 0 npn13G2 Nx=1 selft=0\n.ends other\n"
+    text += (CASES / "npn_units.spice").read_text()
+    out, merged = reduce.merge_npn_netlist(text, "cell")
+    assert merged == 3
+    assert "* cell: 3 parallel npn13G2 units merged" in out
+    assert "Xq8 a a 0 0 npn13G2 Nx=1 selft=0" in out
+    instances = [line for line in out.splitlines() if line.startswith("X") and "npn13G2" in line]
+    assert len(instances) == 6
+
+
+def test_garbled_npn_line_fails():
+    text = (CASES / "npn_units.spice").read_text().replace("Xq1b base base vss vss npn13G2", "Xq1b base vss npn13G2")
+    with pytest.raises(MeasureError, match="2 nets"):
+        merged_npn(text)
+
+
+def test_garbled_npn_count_fails():
+    text = (CASES / "npn_units.spice").read_text().replace("selft=0 m=2", "selft=0 m=two")
+    with pytest.raises(MeasureError, match="cannot read"):
+        merged_npn(text)
+
+
+def test_npn_merge_of_a_missing_cell_fails():
+    with pytest.raises(MeasureError, match="0 subcircuits"):
+        reduce.merge_npn_netlist((CASES / "npn_units.spice").read_text(), "tq_bias")

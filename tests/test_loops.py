@@ -230,3 +230,15 @@ def test_tone_margin_needs_rising_tones():
 def test_tone_margin_without_a_crossing_fails():
     with pytest.raises(MeasureError, match="stays above 1"):
         loops.tone_margin(AGC_FREQS, records.agc_loop_gain(AGC_FREQS, gain=5000.0))
+
+
+def test_bias_probes_open_every_device_of_their_loop():
+    # a probe that opens only some of a parallel group measures a part of the loop
+    text = (loops.ROOT / "spice" / "tq_bias.spice").read_text()
+    lines = loops.subckt(text, "tq_bias")
+    mirror = {line.split()[0] for line in lines[1:]
+              if line.startswith("X") and line.split()[1] == "base" and line.split()[2] == "pgate"}
+    follower = {line.split()[0] for line in lines[1:]
+                if line.startswith("X") and line.split()[2] == "vbegate" and "nmos" in line}
+    assert mirror == set(loops.PTAT.devices) and len(mirror) == 4
+    assert follower == set(loops.VBE.devices)

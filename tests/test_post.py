@@ -328,7 +328,7 @@ def fake_ring(monkeypatch, base_code, base_freq):
     """A ring whose f scales with FIXED_UNITS + code, with a record of the codes run."""
     runs = []
 
-    def freq(folder, code, temp, vdd):
+    def freq(folder, code, temp, vdd, variant=ring.ONE_MHZ):
         runs.append(code)
         return base_freq * (ring.FIXED_UNITS + code) / (ring.FIXED_UNITS + base_code)
 
@@ -339,7 +339,7 @@ def fake_ring(monkeypatch, base_code, base_freq):
 @pytest.mark.parametrize("seed, runs_expected", [(14, [14]), (13, [13, 14]), (15, [15, 14])])
 def test_trim_search_stops_once_settled(monkeypatch, seed, runs_expected):
     runs = fake_ring(monkeypatch, 14, 0.9983e6)
-    monkeypatch.setattr(ring, "seed_code", lambda folder: seed)
+    monkeypatch.setattr(ring, "seed_code", lambda folder, variant=ring.ONE_MHZ: seed)
     assert ring.trim_search(None)[0] == 14
     assert runs == runs_expected
 
@@ -347,7 +347,7 @@ def test_trim_search_stops_once_settled(monkeypatch, seed, runs_expected):
 def test_trim_search_runs_the_neighbour_near_half_a_step(monkeypatch):
     # code 14 sits 0.65 % high, so code 13 (0.73 % low) is run and loses
     runs = fake_ring(monkeypatch, 14, 1.0065e6)
-    monkeypatch.setattr(ring, "seed_code", lambda folder: 14)
+    monkeypatch.setattr(ring, "seed_code", lambda folder, variant=ring.ONE_MHZ: 14)
     code, freq = ring.trim_search(None)
     assert runs == [14, 13] and code == 14 and freq == pytest.approx(1.0065e6)
 

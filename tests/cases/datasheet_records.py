@@ -185,13 +185,13 @@ def signoff_run(folder):
 
     phases, matches = ol_phases()
     (spec / "ol" / "tt").mkdir(parents=True)
-    (spec / "ol" / "tt" / "post.log").write_text("phase_err_deg = 0.0\namp_match_db = 0.0\n")
+    (spec / "ol" / "tt" / "command.log").write_text("op_gmin = 1e-12\nphase_err_deg = 0.0\namp_match_db = 0.0\n")
     for sample, (phase, match) in enumerate(zip(phases, matches), start=1):
         run = spec / "ol" / f"tt_sample_{sample}"
         run.mkdir(parents=True)
-        (run / "run.log").write_text("Note: ngspice log\nidd_start_ua = 240.5\n")
-        (run / "post.log").write_text(f"phase_err_deg = {phase:.9g}\namp_match_db = {match:.9g}\n"
-                                      "f180_mhz = 1.03\nloop_gain_db = 2.09\n")
+        (run / "ol.log").write_text("Note: ngspice log\n")
+        (run / "command.log").write_text(f"op_gmin = 1e-12\nphase_err_deg = {phase:.9g}\namp_match_db = {match:.9g}\n"
+                                         "f180_mhz = 1.03\nloop_gain_db = 2.09\n")
 
     noise = spec / "noise" / "tt"
     noise.mkdir(parents=True)
@@ -199,8 +199,104 @@ def signoff_run(folder):
     shutil.copy(CASES / "noise_core.spice", noise / "cells.spice")
 
 
+WIDE_CONFIG = """kind = "models"
+
+[[spec]]
+name = "amplitude_n2"
+figure = "osc_n2.amp_mvpp"
+min = 85.0
+max = 115.0
+unit = "mVpp"
+about = "n = 2: amplitude"
+
+[[spec]]
+name = "startup_ramp_n15"
+figure = "startup_ramp_n15.cycles"
+max = 150.0
+unit = "cycles"
+corners = ["tt"]
+about = "n = 15: start-up in periods"
+
+[[spec]]
+name = "model_freq_wide"
+figure = "wide_model.freq_err_pct"
+min = -2.0
+max = 2.0
+unit = "%"
+corners = ["tt"]
+about = "the model against the closed loop at n = 2, 8 and 15"
+""" + "".join(f"""
+[[spec]]
+name = "freq_trimmed_n{n}"
+figure = "trim_n{n}.freq_err_pct"
+min = -1.0
+max = 1.0
+unit = "%"
+corners = ["tt"]
+about = "n = {n}: frequency after the fine-code search"
+""" for n in (2, 8, 15))
+
+WIDE_TRIM = {2: (13, 0.249946), 8: (16, 0.99468), 15: (17, 1.87746)}
+WIDE_RING = {2: 0.26053e6, 8: 1.02095e6, 15: 1.8328e6}
+WIDE_ERROR = {2: 0.634, 8: 0.287, 15: -0.352}
+
+
+def wide_sweep(n):
+    """Model frequencies of the fine codes at coarse code n, the 1 MHz ring's at n = 8."""
+    return [[code, 1.0e6 * n / 8 * (58 + code) / 74] for code in range(32)]
+
+
+def wide_model_run(folder, coarse=range(1, 16)):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    rows = {}
+    for n in (2, 8, 15):
+        model_hz = wide_sweep(n)[16][1]
+        rows[str(n)] = {"model_hz": model_hz, "ring_hz": model_hz / (1 + WIDE_ERROR[n] / 100),
+                        "err_pct": WIDE_ERROR[n], "scaled_err_pct": 0.0}
+    record = {"corner": "tt", "source": "model", "run": "make wide-model", "commit": "fedcba9",
+              "freq_err_pct": WIDE_ERROR[2], "worst_n": 2, "rows": rows,
+              "coarse": {str(n): {"sweep": wide_sweep(n), "amplitude_vpp": 0.1} for n in coarse}}
+    (folder / "model_wide.json").write_text(json.dumps(record))
+
+
+def wide_signoff_run(folder):
+    spec = Path(folder) / "spec"
+    spec.mkdir(parents=True, exist_ok=True)
+    values = ["row,where,value,unit,netlist"]
+    for corner, amplitude in zip(CORNERS, (94.4, 97.5, 93.9)):
+        values += [f"amplitude_n2,{corner},{amplitude},mVpp,schematic", f"amplitude_n2,{corner},{amplitude + 0.1},mVpp,schematic"]
+    values += ["startup_ramp_n15,tt,187.96,cycles,schematic", f"model_freq_wide,tt,{WIDE_ERROR[2]},%,schematic"]
+    for n, (code, freq) in WIDE_TRIM.items():
+        error = 100 * (freq / (n * 0.125) - 1)
+        values.append(f"freq_trimmed_n{n},tt,{error:.9g},%,schematic")
+        run = spec / f"trim_n{n}" / "tt"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"open loop code 16: f180 {freq} MHz\ncode = {code}\n"
+                                         f"freq_mhz = {freq}\nfreq_err_pct = {error:.9g}\n")
+    (spec / "values.csv").write_text("\n".join(values) + "\n")
+    table = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
+             "|---|---|---|---|---|---|---|---|",
+             "| n = 2: amplitude | at least 85, at most 115 | 93.9 | mVpp | fast_hot | 93.9 | 97.6 | met on the schematic |",
+             "| n = 15: start-up in periods | at most 150 | 187.96 | cycles | tt | 187.96 | 187.96 | missed on the schematic |",
+             "| the model against the closed loop at n = 2, 8 and 15 | at least -2, at most 2 | 0.634 | % | tt | 0.634 | 0.634 | met on the schematic |"]
+    table += [f"| n = {n}: frequency after the fine-code search | at least -1, at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |"
+              for n in (2, 8, 15)]
+    (spec / "table.md").write_text("\n".join(table) + "\n")
+
+
+def wide_arguments(folder):
+    folder = Path(folder)
+    wide_signoff_run(folder / "wide_run")
+    wide_model_run(folder / "wide_model")
+    (folder / "signoff").mkdir(exist_ok=True)
+    (folder / "signoff" / "wide.toml").write_text(WIDE_CONFIG)
+    return ["--wide-signoff", str(folder / "wide_run"), "--wide-model", str(folder / "wide_model"),
+            "--wide-config", str(folder / "signoff" / "wide.toml"), "--wide-commit", "4567def"]
+
+
 def project(folder):
-    """Signoff run, model records, limits and pending of a small project under FOLDER."""
+    """Signoff runs, model records, limits and pending of a small project under FOLDER."""
     folder = Path(folder)
     signoff_run(folder / "signoff_run")
     model_run(folder / "model")
@@ -211,4 +307,4 @@ def project(folder):
                                     "datasheet        make datasheet is new\n")
     return ["datasheet", "--signoff", str(folder / "signoff_run"), "--model", str(folder / "model"),
             "--config", str(folder / "signoff" / "config.toml"), "--pending", str(folder / "pending"),
-            "--commit", "0123abc", "--out", str(folder / "doc")]
+            "--commit", "0123abc", "--out", str(folder / "doc")] + wide_arguments(folder)

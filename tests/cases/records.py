@@ -146,38 +146,45 @@ def osc_run(folder, case="lead_0p3", vce=(1.2, 0.9), idd_ua=240.0, idd_start_ua=
     return folder
 
 
-def agc_envelope(ratio=0.2, sign=1.0, t_step=100e-6, final_pp=0.1, step_pp=0.01):
+def agc_envelope(ratio=0.2, sign=1.0, t_step=100e-6, final_pp=0.1, step_pp=0.01, scale=1.0,
+                 settling_pp=0.0, edge_pp=0.0):
     """A 1 MHz ring whose envelope rings as a damped sine after t_step.
 
-    Successive opposite excursions of the envelope shrink by ratio.
+    Successive opposite excursions of the envelope shrink by ratio. scale stretches
+    every time of the record (t_step too) and divides every frequency. settling_pp
+    adds a straight fall of that size over the 40 us ahead of the step, and edge_pp
+    a jump of the envelope during the 1 us supply edge alone.
     """
-    freq = 1e6
-    omega = 2 * np.pi * 25e3
-    tau = np.pi / (omega * np.log(1 / ratio)) if ratio > 0 else 2e-6
+    freq = 1e6 / scale
+    omega = 2 * np.pi * 25e3 / scale
+    tau = np.pi / (omega * np.log(1 / ratio)) if ratio > 0 else 2e-6 * scale
     rng = np.random.default_rng(3)
-    steps = rng.uniform(0.5, 1.0, size=30000) * 10e-9
-    t = 60e-6 + np.concatenate([[0.0], np.cumsum(steps)])
-    t = t[t <= 200e-6]
+    steps = rng.uniform(0.5, 1.0, size=30000) * 10e-9 * scale
+    t = 60e-6 * scale + np.concatenate([[0.0], np.cumsum(steps)])
+    t = t[t <= 200e-6 * scale]
+    t_step *= scale
     after = np.clip(t - t_step, 0, None)
     if ratio > 0:
         swing = sign * step_pp * np.exp(-after / tau) * np.sin(omega * after)
     else:
         swing = sign * step_pp * (np.exp(-after / tau) - np.exp(-after / (4 * tau)))
     pp = final_pp + swing
+    pp += settling_pp * np.clip((t_step - t) / (40e-6 * scale), 0, 1)
+    pp += edge_pp * ((t >= t_step) & (t < t_step + 1e-6))
     vi = 0.5 * pp * np.cos(2 * np.pi * freq * t)
     return {"time": t, "v(ip)": 1.4 + 0.5 * vi, "v(in)": 1.4 - 0.5 * vi}
 
 
-def agc_run(folder, ratio=0.2, sign=1.0, t_step=100e-6, down=None, **envelope):
+def agc_run(folder, ratio=0.2, sign=1.0, t_step=100e-6, down=None, scale=1.0, **envelope):
     """An agc run folder: the supply step up, and the step down with the opposite sign.
 
     down holds the settings of the step down that differ from those of the step up.
     """
     folder = Path(folder)
-    up = dict(envelope, ratio=ratio, sign=sign, t_step=t_step)
+    up = dict(envelope, ratio=ratio, sign=sign, t_step=t_step, scale=scale)
     write_raw(folder / "agc_up.raw", agc_envelope(**up))
     write_raw(folder / "agc_down.raw", agc_envelope(**dict(up, sign=-sign, **(down or {}))))
-    (folder / "run.log").write_text(f"t_step_us = {t_step * 1e6:g}\n")
+    (folder / "run.log").write_text(f"t_step_us = {t_step * scale * 1e6:g}\n")
     return folder
 
 
@@ -258,3 +265,50 @@ def agc_probe_record(freqs, stop=520e-6, amplitude=10e-3, **loop):
         x += np.real(tone_x * phasor)
         y += np.real(tone_y * phasor)
     return t, x, y
+
+
+WIDE_OSC_DECK = OSC_DECK.replace("tq_top", "tq_wtop")
+
+WIDE_OSC_CELLS = """.subckt gain vdd vss inp inn
+Xq1a c1 inp e vss npn13G2 Nx=1 selft=0
+Xq1b c1 inp e vss npn13G2 Nx=1 selft=0
+Xq2a c2 inn e vss npn13G2 Nx=1 selft=0
+Xre e vss vss rppd w=1u l=10u
+.ends gain
+.subckt tq_wtop vdd vss en ip in qp qn
+Xq0 vdd en tail vss npn13G2 Nx=1 $ not a gain pair
+Xgain1 vdd vss ip in gain
+Xgain2 vdd vss qp qn gain
+Xr1 tail vss vss rppd w=1u l=10u
+.ends tq_wtop
+"""
+
+
+def wide_osc_run(folder, pairs=None, dip=0.2, case="lead_0p3"):
+    """An osc run folder of a ring with two gain stages, each pair side held at a V_CE.
+
+    pairs maps "1.q1", "1.q2", "2.q1", "2.q2" (stage, side) to a V_CE (0.6 V unless
+    given). Every side dips to DIP during the first two cycles, ahead of the fit.
+    """
+    folder = Path(folder)
+    vce = {"1.q1": 0.6, "1.q2": 0.6, "2.q1": 0.6, "2.q2": 0.6, **(pairs or {})}
+    t, vi, vq = quadrature.record(case)
+    ones = np.ones_like(t)
+    early = t < 2e-6
+    vectors = {
+        "time": t,
+        "v(ip)": 1.4 + 0.5 * vi, "v(in)": 1.4 - 0.5 * vi,
+        "v(qp)": 1.4 + 0.5 * vq, "v(qn)": 1.4 - 0.5 * vq,
+        "i(vsup)": -240e-6 * ones,
+        "v(vdd)": 3.3 * ones, "v(en)": 3.3 * ones, "v(xdut.tail)": 3.2 * ones,
+    }
+    for stage in (1, 2):
+        emitter = 0.9 + 0.01 * np.sin(2e6 * np.pi * t)
+        vectors[f"v(xdut.xgain{stage}.e)"] = emitter
+        for side in (1, 2):
+            vectors[f"v(xdut.xgain{stage}.c{side})"] = emitter + np.where(early, dip, vce[f"{stage}.q{side}"])
+    write_raw(folder / "osc.raw", vectors)
+    (folder / "run.sp").write_text(WIDE_OSC_DECK)
+    (folder / "cells.spice").write_text(WIDE_OSC_CELLS)
+    (folder / "run.log").write_text(f"idd_start_ua = 236\nsaved_points = {t.size}\n")
+    return folder

@@ -2,18 +2,20 @@
 
 The rows of signoff/tabby_quad.toml judge mismatch only through the open-loop ol bench (50 samples) and the core bench. The records here cover what those rows leave out: the absolute I_F and its code step under mismatch, the frequency at both ends of the code range, the closed loop under mismatch, start-up against planted offsets and the ring without its offset servos. They take too long for CI, so they live in sweeps/mc.toml and run through `make mc`.
 
-sweeps/mc.toml holds the locked corners tt, slow_cold and fast_hot, the library and drawn core of signoff/tabby_quad.toml, and its own benches and rows. A row with a limit copies the limit of its locked row, and it is applied to every sample. A row without a limit is a record (stretch, no bound). It is there because signoff writes each sample's value to spec/values.csv, and `python3 -m tabby_quad.mc report build/mc` reads those files and prints every figure below (the ring without servos is the exception, see there). `make mc` fails when a run misses a row or fails, or when the report cannot read a record. With the records of 2026-12-23 it failed: trim_step_mc, phase_err_osc_mc and thd_osc_mc missed, and one sample of the ring without servos gave no value. The closed-loop runs of 2026-12-24 (see Closed loop under mismatch) meet phase_err_osc_mc and thd_osc_mc, and the other runs were not repeated on that circuit. signoff's seeds are fixed, so sample k of a bench is the same draw in every run. We did not establish whether two different netlists (the ring with and without servos) draw alike for the same sample number.
+sweeps/mc.toml holds the locked corners tt, slow_cold and fast_hot, the library and drawn core of signoff/tabby_quad.toml, and its own benches and rows. A row with a limit copies the limit of its locked row, and it is applied to every sample. A row without a limit is a record (stretch, no bound). It is there because signoff writes each sample's value to spec/values.csv, and `python3 -m tabby_quad.mc report build/mc` reads those files and prints every figure below (the ring without servos is the exception, see there). `make mc` fails when a run misses a row or fails, or when the report cannot read a record. With the records of 2026-12-23 it failed: trim_step_mc, phase_err_osc_mc and thd_osc_mc missed, and one sample of the ring without servos gave no value. The closed-loop runs of 2026-12-24 (see Closed loop under mismatch) meet phase_err_osc_mc and thd_osc_mc on the circuit of 729a897. The if_spread and codes runs were repeated on the present circuit (the 64:256 bias cell, the mirror with one instance per 2.5 x 200 um unit) and meet trim_step_mc, trim_low_mc and trim_high_mc; the closed-loop, offset and start-up runs were not repeated on it (signoff/pending, mc_records). signoff's seeds are fixed, so sample k of a bench is the same draw in every run. We did not establish whether two different netlists (the ring with and without servos) draw alike for the same sample number.
 
 `signoff sim` ran mismatch samples at slow_cold too when asked (`--corner slow_cold --samples 2` on if_spread), so it does not hold mismatch to the typical corner. Every record here is at tt.
 
 ## Runs
 
-The runs in the table below were made on 2026-12-23 at commits 342c5d8 to 3773cb7, before the buffer, detector and amplitude loop changes, and each bench file they ran is unchanged since its run. We ran the eight commands of `make mc` one at a time, in the background, sharing the 8 cores with other simulation jobs. The osc run used two jobs where `make mc` gives it three, and we have not run `make mc` in one go.
+The first eight runs in the table below were made on 2026-12-23 at commits 342c5d8 to 3773cb7, before the buffer, detector and amplitude loop changes, and each bench file they ran is unchanged since its run. We ran the eight commands of `make mc` one at a time, in the background, sharing the 8 cores with other simulation jobs. The osc run used two jobs where `make mc` gives it three, and we have not run `make mc` in one go.
 
 | run | command (`signoff sim sweeps/mc.toml ...`) | cores | wall time | tq_core |
 |---|---|---|---|---|
 | if_spread | `idac if_spread --corner tt --samples 50 -j 3 --out build/mc/if_spread` | 3 | 234 s | none (tq_idac and tq_apf schematics) |
 | codes | `codes --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/mc/codes` | 3 | 290 s | extracted, units merged |
+| if_spread (2026-12-24) | `idac if_spread --corner tt --samples 50 -j 4 --out build/mc/if_spread`, commit 5c01125 | 4 | 484 s, loaded | none (tq_idac and tq_apf schematics) |
+| codes (2026-12-24) | `codes --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/mc/codes`, commit de7a31a | 3 | 258 s, loaded | extracted, units merged |
 | offset_op | `offset_op --corner tt --samples 50 -j 3 --out build/mc/offset_op` | 3 | 139 s | extracted (Magic's netlist) |
 | plant_op | `plant_op --corner tt --samples 0 -j 1 --out build/mc/plant_op` | 1 | 22 s | extracted |
 | osc | `osc --corner tt --samples 10 -j 2 --out build/mc/osc` | 2 | 1450 s | extracted (Magic's netlist) |
@@ -27,30 +29,34 @@ The closed-loop command benches merge the core's parallel units at nominal only,
 
 ## I_F and code step
 
-benches/if_spread.sp is tq_top with its core opened into tq_idac and the two tq_apf (schematics), with every other block in place and the outputs loaded by 2 pF. A 0 V probe sits in each I_F line. At DC the drawn core differs from these schematics only by its wire capacitance, so the ring's own operating point sets the tail voltages. Each code starts its operating point afresh, and the bench's post fails a run whose operating point fell back to a transient one (doc/failures.md). The idac bench is the locked block bench (tails held at 1.2 V, ideal reference).
+benches/if_spread.sp is tq_top with its core opened into tq_idac and the two tq_apf (schematics, the mirror with one instance per drawn unit), with every other block in place and the outputs loaded by 2 pF. A 0 V probe sits in each I_F line. The ring's DC loop is opened: each ring node is held at the ring's balanced tt level (2.111 V) through 1 kohm, so the tails sit at the ring's own voltages. With the loop closed, the operating point missed in a third of the mismatch samples once the bias cell had its 64:256 arrays; in three samples solved both ways the held ring reads the closed ring's I_F to 0.0001 uA (doc/failures.md). Each code starts its operating point afresh, and the bench's post fails a run whose operating point fell back to a transient one. The idac bench is the locked block bench (tails held at 1.2 V, the reference fed through the bench's own PMOS pair).
+
+Run: `signoff sim sweeps/mc.toml idac if_spread --corner tt --samples 50 -j 4 --out build/mc/if_spread` at commit 5c01125 (8.1 minutes of wall time, sharing the machine with other ngspice runs), figures from `python3 -m tabby_quad.mc report build/mc`:
 
 | figure (run if_spread, 50 samples at tt, schematic) | value |
 |---|---|
-| I_F at code 16, stage 1 / stage 2 | 14.89 / 14.89 uA mean, sigma 1.79 / 1.78 % |
-| I_F at code 0 and code 31, both stages | 11.67 and 17.91 uA mean, sigma 1.78 to 1.79 % |
-| if1/if2 at code 16 | sigma 0.056 % |
-| geometric mean of if1 and if2 at code 16 | sigma 1.78 % |
-| largest code step (idac) | 1.433 % (sample 30), 9 of 50 samples above 1.4 % |
-| code 0 / code 31 against mid-code (idac) | -21.06 / +21.06 % at worst, every sample inside -20 / +20 % |
+| I_F at code 16, stage 1 / stage 2 | 14.95 / 14.95 uA mean, sigma 0.464 / 0.465 % |
+| I_F at code 0 and code 31, both stages | 11.72 and 17.98 uA mean, sigma 0.463 to 0.466 % |
+| if1/if2 at code 16 | sigma 0.033 % |
+| geometric mean of if1 and if2 at code 16 | sigma 0.464 % |
+| largest code step (idac) | 1.391 % (sample 5), 0 of 50 samples above 1.4 % |
+| code 0 / code 31 against mid-code (idac) | -21.07 / +21.07 % at worst, every sample inside -20 / +20 % |
 
-Both stages move together, so the spread comes from the bias cell's PTAT current and the reference side of the mirror, not from the mirror's two outputs. The idac bench alone, with its ideal 5 uA reference, spreads 0.61 % at code 16 (the sigma that signoff printed for if_code16_ua in the same run).
+The bias cell alone spreads 0.45 % in ipf over 50 samples (bias bench, commit 54a48e4), so nearly all of the ring's I_F spread is still the PTAT current, now a quarter of the 1.79 % that the 9:81 cell gave (make mc's if_spread run of 2026-12-23, see Runs). The 64:256 delta-V_BE arrays give 0.42 % by hand (spice/tq_bias.spice). The mirror's own gain from ipf to if1 at code 16 spreads 0.028 % (ratio_code16_pct in the idac run). Its 2.5 x 200 um units hold the largest step at 1.391 %, where the 0.85 x 79 um units drawn one instance each gave 1.448 % and 15 of 50 samples over 1.4 % (doc/failures.md). They cost area: the mirror's array grew from 446.9 x 223.9 um to 1051.9 x 341.2 um, and the drawn core from 2.21e5 to 6.34e5 um2.
 
 ## Code range ends and trim margins
 
-The codes command (`python3 -m tabby_quad.ring codes`) runs tabby_quad/ring.py's closed_loop_freq at codes 0 and 31 at 27 C and 3.3 V, the trim conditions, with each corner's process and passives.
+The codes command (`python3 -m tabby_quad.ring codes`) runs tabby_quad/ring.py's closed_loop_freq at codes 0 and 31 at 27 C and 3.3 V, the trim conditions, with each corner's process and passives. Run: `signoff sim sweeps/mc.toml codes --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/mc/codes` at commit de7a31a (4.3 minutes), whose circuit is that of the if_spread run.
 
 | corner's process and passives (run codes, extracted core) | code 0 | code 31 |
 |---|---|---|
-| tt | 0.81041 MHz (-18.96 %) | 1.22135 MHz (+22.13 %) |
-| slow_cold (ss, wcs) | 0.67028 MHz (-32.97 %) | 1.01170 MHz (+1.17 %) |
-| fast_hot (ff, bcs) | 0.99816 MHz (-0.18 %) | 1.50180 MHz (+50.18 %) |
+| tt | 0.80758 MHz (-19.24 %) | 1.21413 MHz (+21.41 %) |
+| slow_cold (ss, wcs) | 0.66812 MHz (-33.19 %) | 1.00597 MHz (+0.60 %) |
+| fast_hot (ff, bcs) | 0.99454 MHz (-0.55 %) | 1.49274 MHz (+49.27 %) |
 
-A part at fast_hot's process still trims within +1 % if code 0 runs it no faster than 1.01 MHz, so it may be 1.01 / 0.99816 - 1 = 1.19 % faster than the nominal ff part. A part at slow_cold's process may be 1 - 0.99 / 1.01170 = 2.14 % slower. With the frequency taken proportional to the geometric mean of if1 and if2 at code 16, 72 % of the 50 I_F samples lie inside the fast margin and 90 % inside the slow one. This counts I_F mismatch only. Capacitor and transistor mismatch in the stages move the frequency too, and they are not in these shares.
+A part at fast_hot's process still trims within +1 % if code 0 runs it no faster than 1.01 MHz, so it may be 1.01 / 0.99454 - 1 = 1.55 % faster than the nominal ff part. A part at slow_cold's process may be 1 - 0.99 / 1.00597 = 1.59 % slower. The ipf outputs of tq_bias were widened from 6.23 to 6.24 um to share the margin; before, it was 1.71 and 1.44 % (doc/failures.md). With the frequency taken proportional to the geometric mean of if1 and if2 at code 16, all 50 I_F samples lie inside both margins (3.3 and 3.4 sigma). This counts I_F mismatch only. Capacitor and transistor mismatch in the stages move the frequency too, and they are not in these shares; the model's trim yield below counts them neither.
+
+The record before the bias cell and mirror changes (make mc's if_spread and codes runs of 2026-12-23, see Runs, and the codes run on the extracted core of 8f9c304): I_F sigma 1.79 %, largest step 1.433 % on the merged mirror schematic, fast margin 1.19 % with 72 % of the I_F samples inside and slow margin 2.14 % with 90 %.
 
 ## Closed loop under mismatch
 
