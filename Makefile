@@ -1,5 +1,7 @@
 CONFIG  := signoff/tabby_quad.toml
 CORE    := signoff/tq_core.toml
+WIDE_CONFIG := signoff/tq_wide.toml
+WIDE    := sweeps/wide.toml
 BENCH   ?= osc
 CORNER  ?= tt
 PYTHON  ?= python3
@@ -19,6 +21,27 @@ GDS    := build/layout/tq_core.gds
 EXTRACTED := build/extracted/tq_core.annotated.spice
 
 .PHONY: all gds extracted hints bench trim model noise datasheet test pytest signoff layout clean
+
+# One signoff sim call of the configuration $(1) for each quoted run in the variable
+# $(3), "NAME BENCH... OPTIONS", into build/$(2)/NAME and build/$(2)/NAME.txt, timed.
+# A missed row or a failed run adds NAME to $$failed and the other runs still go on,
+# so the recipe that calls it decides at the end.
+define sweep_runs
+mkdir -p build/$(2); failed=""; \
+for run in $($(3)); do \
+  set -- $$run; name=$$1; shift; \
+  echo "signoff sim $(1) $$* --out build/$(2)/$$name"; \
+  start=$$(date +%s); \
+  signoff sim $(1) "$$@" --out build/$(2)/$$name > build/$(2)/$$name.txt 2>&1 || failed="$$failed $$name"; \
+  cat build/$(2)/$$name.txt; \
+  echo "$$name: $$(( $$(date +%s) - start )) s"; \
+done
+endef
+
+# Fails the recipe when a run of sweep_runs (or a later step) left its name in $$failed
+define sweep_verdict
+test -z "$$failed" || { echo "$(1) with a missed row or a failed run:$$failed"; exit 1; }
+endef
 
 all: extracted
 
@@ -53,9 +76,11 @@ hints: extracted
 bench: extracted
 	signoff sim $(CONFIG) $(BENCH) --corner $(SIMCORNER) $(ATFLAG)
 
+# FREQ=F (MHz) adds the second ring's coarse n and fine code for F at each corner.
 trim: extracted
 	@for corner in tt slow_cold fast_hot; do \
 	  signoff sim $(CONFIG) trim --corner $$corner | grep -E "^trim " ; \
+	  $(if $(FREQ),signoff sim $(WIDE) tune --corner $$corner --at freq_mhz=$(FREQ) --out build/tune/$$corner | grep -E "^tune " ;) \
 	done
 
 # The model at every corner, with its 500-sample yields drawn from a 50-sample
@@ -79,27 +104,53 @@ model: $(MODEL_MC).txt
 	  grep -E "^model $$corner:" build/model/run_$$corner.txt; \
 	done
 
+# The second ring's model at tt with the fine-code sweep at every coarse code, which
+# the datasheet plots: the block runs at all fifteen n, the closed loop at n = 2, 8
+# and 15 as in CI (about 11 minutes of one core). Its record goes to build/model/wide/.
+WIDE_MODEL_RECORDS ?= build/model/wide
+
+.PHONY: wide-model
+wide-model: extracted
+	@mkdir -p $(WIDE_MODEL_RECORDS)
+	WIDE_MODEL_COARSE=1-15 MODEL_RUN="make wide-model (signoff sim $(WIDE_CONFIG) wide_model --corner tt)" \
+	  signoff sim $(WIDE_CONFIG) wide_model --corner tt --out $(WIDE_MODEL_RECORDS)/run > $(WIDE_MODEL_RECORDS)/run.txt 2>&1 \
+	  || { tail -20 $(WIDE_MODEL_RECORDS)/run.txt; exit 1; }
+	cp $(WIDE_MODEL_RECORDS)/run/spec/wide_model/tt/model_wide.json $(WIDE_MODEL_RECORDS)/
+	@grep -E "^wide_model tt:" $(WIDE_MODEL_RECORDS)/run.txt
+
 # The noise bench at tt and its split by source (doc/noise.md)
 noise: extracted
 	signoff sim $(CONFIG) noise --corner tt --out build/noise/tt
 	$(PYTHON) -m tabby_quad.noise_split --devices 4 build/noise/tt/spec/noise/tt
 
 # The datasheet from the records that runs left: a signoff run (SIGNOFF_RUN, a run or a
-# signoff sim --out folder) and the model (MODEL_RECORDS). It simulates nothing. signoff's
-# records name no commit, so RUN_COMMIT must say which commit made them: the checkout's
-# own HEAD may be a later commit than the records'.
+# signoff sim --out folder) and the model (MODEL_RECORDS), and for the second ring a run
+# of its configuration (WIDE_RUN) and make wide-model's record. It simulates nothing.
+# signoff's records name no commit, so RUN_COMMIT and WIDE_COMMIT must say which commits
+# made them: the checkout's own HEAD may be a later commit than the records'.
+# make datasheet-wide rewrites the second ring's section alone from its own records.
 SIGNOFF_RUN ?= build/signoff/tabby_quad
 MODEL_RECORDS ?= build/model
+WIDE_RUN ?= build/signoff/tq_wide
+WIDE_FLAGS = --wide-signoff $(WIDE_RUN) --wide-model $(WIDE_MODEL_RECORDS) --wide-commit "$(WIDE_COMMIT)"
 
 datasheet:
 	@test -n "$(RUN_COMMIT)" || { echo "make datasheet needs RUN_COMMIT, the commit of the records it reads" >&2; exit 1; }
-	$(PYTHON) -m tabby_quad.datasheet --signoff $(SIGNOFF_RUN) --model $(MODEL_RECORDS) --commit "$(RUN_COMMIT)"
+	@test -n "$(WIDE_COMMIT)" || { echo "make datasheet needs WIDE_COMMIT, the commit of the second ring's records" >&2; exit 1; }
+	$(PYTHON) -m tabby_quad.datasheet --signoff $(SIGNOFF_RUN) --model $(MODEL_RECORDS) --commit "$(RUN_COMMIT)" $(WIDE_FLAGS)
+
+.PHONY: datasheet-wide
+datasheet-wide:
+	@test -n "$(WIDE_COMMIT)" || { echo "make datasheet-wide needs WIDE_COMMIT, the commit of the second ring's records" >&2; exit 1; }
+	$(PYTHON) -m tabby_quad.datasheet --wide-only $(WIDE_FLAGS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The two configurations run side by side, because the core's DRC and LVS are
-# single-threaded; each log is printed whole once both have ended.
+# single-threaded; each log is printed whole once both have ended. The second ring's
+# configuration runs on its own (wide-signoff): beside these two it overloaded the
+# machine until its amplitude-loop probe passed signoff's command time-out.
 signoff: extracted
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
@@ -112,13 +163,22 @@ signoff: extracted
 	echo "exit status: $(CORE) $$core, $(CONFIG) $$config"; \
 	test $$core -eq 0 && test $$config -eq 0
 
+.PHONY: wide-signoff
+wide-signoff: extracted
+	@mkdir -p build/logs
+	signoff run $(WIDE_CONFIG) -j 3 > build/logs/signoff_wide.txt 2>&1; status=$$?; \
+	cat build/logs/signoff_wide.txt; exit $$status
+
 # The drawn core: its DRC and LVS through signoff, its extraction, and the committed picture.
 layout: gds
 	signoff run $(CORE) --only drc,lvs
 	signoff extract $(CORE) tq_core
 	$(PYTHON) layout/render.py $(GDS) doc/layout.png
 
-test: pytest signoff
+# pytest runs beside the extraction and the sign-off runs; each target's output is
+# printed whole when it ends.
+test:
+	@$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 # Crossings outside CI, recorded in doc/crossings.md: the locked slow and fast corners
 # at the other supply end, and ss/ff transistors against bcs/wcs passives at both ends
@@ -133,20 +193,14 @@ CROSSING_BENCHES := startup osc agc bias idac apf_ac servo gain_ac agc_det buf_a
 CROSSING_CORNERS := ff_wcs_hot_3v0,ff_wcs_hot_3v6,fast_hot_3v0,ff_wcs_cold_3v0,ff_wcs_cold_3v6,ss_bcs_hot_3v0,ss_bcs_hot_3v6,ss_bcs_cold_3v0,ss_bcs_cold_3v6,slow_cold_3v6
 CROSSING_TRIM := ss_bcs_cold_3v0,ff_wcs_cold_3v0
 
+CROSSING_RUNS := \
+  "all $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS)" \
+  "trim trim --corner $(CROSSING_TRIM) -j $(CROSSING_JOBS)"
+
 .PHONY: crossings
 crossings: extracted
-	@mkdir -p build/crossings; failed=""; \
-	for run in \
-	  "all $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)" \
-	  "trim trim --corner $(CROSSING_TRIM)"; do \
-	  set -- $$run; name=$$1; shift; \
-	  echo "signoff sim $(CROSSINGS) $$* -j $(CROSSING_JOBS) --out build/crossings/$$name"; \
-	  start=$$(date +%s); \
-	  signoff sim $(CROSSINGS) "$$@" -j $(CROSSING_JOBS) --out build/crossings/$$name > build/crossings/$$name.txt 2>&1 || failed="$$failed $$name"; \
-	  cat build/crossings/$$name.txt; \
-	  echo "$$name: $$(( $$(date +%s) - start )) s"; \
-	done; \
-	test -z "$$failed" || { echo "crossings with a missed row or a failed run:$$failed"; exit 1; }
+	@$(call sweep_runs,$(CROSSINGS),crossings,CROSSING_RUNS); \
+	$(call sweep_verdict,crossings)
 
 clean:
 	rm -rf build
@@ -161,25 +215,34 @@ clean:
 MC := sweeps/mc.toml
 MC_JOBS := 3
 
+MC_RUNS := \
+  "if_spread idac if_spread --corner tt --samples 50 -j $(MC_JOBS)" \
+  "codes codes --corner tt,slow_cold,fast_hot --samples 0 -j $(MC_JOBS)" \
+  "offset_op offset_op --corner tt --samples 50 -j $(MC_JOBS)" \
+  "plant_op plant_op --corner tt --samples 0 -j 1" \
+  "osc osc --corner tt --samples 10 -j $(MC_JOBS)" \
+  "osc_extremes osc --corner slow_cold,fast_hot --samples 5 -j $(MC_JOBS)" \
+  "startup_offset startup_offset --corner tt --samples 0 -j 1" \
+  "osc_noservo osc_noservo --corner tt --samples 10 -j $(MC_JOBS)" \
+  "startup startup --corner tt --samples 3 -j $(MC_JOBS)"
+
 .PHONY: mc
 mc: extracted
-	@mkdir -p build/mc; failed=""; \
-	for run in \
-	  "if_spread idac if_spread --corner tt --samples 50 -j $(MC_JOBS)" \
-	  "codes codes --corner tt,slow_cold,fast_hot --samples 0 -j $(MC_JOBS)" \
-	  "offset_op offset_op --corner tt --samples 50 -j $(MC_JOBS)" \
-	  "plant_op plant_op --corner tt --samples 0 -j 1" \
-	  "osc osc --corner tt --samples 10 -j $(MC_JOBS)" \
-	  "osc_extremes osc --corner slow_cold,fast_hot --samples 5 -j $(MC_JOBS)" \
-	  "startup_offset startup_offset --corner tt --samples 0 -j 1" \
-	  "osc_noservo osc_noservo --corner tt --samples 10 -j $(MC_JOBS)" \
-	  "startup startup --corner tt --samples 3 -j $(MC_JOBS)"; do \
-	  set -- $$run; name=$$1; shift; \
-	  echo "signoff sim $(MC) $$* --out build/mc/$$name"; \
-	  start=$$(date +%s); \
-	  signoff sim $(MC) "$$@" --out build/mc/$$name > build/mc/$$name.txt 2>&1 || failed="$$failed $$name"; \
-	  cat build/mc/$$name.txt; \
-	  echo "$$name: $$(( $$(date +%s) - start )) s"; \
-	done; \
+	@$(call sweep_runs,$(MC),mc,MC_RUNS); \
 	$(PYTHON) -m tabby_quad.mc report build/mc || failed="$$failed report"; \
-	test -z "$$failed" || { echo "mc runs with a missed row or a failed run:$$failed"; exit 1; }
+	$(call sweep_verdict,mc runs)
+
+# Records of the second ring too long for CI, kept in build/wide/: start-up at the
+# slow and fast corners at n = 2 and n = 15, start-up at n = 2 with the planted
+# offsets of the 1 MHz ring, and 50 ol mismatch samples at n = 2 and n = 15. Each
+# start-up case is a job of its own.
+WIDE_JOBS := 3
+WIDE_RUNS := \
+  "startup startup_ramp_n2 startup_en_n2 startup_ramp_n15 startup_en_n15 --corner slow_cold,fast_hot -j $(WIDE_JOBS)" \
+  "startup_offset startup_offset_ramp_n2 startup_offset_en_n2 --corner tt -j 2" \
+  "ol ol_n2 ol_n15 --corner tt --samples 50 -j $(WIDE_JOBS)"
+
+.PHONY: wide
+wide: extracted
+	@$(call sweep_runs,$(WIDE),wide,WIDE_RUNS); \
+	$(call sweep_verdict,wide runs)

@@ -135,10 +135,35 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R11
      - The trim's mismatch records are optimistic (the schematic merges each code group of the mirror into one device) and the share of parts that trim at the process extremes is short.
      - S
-     - Not fixed yet: the mirror's schematic as drawn units, a smaller I_F spread from the bias cell and a centred range are the next design step.
-     - pending (trim_yield, trim_step_mismatch)
+     - The mirror's schematic holds one instance per drawn unit, dummies included, and the units grew to 2.5 x 200 um (largest step 1.391 %, 0 of 50 samples over 1.4 %; the core grew from 2.21e5 to 6.34e5 um2). The bias cell's delta-V_BE arrays went to 64:256 units at a density ratio of 29 with a 2 uA long-channel mirror, merged in nominal closed-loop runs only: I_F spreads 0.464 % against 1.79 %. The ipf outputs (6.24 um) centre the range, 1.55 % and 1.59 % of margin at fast_hot and slow_cold, and every one of the 50 I_F samples trims at both. The larger arrays made some mismatch samples miss their operating point, so if_spread holds the ring nodes and the ol bench retries a missed sample at another gmin.
+     - make mc's idac and if_spread run (`signoff sim sweeps/mc.toml idac if_spread --corner tt --samples 50`, commit 5c01125) and codes run (commit de7a31a), doc/mc.md; make model's trim yield (doc/model.md); tq_core's DRC and LVS in the whole CI run
    * - R12
      - Measurement code, configuration and documents: a pending row that blamed signoff for what its help documents, merge-conflict markers in the README, a Tian formula tested only against itself, I_F written as I_U (57 + code), the model's tt mismatch applied at every corner without saying so, the workplace's Python in the Makefile, a datasheet stamped with HEAD, and documents citing older runs.
      - M
      - The crossings run from sweeps/crossings.toml alone, whose rows hold there; the README's Use block is whole; the Tian formulas are tested on raw records of a known loop, with a reversed injection and swapped probe nodes; I_F = I_U (58 + code); doc/model.md and the datasheet say that the yields draw the tt spread; the Makefile's own Python builds and renders the layout, and .ci/run installs klayout; make datasheet needs RUN_COMMIT; each document names its run.
      - tests/test_tian.py and tests/test_mc.py; make crossings (one configuration); make datasheet (refuses to run without RUN_COMMIT; regenerated from the whole run of 8f9c304)
+   * - W1
+     - The amplitude loop's crossover did not move with n, and at n = 15 the zero sat under it.
+     - S
+     - tq_wagc switches the zero resistor as four binary-weighted rppd branches (Rz = 8 R/n) and scales the OTA's input width with n; tq_coarse scales its tail with n up to n = 8 and by a quarter step above, because the ig and detector poles stay near 1.2 MHz (37.7, 42.9 and 46.3 degrees at n = 15 for a full, half and quarter step).
+     - tq_wide agc_margin_n2 and agc_margin_n15 (tt), agc_decay_n2 and agc_decay_n15 and thd_n2 and thd_n15 at every corner
+   * - W2
+     - Scaling the servo's single bias also scaled its correction range.
+     - S
+     - tq_wservo takes its OTA tail at its own port from tq_coarse, weighted min(n, 8), and keeps its correction current from tq_bias.
+     - tq_wide osc and start-up rows at n = 2 and n = 15; make wide's start-up with planted offsets at n = 2 (doc/wide.md)
+   * - W3
+     - Run time at n = 2 would have taken CI past 50 minutes.
+     - S
+     - The second ring's decks count time in periods and cap the step at 1 % of a period; each start-up case is a job of its own; start-up at the extremes and the mismatch runs are in make wide.
+     - the README's recorded CI time; one n = 2 osc run at tt, 15,086 steps and 129 s (README)
+   * - W4
+     - The gain pair's V_CE at n = 2, code 0, fast process.
+     - S
+     - No follower change: the row holds at 0.350 V at n = 2 and fast_hot (code 0), with no margin to spare.
+     - tq_wide pair_vce_n2 and pair_vce_n15 at every corner
+   * - W5
+     - Supply current at n = 15.
+     - S
+     - The coarse units are switched off, not steered; the turn-round takes ipf/8; each second-ring servo runs its pb and ref branches at a quarter and a third of the 1 MHz servo's current.
+     - tq_wide idd_n15 (tt)

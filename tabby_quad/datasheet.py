@@ -35,7 +35,9 @@ ENVELOPE_CYCLES = post.ENVELOPE_CYCLES
 STAT_TOLERANCE = 0.01  # model.json against its own samples, in sigma
 
 # benches that simulate the drawn core as extracted, with the other blocks as schematics
-CORE_BENCHES = {"osc", "startup", "agc", "agc_loop", "ol", "noise", "trim", "drift", "servo_ring"}
+CORE_BENCHES = {"osc", "startup", "agc", "agc_loop", "ol", "noise", "trim", "drift", "servo_ring",
+                "startup_ramp", "startup_en"}
+MODEL_BENCHES = {"model", "wide_model"}
 
 
 # RECORDS
@@ -93,18 +95,24 @@ def check_statistics(stats, name, path):
             raise MeasureError(f"{path}: {name}.{key} is not a number")
 
 
+def json_record(path, keys):
+    """A JSON object read from PATH that holds every one of KEYS."""
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not isinstance(record, dict):
+        raise MeasureError(f"{path} is not a JSON object")
+    missing = [key for key in keys if key not in record]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return record
+
+
 def read_model(folder, corner):
     """The model's record of one corner, model.json with its samples.csv."""
     path = need(Path(folder) / corner / "model.json")
-    try:
-        model = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if not isinstance(model, dict):
-        raise MeasureError(f"{path} is not a JSON object")
-    missing = [key for key in MODEL_KEYS if key not in model]
-    if missing:
-        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    model = json_record(path, MODEL_KEYS)
     if model["corner"] != corner:
         raise MeasureError(f"{path} is for corner {model['corner']}, not {corner}")
     if model["source"] != "model":
@@ -274,7 +282,7 @@ def ol_samples(spec):
                    if corner == "tt" and sample is not None and not params)
     if len(found) != OL_SAMPLES:
         raise MeasureError(f"{len(found)} mismatch samples of ol at tt in {spec}, not {OL_SAMPLES}")
-    table = [[one_figure(path / "post.log", "phase_err_deg"), one_figure(path / "post.log", "amp_match_db")]
+    table = [[one_figure(path / "command.log", "phase_err_deg"), one_figure(path / "command.log", "amp_match_db")]
              for _, path in found]
     return np.array(table)
 
@@ -519,14 +527,16 @@ def cell_text(values):
 
 
 def source_of(spec):
+    """What a row's figure simulates, and its bench; the second ring's benches end in _nN."""
     bench = spec["figure"].split(".")[0]
-    if bench == "model":
-        return "model against transistors (model)"
+    kind = re.sub(r"_n\d+$", "", bench)
+    if kind in MODEL_BENCHES:
+        return f"model against transistors ({bench})"
     if bench == "noise":
         return ".noise estimate, extracted core (noise)"
     if spec.get("samples"):
         return f"extracted core, {spec['samples']} mismatch samples ({bench})"
-    if bench in CORE_BENCHES:
+    if kind in CORE_BENCHES:
         return f"extracted core ({bench})"
     return f"schematic ({bench})"
 
@@ -605,6 +615,218 @@ def noise_text(spec, run):
             "estimate of what 30 nV/rtHz would take.")
 
 
+# SECOND RING
+
+COARSE = range(1, 16)
+WIDE_ENDS = (2, 8, 15)  # the model's closed-loop runs and the trim rows
+WIDE_TARGET_HZ = 0.125e6  # a step of n
+WIDE_HEADING = "## Second ring (tq_wtop)"
+WIDE_MODEL_KEYS = ("corner", "run", "commit", "source", "freq_err_pct", "worst_n", "rows", "coarse")
+WIDE_ROW_KEYS = ("model_hz", "ring_hz", "err_pct")
+
+
+def finite(value, name, path):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+        raise MeasureError(f"{path}: {name} is not a number")
+    return float(value)
+
+
+def read_wide_model(folder):
+    """The second ring's model record with every coarse code, model_wide.json."""
+    path = need(Path(folder) / "model_wide.json")
+    record = json_record(path, WIDE_MODEL_KEYS)
+    if record["source"] != "model":
+        raise MeasureError(f"{path}: source is {record['source']}, not model")
+    if record["corner"] != "tt":
+        raise MeasureError(f"{path} is for corner {record['corner']}, not tt")
+
+    coarse = record["coarse"] if isinstance(record["coarse"], dict) else {}
+    absent = [n for n in COARSE if str(n) not in coarse]
+    if absent:
+        raise MeasureError(f"{path} has no sweep at n = {', '.join(map(str, absent))} (make wide-model runs every n)")
+    sweeps = {}
+    for n in COARSE:
+        entry = coarse[str(n)]
+        sweep = np.asarray(entry.get("sweep") if isinstance(entry, dict) else None, dtype=float)
+        if sweep.shape != (CODES, 2) or not np.all(np.isfinite(sweep)) or not np.all(sweep[:, 1] > 0):
+            raise MeasureError(f"{path}: the sweep at n = {n} must be {CODES} [code, freq_hz] pairs")
+        if not np.array_equal(sweep[:, 0], np.arange(CODES)):
+            raise MeasureError(f"{path}: the sweep codes at n = {n} are not 0 to {CODES - 1} in order")
+        sweeps[n] = sweep[:, 1]
+
+    rows = {}
+    listed = record["rows"] if isinstance(record["rows"], dict) else {}
+    for n in WIDE_ENDS:
+        row = listed.get(str(n))
+        if not isinstance(row, dict) or set(WIDE_ROW_KEYS) - set(row):
+            raise MeasureError(f"{path}: the closed-loop comparison at n = {n} must hold {', '.join(WIDE_ROW_KEYS)}")
+        rows[n] = {key: finite(row[key], f"rows.{n}.{key}", path) for key in WIDE_ROW_KEYS}
+        if abs(rows[n]["err_pct"] - 100 * (rows[n]["model_hz"] / rows[n]["ring_hz"] - 1)) > 1e-6:
+            raise MeasureError(f"{path}: err_pct at n = {n} is not its model against its closed loop")
+        if abs(rows[n]["model_hz"] / sweeps[n][16] - 1) > 1e-9:
+            raise MeasureError(f"{path}: the model at n = {n} is not its sweep at code 16")
+    error = finite(record["freq_err_pct"], "freq_err_pct", path)
+    if min(abs(error - row["err_pct"]) for row in rows.values()) > 1e-9 \
+            or abs(error) < max(abs(row["err_pct"]) for row in rows.values()):
+        raise MeasureError(f"{path}: freq_err_pct {error:g} is not the largest error of the comparisons")
+    return {"run": str(record["run"]), "commit": str(record["commit"]), "sweeps": sweeps, "rows": rows,
+            "freq_err_pct": error}
+
+
+def wide_trim_points(spec, values):
+    """(code, freq_hz, freq_err_pct) of the closed-loop trim at each n of WIDE_ENDS, at tt."""
+    points = {}
+    for n in WIDE_ENDS:
+        log = nominal_run(spec, f"trim_n{n}", "tt") / "command.log"
+        code, freq, error = (one_figure(log, name) for name in ("code", "freq_mhz", "freq_err_pct"))
+        if abs(100 * (freq / (n * WIDE_TARGET_HZ * 1e-6) - 1) - error) > 1e-3 + 1e-4 * abs(error):
+            raise MeasureError(f"{log}: freq_mhz {freq:g} and freq_err_pct {error:g} disagree")
+        listed = [row["value"] for row in values if row["row"] == f"freq_trimmed_n{n}" and corner_of(row["where"]) == "tt"]
+        if len(listed) != 1 or abs(listed[0] - error) > 1e-3 + 1e-4 * abs(error):
+            raise MeasureError(f"trim at n = {n}: the log gives {error:.4g} %, values.csv {listed}")
+        points[n] = (int(code), freq * 1e6, error)
+    return points
+
+
+def coverage(sweeps):
+    """Lowest and highest frequency, and each gap between adjacent coarse codes as (n, top of n, bottom of n + 1)."""
+    ordered = sorted(sweeps)
+    gaps = [(n, float(np.max(sweeps[n])), float(np.min(sweeps[m])))
+            for n, m in zip(ordered, ordered[1:]) if np.max(sweeps[n]) < np.min(sweeps[m])]
+    return min(float(np.min(s)) for s in sweeps.values()), max(float(np.max(s)) for s in sweeps.values()), gaps
+
+
+def wide_plot(folder, wide, trimmed):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import matplotlib.ticker
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    figure, axes = plt.subplots(figsize=(6, 4.2))
+    colours = plt.get_cmap("viridis")
+    for n, sweep in wide["sweeps"].items():
+        axes.plot(np.arange(CODES), sweep * 1e-6, color=colours((n - 1) / 14), lw=1.0)
+        axes.annotate(f"{n}", (CODES - 1, sweep[-1] * 1e-6), xytext=(3, 0), textcoords="offset points",
+                      fontsize=6, va="center")
+    axes.plot([16] * len(wide["rows"]), [row["ring_hz"] * 1e-6 for row in wide["rows"].values()], "kx",
+              label="closed loop, code 16 (transistors)")
+    axes.plot([p[0] for p in trimmed.values()], [p[1] * 1e-6 for p in trimmed.values()], "o", color="C3",
+              mfc="none", label="closed loop, trimmed (transistors)")
+    axes.set_yscale("log")
+    axes.set_yticks([0.1, 0.2, 0.5, 1.0, 2.0])
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.set_xlim(0, CODES + 1)
+    axes.set_xlabel("fine code (lines: model at coarse code n, labelled at the right)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.legend(fontsize=7, loc="upper left")
+    figure.tight_layout()
+    path = folder / "wide_code.png"
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    if path.stat().st_size > 100_000:
+        raise MeasureError(f"{path.name} is {path.stat().st_size} bytes, over 100 kB")
+    return path.name
+
+
+WIDE_TEMPLATE = """{heading}
+
+tq_wtop is the ring above with a second, 4-bit coarse code n. It scales the reference of the I_F mirror to n/8 of the bias cell's current, so the frequency follows n (58 + code), and at n = 8 it is the 1 MHz ring. The zero and the OTA of the amplitude loop and the tails of the offset servos follow n as well, so the loops keep their margins in cycles. The drawn core, gain stages, buffers and bias cell are the ones above.
+
+This section is generated by `make datasheet` from {records}.
+
+### Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 3.0 to 3.6 V |
+| en | input | high runs the IP, low turns every current off and resets the amplitude loop |
+| trim0 .. trim4 | input | fine code, static CMOS at vdd level, trim4 the MSB |
+| c0 .. c3 | input | coarse code n = c0 + 2 c1 + 4 c2 + 8 c3, 1 to 15, static CMOS at vdd level |
+| ip, in | output | I, differential, into 2 pF each |
+| qp, qn | output | Q, lagging I by 90 degrees, into 2 pF each |
+
+### Coarse and fine code
+
+![frequency against coarse and fine code](datasheet/wide_code.png)
+
+The lines are the model at tt (tabby_quad/wide_model.py, {model_run}, commit {model_commit}). At each n it takes the two stages from the wide_ol bench at code 16, I_F of every fine code from the idac bench and n_F V_T from the npn_vt bench, each run at that n's current, and the ring amplitude from closed-loop runs at n = 2, 8 and 15 (interpolated in n between them). The benches simulate the extracted core with the other blocks as schematics. The crosses are those closed-loop runs at code 16 and the circles the closed-loop trim at 27 C and 3.3 V ({wide_run}), both transistors with the extracted core. `make datasheet` draws the plot from these records.
+
+{coverage_text}
+
+{range_table}
+
+The model against the closed-loop transistors at code 16, tt (row model_freq_wide, +/-2 %):
+
+{comparison_table}
+
+### Trim
+
+The fine code is searched at 27 C and 3.3 V as for the 1 MHz ring, with n/8 MHz as the target.
+
+{trim_table}
+
+### Characteristics
+
+Transistor figures come from the signoff records in `{signoff}` ({wide_run}). Every bench of the second ring simulates the extracted core with the other blocks as schematics and estimated wire loads, and the source column names the bench. The columns and the status read as in the electrical characteristics above.
+
+{electrical}
+"""
+
+
+def wide_section(args, out):
+    """The second ring's section and its plot, from a signoff run of its configuration and the model's record."""
+    spec = Path(args.wide_signoff) / "spec"
+    values = read_values(spec / "values.csv")
+    table = read_table(spec / "table.md")
+    specs = read_specs(args.wide_config)
+    wide = read_wide_model(args.wide_model)
+    trimmed = wide_trim_points(spec, values)
+    wide_plot(Path(out) / "datasheet", wide, trimmed)
+    wide_run = f"signoff run of {args.wide_config}, commit {args.wide_commit}"
+
+    low, high, gaps = coverage(wide["sweeps"])
+    coverage_text = (f"Over the whole code space the model spans {low * 1e-6:.3f} to {high * 1e-6:.3f} MHz. "
+                     + (" ".join(f"Between n = {n} and {n + 1} it leaves a gap from {top * 1e-6:.3f} to "
+                                 f"{bottom * 1e-6:.3f} MHz." for n, top, bottom in gaps)
+                        if gaps else "Adjacent coarse codes overlap everywhere, so there is no gap."))
+
+    range_lines = ["| n | code 0 (MHz) | code 16 (MHz) | code 31 (MHz) |", "|---|---|---|---|"]
+    for n, sweep in wide["sweeps"].items():
+        range_lines.append(f"| {n} | {sweep[0] * 1e-6:.4f} | {sweep[16] * 1e-6:.4f} | {sweep[-1] * 1e-6:.4f} |")
+
+    comparison_lines = ["| n | model (MHz) | closed loop (MHz) | model error (%) |", "|---|---|---|---|"]
+    for n, row in wide["rows"].items():
+        comparison_lines.append(f"| {n} | {row['model_hz'] * 1e-6:.4f} | {row['ring_hz'] * 1e-6:.4f} | "
+                                f"{row['err_pct']:+.2f} |")
+
+    trim_lines = ["| n | target (MHz) | code | frequency (MHz) | from target (%) | source |", "|---|---|---|---|---|---|"]
+    for n, (code, freq, error) in trimmed.items():
+        trim_lines.append(f"| {n} | {n * WIDE_TARGET_HZ * 1e-6:.3f} | {code} | {freq * 1e-6:.4f} | {error:+.2f} | "
+                          f"extracted core (trim_n{n}) |")
+
+    return WIDE_TEMPLATE.format(
+        heading=WIDE_HEADING,
+        records=(f"`{spec}/table.md`, `values.csv` and the trim_n* runs there ({wide_run}), "
+                 f"`{args.wide_model}/model_wide.json` and `{args.wide_config}`"),
+        model_run=wide["run"], model_commit=wide["commit"], wide_run=wide_run,
+        coverage_text=coverage_text,
+        range_table="\n".join(range_lines),
+        comparison_table="\n".join(comparison_lines),
+        trim_table="\n".join(trim_lines),
+        signoff=args.wide_signoff,
+        electrical=electrical_table(specs, values, table),
+    )
+
+
+def replace_wide_section(text, section):
+    """TEXT with its second-ring section, which runs to the end, replaced by SECTION (or SECTION appended)."""
+    head, found, _ = text.partition("\n" + WIDE_HEADING + "\n")
+    return (head if found else text).rstrip("\n") + "\n\n" + section
+
+
 def write(args):
     signoff = Path(args.signoff)
     spec = signoff / "spec"
@@ -626,6 +848,7 @@ def write(args):
         size = (out / "datasheet" / name).stat().st_size
         if size > 100_000:
             raise MeasureError(f"{name} is {size} bytes, over 100 kB")
+    wide_text = wide_section(args, out)
 
     by_row = {}
     for row in values:
@@ -703,8 +926,16 @@ def write(args):
         pending=pending_text(pending),
         noise_text=noise_text(spec, run),
     )
-    (out / "datasheet.md").write_text(text)
+    (out / "datasheet.md").write_text(replace_wide_section(text, wide_text))
     return out / "datasheet.md"
+
+
+def write_wide(args):
+    """The second-ring section alone, written over that of an existing datasheet."""
+    path = need(Path(args.out) / "datasheet.md")
+    text = path.read_text()
+    path.write_text(replace_wide_section(text, wide_section(args, args.out)))
+    return path
 
 
 def main(argv):
@@ -713,14 +944,20 @@ def main(argv):
     parser.add_argument("--model", default="build/model", help="folder of the model's records, one a corner")
     parser.add_argument("--config", default="signoff/tabby_quad.toml", help="configuration of the rows")
     parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--commit", required=True, help="commit of the records")
+    parser.add_argument("--commit", help="commit of the records (not needed with --wide-only)")
+    parser.add_argument("--wide-signoff", default="build/signoff/tq_wide", help="signoff run of the second ring")
+    parser.add_argument("--wide-model", default="build/model/wide", help="folder of the second ring's model record")
+    parser.add_argument("--wide-config", default="signoff/tq_wide.toml")
+    parser.add_argument("--wide-commit", required=True, help="commit of the second ring's signoff records")
+    parser.add_argument("--wide-only", action="store_true", help="rewrite the second ring's section alone")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv[1:])
-    if not re.fullmatch(r"[0-9a-f]{7,40}", args.commit):
-        print(f"error: datasheet: commit '{args.commit}' is not a git commit", file=sys.stderr)
-        return 1
+    for commit in ([] if args.wide_only else [args.commit]) + [args.wide_commit]:
+        if not re.fullmatch(r"[0-9a-f]{7,40}", commit or ""):
+            print(f"error: datasheet: commit '{commit}' is not a git commit", file=sys.stderr)
+            return 1
     try:
-        path = write(args)
+        path = write_wide(args) if args.wide_only else write(args)
     except (MeasureError, OSError) as error:
         print(f"error: datasheet: {error}", file=sys.stderr)
         return 1

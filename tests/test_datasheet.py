@@ -184,7 +184,7 @@ def test_missing_ol_sample_fails(tmp_path):
 
 def test_figure_printed_twice_fails(tmp_path):
     records.signoff_run(tmp_path)
-    log = tmp_path / "spec" / "ol" / "tt_sample_3" / "post.log"
+    log = tmp_path / "spec" / "ol" / "tt_sample_3" / "command.log"
     log.write_text(log.read_text() + "phase_err_deg = 0.5\n")
     with pytest.raises(MeasureError, match="2 times"):
         datasheet.ol_samples(tmp_path / "spec")
@@ -353,3 +353,154 @@ def test_missing_load_skew_fails(tmp_path, capsys):
         path.write_text("\n".join(lines) + "\n")
     assert datasheet.main(args) == 1
     assert "pin_load_skew" in capsys.readouterr().err
+
+
+# SECOND RING
+
+def wide_record(tmp_path):
+    records.wide_model_run(tmp_path)
+    return tmp_path / "model_wide.json"
+
+
+def test_wide_section_from_small_records(tmp_path):
+    args = records.project(tmp_path)
+    assert datasheet.main(args) == 0
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    section = text[text.index(datasheet.WIDE_HEADING):]
+    assert 0 < (tmp_path / "doc" / "datasheet" / "wide_code.png").stat().st_size < 100_000
+    assert "(datasheet/wide_code.png)" in section
+    assert "| c0 .. c3 | input |" in section
+    assert "| 2 | 0.250 | 13 | 0.2499 | -0.02 | extracted core (trim_n2) |" in section
+    assert "| 15 | 1.8750 | 1.8816 | -0.35 |" in section
+    assert "commit 4567def" in section and "make wide-model, commit fedcba9" in section
+    assert "| n = 15: start-up in periods | at most 150 | 188 |" in section
+    assert "model against transistors (wide_model)" in section
+    assert "gap from 0.150 to 0.196 MHz" in section
+
+
+@pytest.mark.parametrize("remove", [
+    "wide_model/model_wide.json",
+    "wide_run/spec/values.csv",
+    "wide_run/spec/table.md",
+    "wide_run/spec/trim_n15/tt/command.log",
+    "signoff/wide.toml",
+])
+def test_missing_wide_record_fails(tmp_path, capsys, remove):
+    args = records.project(tmp_path)
+    (tmp_path / remove).unlink()
+    assert datasheet.main(args) == 1
+    assert "error: datasheet:" in capsys.readouterr().err
+    assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+def test_wide_model_record_reads(tmp_path):
+    wide = datasheet.read_wide_model(wide_record(tmp_path).parent)
+    assert list(wide["sweeps"]) == list(range(1, 16))
+    assert wide["sweeps"][8][16] == pytest.approx(1e6)
+    assert wide["rows"][15]["err_pct"] == -0.352
+    assert wide["freq_err_pct"] == 0.634
+
+
+def edit_record(path, change):
+    record = json.loads(path.read_text())
+    change(record)
+    path.write_text(json.dumps(record))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r["coarse"].pop("7"), "n = 7"),
+    (lambda r: r.update(source="transistors"), "not model"),
+    (lambda r: r.update(corner="fast_hot"), "not tt"),
+    (lambda r: r.pop("rows"), "lacks rows"),
+    (lambda r: r["rows"]["8"].pop("ring_hz"), "n = 8 must hold"),
+    (lambda r: r["rows"]["15"].update(err_pct=-0.5), "err_pct at n = 15"),
+    (lambda r: r["rows"]["2"].update(model_hz="fast"), "not a number"),
+    (lambda r: r["coarse"]["3"]["sweep"].pop(), "n = 3 must be 32"),
+    (lambda r: r["coarse"]["4"]["sweep"][5].__setitem__(1, -1.0), "n = 4 must be 32"),
+    (lambda r: r["coarse"]["4"]["sweep"].reverse(), "not 0 to 31"),
+])
+def test_bad_wide_model_record_fails(tmp_path, change, message):
+    path = wide_record(tmp_path)
+    edit_record(path, change)
+    with pytest.raises(MeasureError, match=message):
+        datasheet.read_wide_model(tmp_path)
+
+
+def test_garbled_wide_model_record_fails(tmp_path):
+    path = wide_record(tmp_path)
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(MeasureError, match="model_wide.json"):
+        datasheet.read_wide_model(tmp_path)
+
+
+@pytest.mark.parametrize("errors, stated", [
+    ({"2": 0.634, "8": 0.287, "15": -0.9}, -0.9),
+    ({"2": -0.9, "8": 0.287, "15": 0.634}, -0.9),
+])
+def test_wide_model_worst_in_both_orders(tmp_path, errors, stated):
+    path = wide_record(tmp_path)
+
+    def change(record):
+        for n, error in errors.items():
+            row = record["rows"][n]
+            row["ring_hz"] = row["model_hz"] / (1 + error / 100)
+            row["err_pct"] = error
+        record["freq_err_pct"] = stated
+
+    edit_record(path, change)
+    assert datasheet.read_wide_model(tmp_path)["freq_err_pct"] == stated
+    edit_record(path, lambda record: record.update(freq_err_pct=0.634))
+    with pytest.raises(MeasureError, match="largest error"):
+        datasheet.read_wide_model(tmp_path)
+
+
+def test_wide_trim_log_against_values(tmp_path):
+    records.wide_signoff_run(tmp_path)
+    spec = tmp_path / "spec"
+    points = datasheet.wide_trim_points(spec, datasheet.read_values(spec / "values.csv"))
+    assert points[2][0] == 13 and points[2][1] == pytest.approx(0.249946e6)
+    log = spec / "trim_n8" / "tt" / "command.log"
+    log.write_text(log.read_text().replace("freq_mhz = 0.99468", "freq_mhz = 0.99568"))
+    with pytest.raises(MeasureError, match="disagree"):
+        datasheet.wide_trim_points(spec, datasheet.read_values(spec / "values.csv"))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_coverage_finds_each_gap(reverse):
+    sweeps = {n: np.linspace(0.8, 1.25, 32) * n for n in range(1, 6)}
+    sweeps[4] = np.linspace(4.5, 6.0, 32)  # clear of n = 3 (up to 3.75), overlapping n = 5 (from 4.0)
+    low, high, gaps = datasheet.coverage(dict(sorted(sweeps.items(), reverse=reverse)))
+    assert (low, high) == (0.8, 6.25)
+    assert gaps == [(1, 1.25, 1.6), (3, 3.75, 4.5)]
+
+
+def test_coverage_without_gap():
+    assert datasheet.coverage({n: np.linspace(0.8, 1.25, 32) * n for n in range(2, 6)})[2] == []
+
+
+def test_wide_section_alone_replaces_its_own(tmp_path):
+    args = records.project(tmp_path)
+    doc = tmp_path / "doc"
+    doc.mkdir()
+    (doc / "datasheet.md").write_text("# tabby-quad datasheet\n\n## Layout\n\nkept\n")
+    only = [a for a in args if a not in ("--commit", "0123abc")] + ["--wide-only"]
+    assert datasheet.main(only) == 0
+    first = (doc / "datasheet.md").read_text()
+    assert first.startswith("# tabby-quad datasheet\n\n## Layout\n\nkept\n\n## Second ring (tq_wtop)\n")
+    assert datasheet.main(only) == 0
+    assert (doc / "datasheet.md").read_text() == first
+    assert first.count(datasheet.WIDE_HEADING) == 1
+
+
+def test_wide_section_alone_needs_a_datasheet(tmp_path, capsys):
+    args = records.project(tmp_path)
+    only = [a for a in args if a not in ("--commit", "0123abc")] + ["--wide-only"]
+    assert datasheet.main(only) == 1
+    assert "datasheet.md is missing" in capsys.readouterr().err
+
+
+def test_wide_bench_sources():
+    assert datasheet.source_of({"figure": "osc_n2.amp_mvpp"}) == "extracted core (osc_n2)"
+    assert datasheet.source_of({"figure": "startup_en_n15.cycles"}) == "extracted core (startup_en_n15)"
+    assert datasheet.source_of({"figure": "wide_model.freq_err_pct"}) == "model against transistors (wide_model)"
+    assert datasheet.source_of({"figure": "idac.step_pct"}) == "schematic (idac)"

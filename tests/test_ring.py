@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -64,6 +65,7 @@ def corner_files(tmp_path, monkeypatch):
     netlist.write_text("* cells\n" + "\n".join(path.read_text() for path in cells))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     return tmp_path
 
 
@@ -117,7 +119,7 @@ def test_command_without_its_run_folder_fails(monkeypatch, capsys):
 def test_osc_deck_saves_every_npn_node_of_the_simulated_netlist(corner_files):
     text = ring.bench_deck("osc_run", "osc.sp", 14, -40.0, 3.0)
     assert ring.NPN_SAVES not in text
-    assert "* 244 npn13G2 under xdut" in text
+    assert "* 474 npn13G2 under xdut" in text
     assert ".save v(xdut.xcore.xapf1.e)" in text
 
 
@@ -128,31 +130,45 @@ def test_npn_saves_fail_on_a_netlist_without_the_core(tmp_path):
         ring.npn_saves(cells)
 
 
-def test_drawn_core_is_merged_at_nominal(corner_files, monkeypatch):
+def test_drawn_core_and_bias_units_are_merged_at_nominal(corner_files):
     cells = corner_files / "cells.spice"
-    cells.write_text((CASES / "extracted_core.spice").read_text())
-    monkeypatch.setenv("SIGNOFF_DIR", str(corner_files))
+    bias = (ring.ROOT / "spice" / "tq_bias.spice").read_text()
+    cells.write_text((CASES / "extracted_core.spice").read_text() + bias)
     line = ring.cells_include()
     merged = corner_files / "cells_merged.spice"
     assert line == f".include {merged}"
     text = merged.read_text()
     assert "* tq_core: 2 shorted dummies dropped, 2 parallel MOS units merged" in text
     assert "m=3" in text and "X4 " not in text
+    assert "* tq_bias: 318 parallel npn13G2 units merged" in text
+    assert "Xq1a base base vss vss npn13G2 Nx=1 selft=0 m=64" in text
+    assert "Xq2a coll2 base emit2 vss npn13G2 Nx=1 selft=0 m=256" in text
+    assert "Xq1b " not in text and "Xq2b " not in text
 
 
-def test_drawn_core_stays_whole_under_mismatch(corner_files, monkeypatch):
+def test_netlist_stays_whole_under_mismatch(corner_files):
     cells = corner_files / "cells.spice"
-    cells.write_text((CASES / "extracted_core.spice").read_text())
+    bias = (ring.ROOT / "spice" / "tq_bias.spice").read_text()
+    cells.write_text((CASES / "extracted_core.spice").read_text() + bias)
     header = corner_files / "header.spice"
     header.write_text("* tt\n.lib models.lib mos_tt_mismatch\n.temp 27\n.param vdd=3.3\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(corner_files))
     assert ring.cells_include() == f".include {cells}"
     assert not (corner_files / "cells_merged.spice").exists()
 
 
-def test_schematic_core_is_included_as_it_is(corner_files, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(corner_files))
-    assert ring.cells_include() == f".include {corner_files / 'cells.spice'}"
+def test_schematic_core_keeps_its_units_and_the_bias_cell_is_merged(corner_files):
+    line = ring.cells_include()
+    merged = corner_files / "cells_merged.spice"
+    assert line == f".include {merged}"
+    text = merged.read_text()
+    assert "* tq_core:" not in text
+    assert "* tq_bias: 318 parallel npn13G2 units merged" in text
+
+
+def test_netlist_without_the_bias_cell_fails(corner_files):
+    (corner_files / "cells.spice").write_text((CASES / "extracted_core.spice").read_text())
+    with pytest.raises(MeasureError, match="tq_bias"):
+        ring.cells_include()
 
 
 # CODE RANGE ENDS
@@ -190,3 +206,42 @@ def test_code_ends_fail_with_their_run(tmp_path, monkeypatch, capsys):
 
     monkeypatch.setattr(ring, "closed_loop_freq", failed)
     assert ring.main(["ring", "codes"]) == 1
+
+
+def fake_ol_runs(monkeypatch, outcomes):
+    """ring.simulate replaced: each try writes its log and fails or passes as OUTCOMES say."""
+    gmins = []
+
+    def simulate(folder, name, text, may_fail=()):
+        gmin = re.search(r"^\.option gmin=(\S+)$", text, re.M).group(1)
+        gmins.append(gmin)
+        (Path(folder) / f"{name}.sp").write_text(text)
+        outcome = outcomes[len(gmins) - 1]
+        (Path(folder) / f"{name}.log").write_text("Note: Transient op started\n" if outcome == "fallback" else "ok\n")
+        if outcome == "error":
+            raise MeasureError(f"ngspice reported on {name}: Error: operating point")
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    return gmins
+
+
+def test_ol_run_tries_the_next_gmin_after_a_missed_operating_point(corner_files, monkeypatch):
+    gmins = fake_ol_runs(monkeypatch, ["error", "fallback", "ok"])
+    assert ring.ol_run(corner_files, 16, 27.0, 3.3) == pytest.approx(1e-11)
+    assert gmins == ["1e-12", "1e-10", "1e-11"]
+    assert (corner_files / "ol_missed_gmin1e-12.log").exists()
+    assert "Transient op" in (corner_files / "ol_missed_gmin1e-10.log").read_text()
+    assert (corner_files / "ol.log").read_text() == "ok\n"
+
+
+def test_ol_run_stops_at_the_first_solved_try(corner_files, monkeypatch):
+    gmins = fake_ol_runs(monkeypatch, ["ok", "error", "error"])
+    assert ring.ol_run(corner_files, 16, 27.0, 3.3, name="ol_seed") == pytest.approx(1e-12)
+    assert gmins == ["1e-12"]
+    assert not list(corner_files.glob("ol_seed_missed_*"))
+
+
+def test_ol_run_fails_when_every_gmin_misses(corner_files, monkeypatch):
+    fake_ol_runs(monkeypatch, ["error", "fallback", "error"])
+    with pytest.raises(MeasureError, match="no operating point at any gmin"):
+        ring.ol_run(corner_files, 16, 27.0, 3.3)

@@ -16,45 +16,70 @@ All circuits are hand-written ngspice subcircuits in spice/, one block a file, o
 
 ## Results
 
-The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME and shared/ beside it (commit 729a897, 2026-12-24), except where a line says otherwise; a second whole run at commit 8f9c304 gave the same values.csv. The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads. The block benches (bias, idac, servo, load_skew) simulate their block's schematic. Corners: tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, wcs passives and hbt), fast_hot (ff, 3.6 V, 105 C, bcs). The datasheet (doc/datasheet.md, `make datasheet RUN_COMMIT=8f9c304`) is generated from the second whole run's records (commit 8f9c304, the same circuit) and from `make model` at commit 07c0532 (the same circuit), and gives every row with its source.
+The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME and shared/ beside it (commit ec1d38a, 2026-12-24), except where a line says otherwise; the tabby_quad figures of the whole run at commit 1687580 (the same 1 MHz circuit) are the same, except the 50 ol samples: the ring fixtures now share their pin drivers and loads (benches/ring_pins.sp), which changed the order in which ngspice draws the mismatch, so the samples are a new draw (phase error at the ring nodes -0.324 to +0.246 deg and 0.094 deg sigma at 1687580, -0.274 to +0.240 deg and 0.085 deg sigma here). The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads.
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| frequency after trim at 27 C, 3.3 V (code) | +/-1 % | +0.52 % (15) | +0.41 % (31) | -0.70 % (0) |
-| I/Q phase error, closed loop at the trim seed code | +/-0.3 deg (tt), +/-1 deg | -0.030 deg (14) | -0.033 deg (29) | -0.029 deg (1) |
-| phase error at the ring nodes, open loop, mean -/+ 3 sigma of 50 samples | +/-1 deg (stretch 0.5) | -0.260 to +0.219 deg | | |
-| phase error at the pins, open loop, mean -/+ 3 sigma of the same 50 samples | +/-1 deg | -0.259 to +0.220 deg | | |
-| I/Q amplitude match, mean -/+ 3 sigma of 50 samples | +/-0.2 dB | -0.090 to +0.077 dB | | |
+| frequency after trim at 27 C, 3.3 V (code) | +/-1 % | -0.63 % (14) | -0.47 % (30) | -0.55 % (0) |
+| I/Q phase error, closed loop at the trim seed code | +/-0.3 deg (tt), +/-1 deg | -0.031 deg (14) | -0.032 deg (29) | -0.028 deg (0) |
+| phase error at the ring nodes, open loop, mean -/+ 3 sigma of 50 samples | +/-1 deg (stretch 0.5) | -0.274 to +0.240 deg | | |
+| phase error at the pins, open loop, mean -/+ 3 sigma of the same 50 samples | +/-1 deg | -0.273 to +0.244 deg | | |
+| I/Q amplitude match, mean -/+ 3 sigma of 50 samples | +/-0.2 dB | -0.076 to +0.051 dB | | |
 | phase error per % of load difference between the I and Q pins (load_skew) | at most 0.05 deg/% (project) | 0.032 | 0.038 | 0.026 |
-| amplitude, I and Q | 85 to 115 mVpp | 97.8 | 100.1 | 97.0 |
-| THD, I / Q | at most 1 % | 0.22 / 0.20 % | 0.27 / 0.25 % | 0.19 / 0.17 % |
-| supply current | at most 300 uA (tt) | 248.9 uA | | |
+| amplitude, I and Q | 85 to 115 mVpp | 97.9 | 99.9 | 96.9 |
+| THD, I / Q | at most 1 % | 0.22 / 0.21 % | 0.28 / 0.26 % | 0.19 / 0.18 % |
+| supply current | at most 300 uA (tt) | 261.1 uA | | |
 | largest npn13G2 V_CE | at most 1.5 V | 0.96 V | 1.18 V | 0.80 V |
 | I_F trim at code 0 / 31 against mid-code | -20 / +20 % | -21.09 / +21.09 % | same | same |
 | largest code step | at most 1.4 % | 1.361 % | 1.361 % | 1.361 % |
-| PTAT cell start-up / decay ratio | 20 us / 0.25 | 5.7 us / 0 | 6.8 us / 0 | 5.1 us / 0 |
-| V_BE/R loop phase margin, delta-V_BE loop gain margin | 45 deg, 6 dB | 87.9 deg, 10.05 dB | 88.3 deg, 10.01 dB | 87.4 deg, 10.10 dB |
+| PTAT cell start-up / decay ratio | 20 us / 0.25 | 9.1 us / 0 | 9.3 us / 0 | 8.9 us / 0 |
+| V_BE/R loop phase margin, delta-V_BE loop gain margin | 45 deg, 6 dB | 87.9 deg, 12.80 dB | 88.3 deg, 12.79 dB | 87.3 deg, 12.82 dB |
 | offset servo decay ratio / residual / unity gain, alone | 0.25 / 2 mV / 8 kHz | 0 / 0.20 mV / 21.9 kHz | 0 / 0.20 mV / 17.6 kHz | 0 / 0.20 mV / 27.0 kHz |
-| offset servo in the ring, phase margin / unity gain | 45 deg / 8 kHz | 52.9 deg / 15.3 kHz | 54.8 deg / 11.0 kHz | 50.7 deg / 21.2 kHz |
-| amplitude loop in the oscillating ring, phase margin / crossover (agc_loop) | at least 45 deg (project) | 52.9 deg / 125.0 kHz | 55.7 deg / 130.6 kHz | 51.5 deg / 114.9 kHz |
+| offset servo in the ring, phase margin / unity gain | 45 deg / 8 kHz | 53.0 deg / 15.3 kHz | 54.5 deg / 11.1 kHz | 51.1 deg / 21.0 kHz |
+| amplitude loop in the oscillating ring, phase margin / crossover (agc_loop) | at least 45 deg (project) | 53.3 deg / 123.8 kHz | 53.5 deg / 136.9 kHz | 52.3 deg / 108.2 kHz |
 | amplitude loop decay ratio, supply stepped up and down | at most 0.25 | 0 / 0 | 0 / 0 | 0 / 0 |
 | noise at one all-pass input, 1 MHz (stretch, .noise estimate) | at most 30 nV/rtHz | 95.2 nV/rtHz | | |
-| frequency drift, code held, -40/105 C and 3.0/3.6 V | +/-5 % | -1.13 to +1.23 % | -1.26 to +1.16 % | -2.28 to -0.04 % |
-| start-up to within 5 %, supply ramp / en edge | at most 150 us | 44.6 / 37.2 us | 70.7 / 64.4 us | 32.5 / 26.2 us |
-| model against the closed-loop transistors, code 16 (model) | +/-2 % | +0.34 % | +0.92 % | +0.12 % |
+| frequency drift, code held, -40/105 C and 3.0/3.6 V | +/-5 % | -2.55 to +0.68 % | -2.37 to +0.86 % | -2.44 to +0.71 % |
+| start-up to within 5 %, supply ramp / en edge | at most 150 us | 69.4 / 65.9 us | 104.7 / 97.6 us | 63.9 / 57.0 us |
+| model against the closed-loop transistors, code 16 (model) | +/-2 % | +0.29 % | +0.57 % | +0.23 % |
 | model phase error at code 16 (model) | +/-0.3 deg (tt) | -0.036 deg | | |
 
-The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 V gives, which is within two codes of the trimmed code (14 against 15 at tt, 29 against 31 at slow_cold, 1 against 0 at fast_hot). The supply current at fast_hot is 324.7 uA in the osc bench, which the specification does not bound there. slow_cold now trims at code 31, the end of the range, so a slow part has no code to spare; the trim range is the next design step (signoff/pending, trim_yield).
+The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 V gives, which is within one code of the trimmed code (29 against 30 at slow_cold). The supply current at fast_hot is 339.5 uA in the osc bench, which the specification does not bound there. The I_F mirror's per-unit devices and the 64:256 bias arrays slowed start-up (69.4 / 65.9 us at tt against 44.6 / 37.2 us at 729a897); the row holds with 45 us to spare at slow_cold.
 
 The output buffers add little to the phase error under mismatch: over the 50 ol samples the phase error at the pins spreads 0.080 deg sigma, the same to the printed digit as at the ring nodes, and the pins' own share (pin minus ring) is 0.014 deg sigma (`signoff sim signoff/tabby_quad.toml ol --corner tt --samples 50 -j 2` at commit 758868f, outside CI, before the loop changes). Closed loop, ten mismatch samples at tt spread 0.098 deg sigma (make mc, doc/mc.md), where the earlier buffers gave 0.164 deg.
 
-Records made outside CI, each in its own document: the closed-loop mismatch samples at tt and at both extremes (`make mc`'s osc runs, doc/mc.md, this circuit), the crossings (`make crossings`'s benches startup, agc and osc, doc/crossings.md, this circuit), the model's 32-code sweep and 500-sample yields (`make model` at commit 07c0532 on this circuit, in doc/datasheet.md; doc/model.md describes the model with the tables of commit f0a8b44, an earlier circuit), and the noise split (`make noise`, doc/noise.md, an earlier circuit). What they leave open is in signoff/pending.
+Records made outside CI, each in its own document: the I_F spread and the code step under mismatch and the code range ends at the process extremes (`make mc`'s if_spread and codes runs, doc/mc.md, the present circuit: I_F sigma 0.464 % over 50 samples at tt, largest step 1.391 %, 1.55 % and 1.59 % of trim margin at fast_hot and slow_cold, with all 50 I_F samples inside both), the closed-loop mismatch samples at tt and at both extremes (`make mc`'s osc runs, doc/mc.md, the circuit of 729a897), the crossings (`make crossings`'s benches startup, agc and osc, doc/crossings.md, the circuit of 729a897), the model's 32-code sweep and 500-sample yields (`make model`, doc/model.md, the present circuit; doc/datasheet.md holds those of commit 07c0532 on the circuit of 729a897), and the noise split (`make noise`, doc/noise.md, an earlier circuit). What they leave open is in signoff/pending.
 
-That run's verdicts: tq_core SIGNOFF PASS (DRC 76 s, LVS 25 s, extraction 23 s, the core rows 174 s, the layout fault 41 s) and tabby_quad SIGNOFF PASS (29 of 29 rows, 3216 s; the three faults 136 s), with 363 pytest tests passed. That run shared the 8 cores with the mismatch and crossing records (load 12 to 21) and took 58.5 minutes. A second whole run in a fresh clone with an empty HOME, at commit 8f9c304 (the same circuit, benches and configurations, with the decay-ratio fix and its tests), took 29.7 minutes of wall time (1779 s) with two other ngspice runs on the machine during its first ten minutes: both configurations SIGNOFF PASS, 366 pytest tests passed in 77 s, tabby_quad's rows 1563 s and its faults 115 s, tq_core's rows 116 s, and a values.csv equal to the first run's line for line. The whole run is therefore close to its 30-minute budget on 8 cores; the agc_loop probe (about 52,000 steps a corner) and the two-way agc bench are what it added since the 20.2-minute run of commit 928b78c.
+The last whole runs: at commit 1687580 (tq_core and tabby_quad only) both configurations SIGNOFF PASS with 400 pytest tests passed, in 33.7 minutes on a machine that also carried three scratch ngspice runs and a helper; at ec1d38a, with tq_wide beside them, 75.3 minutes (see Second ring). A whole run of the present make test (tq_core and tabby_quad, pytest beside them) on a quiet machine has not been timed; the last quiet figure is 29.7 minutes at 8f9c304, before the per-unit I_F mirror and the 64:256 bias arrays, which lengthen the closed-loop runs.
+
+## Second ring
+
+tq_wtop tunes a decade with a 4-bit coarse code n = c0 + 2 c1 + 4 c2 + 8 c3 on top of the same 5-bit fine code, and aims at n/8 MHz (n = 8 is the 1 MHz ring). tq_coarse turns ipf round and mirrors it as ipfw = ipf n/8 into the unchanged drawn core, and feeds the amplitude-loop OTA tail (0.25 uA a step of n up to n = 8, 62.5 nA a step above) and the servo tails (min(n, 8) steps of 31 nA). tq_wagc switches the zero resistor as 8 R/n and scales its OTA input width with n, and tq_wservo takes its OTA tail at a port of its own. signoff/tq_wide.toml holds the second ring's rows, all of them the project's, with the limits of the 1 MHz rows. The figures below come from the whole CI run of commit ec1d38a, in which tq_wide ran beside the other two configurations (schematic blocks and the extracted core). Its amplitude-loop probe at n = 2 passed signoff's 30-minute command time-out there under the load, so that figure is from `signoff run signoff/tq_wide.toml -j 3` at c8fdf4f (the same n = 2 circuit), and tq_wide now runs on its own as `make wide-signoff` (pending wide_ci).
+
+| row | limit | n = 2, tt | slow_cold | fast_hot | n = 15, tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| seed code, closed-loop frequency | | 12, 0.2464 MHz | 27, 0.2542 MHz | 0, 0.2483 MHz | 17, 1.855 MHz | 31, 1.816 MHz | 3, 1.852 MHz |
+| I/Q phase error | +/-1 deg | -0.017 | -0.026 | -0.017 | -0.051 | -0.057 | -0.048 |
+| amplitude, I / Q | 85 to 115 mVpp | 94.4 / 94.5 | 97.5 / 97.5 | 93.9 / 94.0 | 106.8 / 106.8 | 110.0 / 110.0 | 105.3 / 105.3 |
+| THD, I / Q | at most 1 % | 0.13 / 0.14 | 0.18 / 0.15 | 0.11 / 0.13 | 0.11 / 0.11 | 0.19 / 0.18 | 0.07 / 0.07 |
+| largest npn13G2 V_CE | at most 1.5 V | 0.96 | 1.18 | 0.80 | 0.97 | 1.21 | 0.80 |
+| gain pairs' lowest V_CE | at least 0.35 V | 0.599 | 0.802 | 0.350 | 0.706 | 0.884 | 0.487 |
+| amplitude loop decay ratio, worse of supply up and down | at most 0.25 | 0 | 0 | 0 | 0.11 | 0.09 | 0.19 |
+| supply current | at most 300 uA (n = 15, tt) | 228.1 uA | 179.0 uA | 293.6 uA | 297.1 uA | 226.3 uA | 389.9 uA |
+| start-up, supply ramp / en edge (tt) | at most 150 periods | 60.1 / 59.5 | | | 167.9 / 119.5 (missed) | | |
+| amplitude loop phase margin, crossover (tt) | at least 45 deg | 65.7 deg, 33.9 kHz (c8fdf4f) | | | 46.3 deg, 151 kHz | | |
+| trimmed frequency at 27 C, 3.3 V (code) | +/-1 % | -0.02 % (13) | | | +0.13 % (18) | | |
+| model against the closed loop, largest of n = 2, 8, 15 | +/-2 % | +0.47 % | | | | | |
+
+At n = 8 the fine-code search lands at -0.53 % (code 14). At n = 2 and fast_hot the gain pairs sit 0.1 mV above their 0.35 V row, at the seed code 0, so the followers were left as they are.
+
+`make wide` records start-up at slow_cold and fast_hot at n = 2 and n = 15, start-up at n = 2 with planted offsets, and the 50-sample open-loop mismatch runs at n = 2 and n = 15 (doc/wide.md). At n = 15 and slow_cold the supply-ramp case misses the 150 periods (158.0); the mismatch rows are met (phase error -0.213 to +0.161 deg at n = 2 and -0.332 to +0.204 deg at n = 15, mean -/+ 3 sigma). Those records are of commit 17e3fa0, before the OTA tail change of 6ea6d00, and were not made again. The whole CI run of ec1d38a with all three configurations side by side took 75.3 minutes of wall time (398 CPU-minutes, with make wide-model and a helper's tq_wide run beside it for part of it); tq_core and tabby_quad ended SIGNOFF PASS (502 pytest tests passed), and tq_wide ended SIGNOFF FAIL only because its n = 2 amplitude-loop probe passed the command time-out under that load. make test therefore runs tq_core and tabby_quad, as before, and `make wide-signoff` runs tq_wide alone (pending wide_ci).
 
 ## Model
 
 The model (doc/model.md, tabby_quad/model.py) takes each stage's tau, excess phase and gain from the ol bench, I_F of every code from the idac bench, n_F V_T from a two-device bench and the ring's amplitude from a closed-loop run, all made by its own command bench at the corner it runs at. signoff holds its frequency to the closed-loop transistors (model_freq) and its phase error at typical to 0.3 degrees (model_phase_tt). `make model` adds the 32-code trim sweep and the 500-sample phase-error, amplitude-match and trim yields at every corner, with the mismatch drawn from a 50-sample run at tt, and writes its records to build/model/CORNER/.
+
+The second ring's model (doc/model.md, tabby_quad/wide_model.py) repeats the ol (as wide_ol), idac and npn_vt runs at the current of each coarse code n, since the stages fitted at n = 8 with tau scaled by 8/n miss the closed loop by +2.36 % at n = 2. Its bench wide_model in signoff/tq_wide.toml compares it with closed-loop runs at code 16 at n = 2, 8 and 15, and row model_freq_wide holds the largest error within +/-2 % at tt (+0.47, +0.39 and +0.37 % at commit 8f3d48f, about six minutes of one core). `make wide-model` adds the block runs at every other n and writes build/model/wide/model_wide.json, from which the datasheet plots the frequency against both codes.
 
 The IP has no logic that acts during a run: the trim code and en are static pins. There is therefore no logic bench, no digital flow and no logic fault. The planted faults are two circuit faults on the schematic blocks (servo_polarity, idac_msb_half), one circuit fault in the drawn mirror that moves a figure of the model (idac_fixed_unit_dummy, drawn and counted in the schematic alike, so LVS passes) and one layout fault (layout_if2_unit_on_if1, caught by LVS).
 
@@ -62,9 +87,9 @@ The IP has no logic that acts during a run: the trim code and en are static pins
 
 ![tq_core](doc/layout.png)
 
-tq_core is drawn by a Magic script, layout/tq_core.tcl, which places the kit's device generators (sg13_hv MOS, rppd, cap_cmim) and the kit's own npn13G2 cell, and draws each wire. It is 467 x 474 um (2.21e5 um2). The I_F mirror (layout/idac.tcl) sits below: 345 units of 0.85 x 79 um in five columns, the reference units in the middle and each code group split over mirrored positions about the array's centre, so that if1 and if2 see the same gradient, with a dummy column on each side and dummies at both ends of the centre column. The two all-pass stages (layout/apf_pair.tcl) sit above as mirror images of each other: their Q1/Q2 pairs and diode stacks share one common-centroid npn array with dummy columns, and the four 5 pF capacitors form a cross, each stage holding two opposite corners. if1 and if2 cross a 20 um channel on equal-layer runs to the stages' tails.
+tq_core is drawn by a Magic script, layout/tq_core.tcl, which places the kit's device generators (sg13_hv MOS, rppd, cap_cmim) and the kit's own npn13G2 cell, and draws each wire. It is 1071.9 x 591.2 um (6.34e5 um2, 2.21e5 um2 with the former 0.85 x 79 um mirror units). The I_F mirror (layout/idac.tcl) sits below: 345 units of 2.5 x 200 um (25 reference units, 58 + 31 for each output and 142 dummies) in five columns of 69 rows under one thick-oxide rectangle, the reference units in the middle and each code group split over mirrored positions about the array's centre, so that if1 and if2 see the same gradient, with a dummy column on each side and dummies at both ends of the centre column. The schematic (spice/tq_idac.spice) holds one instance per drawn unit, the dummies included, because the kit draws a width error per instance. The two all-pass stages (layout/apf_pair.tcl) sit above as mirror images of each other: their Q1/Q2 pairs and diode stacks share one common-centroid npn array with dummy columns, and the four 5 pF capacitors form a cross, each stage holding two opposite corners. if1 and if2 cross a 20 um channel on equal-layer runs to the stages' tails.
 
-`make layout` writes the GDS under build/layout, runs DRC and LVS through signoff, extracts the core and renders doc/layout.png. Every bench that uses the core simulates Magic's extraction, with selft=0 added to each npn13G2 as in the schematics (`make extracted`, tabby_quad/extracted.py); signoff checks that file against the schematic and Magic's capacitance. The closed-loop command benches (tabby_quad/ring.py and loops.py) run at nominal, and there they merge the parallel mirror units of one drain into one device (m = N) and drop the shorted dummies (tabby_quad/extracted.py). That keeps every net and capacitor and the figures, and nearly halves the run time of a closed-loop transient. A run with mismatch models keeps Magic's netlist whole, because the kit draws a width error per instance, which a merged group would take m times over.
+`make layout` writes the GDS under build/layout, runs DRC and LVS through signoff, extracts the core and renders doc/layout.png. Every bench that uses the core simulates Magic's extraction, with selft=0 added to each npn13G2 as in the schematics (`make extracted`, tabby_quad/extracted.py); signoff checks that file against the schematic and Magic's capacitance. The closed-loop command benches (tabby_quad/ring.py and loops.py) run at nominal, and there they merge the parallel mirror units of one drain into one device (m = N) and drop the shorted dummies, and merge the bias cell's parallel npn13G2 units likewise (tabby_quad/extracted.py). That keeps every net and capacitor and the figures, and nearly halves the run time of a closed-loop transient. With the bias cell's 64:256 arrays merged so, the osc transient at tt took 15,085 steps and 115.1 s of analysis time (commit de7a31a, on a loaded machine) against 15,087 steps and 98.6 s with the 9:81 cell (commit 2ddb9a4), within the 1.3 times that the larger arrays were allowed. A run with mismatch models keeps Magic's netlist whole, because the kit draws a width error per instance, which a merged group would take m times over.
 
 ## Ports
 
@@ -98,10 +123,15 @@ make trim                             # the 5-bit code at each corner
 make layout                           # the drawn core: GDS, DRC, LVS, extraction, picture
 make model                            # the model at every corner, its 32-code sweep and 500-sample yields
 make noise                            # the noise bench at tt and its split by source
-make datasheet RUN_COMMIT=abc1234     # doc/datasheet.md from a signoff run's and the model's records, made at that commit
+make datasheet RUN_COMMIT=abc1234 WIDE_COMMIT=def5678  # doc/datasheet.md from the signoff runs' and the models' records, made at those commits
+make datasheet-wide WIDE_COMMIT=def5678  # the second ring's section of doc/datasheet.md alone
+make wide-model                       # the second ring's model at every coarse code, at tt (about 11 minutes)
 make mc                               # mismatch and code-end records outside CI (doc/mc.md, over an hour)
 make crossings                        # the ten crossings outside CI (doc/crossings.md)
-make test                             # pytest, then signoff run on every configuration
+make trim FREQ=0.3                    # the 5-bit code at each corner, and the second ring's n and fine code for 0.3 MHz
+make wide                             # the second ring's records outside CI (doc/wide.md, about an hour)
+make wide-signoff                     # signoff run of the second ring's configuration alone (about 31 minutes)
+make test                             # pytest beside signoff run of tq_core and tabby_quad
 ```
 
 `make bench` takes CORNER as the process letter (tt, ss, ff), which selects the corner tt, slow_cold or fast_hot of signoff/tabby_quad.toml; TEMP and VDD move that corner's temperature and supply. Every simulating target first writes the core's GDS and its annotated extraction (`make gds`, `make extracted`, about a minute). `make test` is the test command of the project, and .ci/run calls it after installing the Python packages. `make hints` rewrites the start values of the ring benches' operating point.
@@ -116,8 +146,11 @@ make test                             # pytest, then signoff run on every config
 
 - Every npn13G2 runs with selft=0. The kit's self-heating network returns NaN from a zero-current start, and some mismatch samples then had no operating point. At these currents a device warms by well under 1 K.
 - The ring benches step with gear integration at 10 ns at most. The first settled run, at 5 ns with trapezoidal integration and an I_F mirror of 219 separate devices, had not finished after 20 minutes, and trapezoidal integration took about four times the steps of gear on the same record. At 100 points a cycle the integration error should move both stages alike, so into the frequency rather than the I/Q phase; a comparison against a 5 ns run has not been made.
-- The closed-loop ring benches start Newton from the tt operating point (benches/gen/op_hints.inc, nodesets only, rewritten by `make hints`), and gmin is 1e-10 S. The ol bench takes the same start values at gmin 1e-12 S. Without them one mismatch sample (seed 3) fell back to a transient operating point that settled a wrong state and seeded code 31 instead of 15, and at 1e-10 S another (seed 39) failed gmin stepping. With them every sample goes through dynamic gmin stepping, which costs time, and a run whose operating point falls back to a transient one gives no figure.
+- The closed-loop ring benches start Newton from the tt operating point (benches/gen/op_hints.inc, nodesets only, rewritten by `make hints`), and gmin is 1e-10 S. The ol bench takes the same start values at gmin 1e-12 S. Without them one mismatch sample (seed 3) fell back to a transient operating point that settled a wrong state and seeded code 31 instead of 15, and at 1e-10 S another (seed 39) failed gmin stepping. With them every sample goes through dynamic gmin stepping, which costs time, and a run whose operating point falls back to a transient one gives no figure. With the 64:256 bias cell a few mismatch samples miss the operating point at any one gmin, each gmin in other samples, so the ol bench is a command (`python3 -m tabby_quad.ring ol`) that runs benches/ol.sp with ngspice's transient fallback off and runs a missed sample again from the start at 1e-10 S and then 1e-11 S; it prints the gmin that solved it (op_gmin) and keeps each missed try's log beside the run (doc/failures.md).
 - The start-up bench injects seeded Gaussian current noise (trrandom) between the I nodes, sized from the noise bench, because ngspice's devices are silent in a transient. Its envelope is the fitted fundamental of each cycle, averaged over five cycles.
 - The amplitude loop exists only while the ring oscillates, so no AC run can see it. The agc_loop bench (`python3 -m tabby_quad.loops agc`) opens it in a settled transient instead. A copy of tq_agc as simulated moves the steering gates (Xms1a, Xms2a) off the filter node, and six 3 mV tones from 29 to 261 kHz sit in series between the two. Each side is fitted at every tone at once over 400 us after 120 us of settling, T = -v(x)/v(y) at each tone, and the crossover and phase margin are interpolated between the tones. The fit refuses a window with fewer than ten periods of a tone. One run is about 52,000 steps at 10 ns, 380 to 400 s on a loaded machine.
 - The agc bench steps the supply up from 3.0 V to the corner's supply and down from 3.6 V to it, and row agc_stability takes the worse decay ratio. A corner at a range end takes a 0.3 V step in its empty direction (3.0 to 3.3 V, or 3.6 to 3.3 V). A later envelope excursion below 0.5 % of the settled amplitude counts as none.
+- The second ring's benches (benches/wide_*.sp, `python3 -m tabby_quad.wide`) reuse the ring command benches of tabby_quad/ring.py, post.py and loops.py. Each deck gives its times in periods of n/8 MHz and caps the step at 1 % of the period, so a run takes about as many steps at every n: an osc run 15,000 steps (at n = 2 and tt, 15,086 steps and 129 s), a start-up case 32,000 to 34,000 (the noise source holds each value for a twentieth of a period), an agc direction 20,000 and the amplitude-loop probe 52,000, whose tones and times scale by 8/n. The supply ramp (10 us) and the supply step's edge (1 us) stay as the specification gives them. Each start-up case is a job of its own, and start-up counts periods of the target from the start of the ramp or the en edge.
+- The agc figure leaves out the envelope cycles that overlap the 1 us supply edge and takes the ripple ahead of the step about a straight line. At n = 2 the edge is a quarter cycle, whose own fit read as a first lobe of the wrong sign, and at slow_cold the envelope was still settling at the step, which had read as 7 mV of ripple and hid the excursion.
+- `make trim FREQ=F` measures the frequency per coarse step and fine unit at the n nearest F by one open-loop run, picks the n whose ideal fine code for F lies nearest mid-range (a tie goes to the lower n), and searches the fine code closed loop from there.
 - The open-loop bench does not cut the ring. It injects a test current into one ring node pair at a time at the balanced operating point, so each stage's response is the ratio of the two pairs' voltages with every real load in place. The amplitude loop sits at full I_G there, because the operating point has no signal.
