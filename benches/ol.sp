@@ -10,8 +10,10 @@
 * tt operating point. At the configuration's 1e-10 S gmin stepping failed in one
 * mismatch sample (seed 39), and without the start values in another (seed 3),
 * whose fallback transient operating point then settled a wrong state. With the
-* 64:256 bias cell, 2 of 32 samples miss it at 1e-12 S and solve it at 1e-10 S;
-* the ol command runs this deck and tries such a sample again at 1e-10, then 1e-11 S.
+* 64:256 bias cell and the per-unit mirror, 10 of 50 samples at tt miss it at 1e-12 S
+* and solve it at 1e-10 S; the ol command runs this deck and tries such a sample again
+* at 1e-10, 1e-11, 3e-11 and 3e-10 S. Without the start values the op takes half
+* the time in most samples, but one sample ran for over 9 minutes without an end.
 .option gmin=1e-12
 .include $ROOT/benches/gen/op_hints.inc
 

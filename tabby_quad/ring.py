@@ -231,10 +231,12 @@ def closed_loop_freq(folder, code, temp, vdd, variant=ONE_MHZ):
 
 # OPEN LOOP
 # The gmin of each try of the ol deck, its own 1e-12 S first. Under mismatch models
-# Newton, gmin and source stepping all miss the ring's operating point in a few
-# samples (2 of 32 at 1e-12 S with the 64:256 bias cell), and which samples miss it
-# changes with gmin, so a missed sample is tried again from the start at another one.
-OL_GMIN = ("1e-12", "1e-10", "1e-11")
+# Newton, gmin and source stepping all miss the ring's operating point in some
+# samples (10 of 50 at 1e-12 S and tt with the 64:256 bias cell and the per-unit
+# mirror, every one of them solved at 1e-10 S; sample 1 missed at 1e-10 S alone), and
+# which samples miss it changes with gmin, so a missed sample is tried again from the
+# start at another one. Five tries, since one sample with no value fails the run.
+OL_GMIN = ("1e-12", "1e-10", "1e-11", "3e-11", "3e-10")
 OL_GMIN_LINE = re.compile(r"^\.option gmin=1e-12$", re.M)
 
 

@@ -241,7 +241,14 @@ def test_ol_run_stops_at_the_first_solved_try(corner_files, monkeypatch):
     assert not list(corner_files.glob("ol_seed_missed_*"))
 
 
+def test_ol_run_reaches_the_last_gmin(corner_files, monkeypatch):
+    gmins = fake_ol_runs(monkeypatch, ["error", "fallback", "error", "error", "ok"])
+    assert ring.ol_run(corner_files, 16, 27.0, 3.3) == pytest.approx(3e-10)
+    assert gmins == ["1e-12", "1e-10", "1e-11", "3e-11", "3e-10"]
+    assert len(list(corner_files.glob("ol_missed_gmin*.log"))) == 4
+
+
 def test_ol_run_fails_when_every_gmin_misses(corner_files, monkeypatch):
-    fake_ol_runs(monkeypatch, ["error", "fallback", "error"])
+    fake_ol_runs(monkeypatch, ["error", "fallback", "error", "fallback", "error"])
     with pytest.raises(MeasureError, match="no operating point at any gmin"):
         ring.ol_run(corner_files, 16, 27.0, 3.3)
