@@ -134,7 +134,7 @@ MODEL_RECORDS ?= build/model
 WIDE_RUN ?= build/signoff/tq_wide
 WIDE_FLAGS = --wide-signoff $(WIDE_RUN) --wide-model $(WIDE_MODEL_RECORDS) --wide-commit "$(WIDE_COMMIT)"
 
-datasheet:
+datasheet: gds
 	@test -n "$(RUN_COMMIT)" || { echo "make datasheet needs RUN_COMMIT, the commit of the records it reads" >&2; exit 1; }
 	@test -n "$(WIDE_COMMIT)" || { echo "make datasheet needs WIDE_COMMIT, the commit of the second ring's records" >&2; exit 1; }
 	$(PYTHON) -m tabby_quad.datasheet --signoff $(SIGNOFF_RUN) --model $(MODEL_RECORDS) --commit "$(RUN_COMMIT)" $(WIDE_FLAGS)

@@ -508,8 +508,23 @@ Each open item of signoff/pending, as listed there:
 
 ![tq_core](layout.png)
 
-The drawn core (the I_F mirror and both all-pass stages) is 467 x 474 um. `make layout` draws it and renders the picture.
+{layout_text}
 """
+
+
+def core_size(gds):
+    """Width and height in um of the bounding box of the one top cell of GDS."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(need(Path(gds))))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise MeasureError(f"{gds} has {len(tops)} top cells, not one")
+    box = tops[0].dbbox()
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise MeasureError(f"{gds}: its top cell {tops[0].name} draws nothing")
+    return box.width(), box.height()
 
 
 def number(value, digits=3):
@@ -849,6 +864,9 @@ def write(args):
         if size > 100_000:
             raise MeasureError(f"{name} is {size} bytes, over 100 kB")
     wide_text = wide_section(args, out)
+    width, height = core_size(args.layout)
+    layout_text = (f"The drawn core (the I_F mirror and both all-pass stages) is {width:.1f} x {height:.1f} um, "
+                   f"the bounding box of its top cell in {args.layout}. `make layout` draws it and renders the picture.")
 
     by_row = {}
     for row in values:
@@ -925,6 +943,7 @@ def write(args):
         spectrum_text=spectrum_text,
         pending=pending_text(pending),
         noise_text=noise_text(spec, run),
+        layout_text=layout_text,
     )
     (out / "datasheet.md").write_text(replace_wide_section(text, wide_text))
     return out / "datasheet.md"
@@ -950,6 +969,7 @@ def main(argv):
     parser.add_argument("--wide-config", default="signoff/tq_wide.toml")
     parser.add_argument("--wide-commit", required=True, help="commit of the second ring's signoff records")
     parser.add_argument("--wide-only", action="store_true", help="rewrite the second ring's section alone")
+    parser.add_argument("--layout", default="build/layout/tq_core.gds", help="the drawn core, for its size")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv[1:])
     for commit in ([] if args.wide_only else [args.commit]) + [args.wide_commit]:

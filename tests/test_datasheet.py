@@ -228,6 +228,7 @@ def test_datasheet_from_small_records(tmp_path):
         assert 0 < png.stat().st_size < 100_000
         assert f"(datasheet/{name}.png)" in text
     assert "(layout.png)" in text
+    assert "is 1071.9 x 591.2 um, the bounding box of its top cell" in text
     assert "| THD of I and of Q | at most 1 | 0.22 / 0.21 |" in text
     assert "| offset servo decay ratio | at most 0.25 | 0 | 0.01 | 0 |" in text
     assert "H3 -40.0 dBc" in text and "H2 -60.0 dBc" in text
@@ -246,6 +247,7 @@ def test_datasheet_from_small_records(tmp_path):
     "pending",
     "signoff/limits.toml",
     "signoff_run/spec/osc/fast_hot/command.log",
+    "tq_core.gds",
 ])
 def test_missing_record_fails(tmp_path, capsys, remove):
     args = records.project(tmp_path)
@@ -253,6 +255,30 @@ def test_missing_record_fails(tmp_path, capsys, remove):
     assert datasheet.main(args) == 1
     assert "error: datasheet:" in capsys.readouterr().err
     assert not (tmp_path / "doc" / "datasheet.md").exists()
+
+
+def test_core_size_of_a_small_layout(tmp_path):
+    records.layout_gds(tmp_path / "a.gds", width=300.0, height=120.5)
+    assert datasheet.core_size(tmp_path / "a.gds") == pytest.approx((300.0, 120.5))
+    records.layout_gds(tmp_path / "b.gds", width=120.5, height=300.0)
+    assert datasheet.core_size(tmp_path / "b.gds") == pytest.approx((120.5, 300.0))
+
+
+def test_core_size_of_a_layout_with_two_top_cells_fails(tmp_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    for name in ("one", "two"):
+        layout.create_cell(name).shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, 1, 1))
+    layout.write(str(tmp_path / "two.gds"))
+    with pytest.raises(MeasureError, match="2 top cells"):
+        datasheet.core_size(tmp_path / "two.gds")
+
+
+def test_core_size_of_a_garbled_layout_fails(tmp_path):
+    (tmp_path / "bad.gds").write_bytes(b"not a stream file")
+    with pytest.raises(Exception):
+        datasheet.core_size(tmp_path / "bad.gds")
 
 
 def test_truncated_waveform_fails(tmp_path, capsys):

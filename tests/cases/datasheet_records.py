@@ -295,6 +295,20 @@ def wide_arguments(folder):
             "--wide-config", str(folder / "signoff" / "wide.toml"), "--wide-commit", "4567def"]
 
 
+def layout_gds(path, width=1071.9, height=591.2):
+    """A GDS whose one top cell holds two boxes that span WIDTH x HEIGHT um from (-5, 2) um."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("tq_core")
+    child = layout.create_cell("unit")
+    child.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, 10, 10))
+    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(-5, 2))))
+    top.shapes(layout.layer(8, 0)).insert(db.DBox(-5 + width - 20, 2 + height - 30, -5 + width, 2 + height))
+    layout.write(str(path))
+
+
 def project(folder):
     """Signoff runs, model records, limits and pending of a small project under FOLDER."""
     folder = Path(folder)
@@ -305,6 +319,8 @@ def project(folder):
     (folder / "signoff" / "config.toml").write_text(CONFIG)
     (folder / "pending").write_text("noise_stretch    the noise stretch row is missed\n"
                                     "datasheet        make datasheet is new\n")
+    layout_gds(folder / "tq_core.gds")
     return ["datasheet", "--signoff", str(folder / "signoff_run"), "--model", str(folder / "model"),
+            "--layout", str(folder / "tq_core.gds"),
             "--config", str(folder / "signoff" / "config.toml"), "--pending", str(folder / "pending"),
             "--commit", "0123abc", "--out", str(folder / "doc")] + wide_arguments(folder)
