@@ -38,6 +38,10 @@ Xwb b 0 cparasitic c=50f
 Xwm m 0 cparasitic c=50f
 Xwn n 0 cparasitic c=50f
 
+* ngspice's noise analysis does not run with KLU, which the configuration's options
+* select for every other bench: the Sparse solver for this deck.
+.option sparse
+
 * GAIN PROBE
 Itest a b dc 0 ac 1u
 
