@@ -53,7 +53,10 @@ Xlibo1_steady ibo1_steady ibo1_steady 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.76p a
 Xlibo2_steady ibo2_steady ibo2_steady 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 Xlizr_steady izr_steady izr_steady 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
-.option method=gear
+* The Sparse solver, not the configuration's KLU: with KLU the operating point of this
+* deck met a singular matrix and failed at slow_cold (whole CI run of 3aa7f69), and a
+* cell this small gains nothing from it.
+.option method=gear sparse
 .save i(vramp) i(vsteady) i(vmsteady) i(vmipf) i(vmiba1) i(vmiba2) i(vmibg1) i(vmibg2) i(vmibs1)
 .save i(vmibs2) i(vmibc) i(vmibo1) i(vmibo2) i(vmizr)
 .save v(xramp.base) v(xramp.coll2) v(xramp.emit2) v(xramp.cascfoot) v(xramp.vbecoll)

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, the cause and the fix. A figure in an entry comes from the run that the entry names, which is often older than the circuit of today; the current figures are in the README, from the whole CI run that it cites.
+Each entry gives what failed, the cause and the fix. A figure in an entry comes from the run that the entry names, which is often older than the circuit of today; the current figures are in the README, from the whole CI run that it cites. A commit marked * (for example de7a31a*) was made on a line of work whose commits were not kept in this history; that line's last state landed later as commits 49024d3 (the 1 MHz ring) and 3446a47 (the second ring), and the figures of such a commit stand as they were recorded then.
 
 ## All-pass stage and servo
 
@@ -14,15 +14,15 @@ Each entry gives what failed, the cause and the fix. A figure in an entry comes 
 
 - **ZTAT output drifted +/-4 % over temperature.** The first mix (1 uA PTAT plus 1 uA of V_BE/R) was too light on PTAT, because V_BE under a PTAT bias together with the rppd TC needs about 1.5 times the PTAT share. Fix: the V_BE/R resistor shortened to 542 um (2.4 uA) and the PTAT branch of each ZTAT output narrowed, giving +/-0.2 % over -40 to 105 C at tt (bias, schematic).
 - **ipf 5.33 uA against 5 uA.** The hand-calculated delta-V_BE resistor ignored base current and the rppd head resistance. Fix: lengthened from 106 um to 113 um, giving 5.005 uA at tt (bias, schematic).
-- **Code step over 1.4 % under mismatch.** The nominal step was 1/72.5 = 1.379 %, and unit mismatch adds about 0.09 % sigma at the MSB transition, so 5 mismatch samples at tt gave 1.43 to 1.50 %. First attempt: 58 fixed units and 1.2 x 28 um units (four times the area), 29 of 50 samples over 1.4 %, largest 1.54 %. Second: 0.6 x 56 um units, so V_ov doubles and gm/I halves at the same area, 17 of 50 over. Third: 0.85 x 79 um units, 9 of 50 over, largest 1.43 % (idac bench, 50 samples at tt each, schematic). More fixed units would leave the process extremes outside the code range. Fix, later: one schematic instance per drawn unit and 2.5 x 200 um units (next entries), largest step 1.391 % over 50 samples (make mc's idac run, commit 5c01125).
+- **Code step over 1.4 % under mismatch.** The nominal step was 1/72.5 = 1.379 %, and unit mismatch adds about 0.09 % sigma at the MSB transition, so 5 mismatch samples at tt gave 1.43 to 1.50 %. First attempt: 58 fixed units and 1.2 x 28 um units (four times the area), 29 of 50 samples over 1.4 %, largest 1.54 %. Second: 0.6 x 56 um units, so V_ov doubles and gm/I halves at the same area, 17 of 50 over. Third: 0.85 x 79 um units, 9 of 50 over, largest 1.43 % (idac bench, 50 samples at tt each, schematic). More fixed units would leave the process extremes outside the code range. Fix, later: one schematic instance per drawn unit and 2.5 x 200 um units (next entries), largest step 1.391 % over 50 samples (make mc's idac run, commit 5c01125*).
 - **The merged mirror schematic hid a third of the unit error.** Each code group was one multi-finger device, but the kit draws its width error once per instance, so the idac bench drew fewer errors than the 345 drawn units hold. With one schematic instance per drawn unit (dummies included), the 0.85 x 79 um unit gave a largest step of 1.448 %, with 15 of 50 samples over 1.4 % (`signoff sim sweeps/mc.toml idac --corner tt --samples 50 -j 2`, schematic, 2ddb9a4 with its schematic split into units). The merged schematic had shown 1.433 % and 9 of 50. Fix: the schematic keeps one instance per drawn unit, and the unit grows.
 - **2 x 200 um units left 0.003 % of step margin.** At 400 um2 (sigma of one unit about 0.19 %) the largest step over the same 50 samples was 1.397 %, none over 1.4 % (same command, schematic, 2 x 200 um units on abd824e). That margin is smaller than the spread between seed sets, so we kept 2.5 x 200 um (500 um2, about 0.17 %), which gives 1.391 %, none over 1.4 % (same command, abd824e). The cost is 307 pF on ipf against 43 pF before (AC admittance of ipf at 1 MHz, tt, schematic).
 - **Thick oxide between unit rows under its spacing rule.** At the 4.8 um row pitch of the 2.5 um units, the thick oxide that Magic writes around each unit (in the unit's own cell) and around each row tap (in the parent) left 0.21 um gaps, and KLayout flagged 68 TGO.e errors. Fix: the GDS gets one thick-oxide rectangle over the whole unit array after Magic writes it (idac::add_oxide), which holds only hv devices and their taps. DRC is clean (`signoff run signoff/tq_core.toml --only drc,lvs`, abd824e).
 - **The larger mirror slows start-up.** tq_bias charges ipf with its 5 uA output alone, so 307 pF takes about 72 us to slew to its 1.18 V. In a transient of tq_bias and tq_idac after an en edge, I_F reached 95 % of its final value in 88.5 us at tt and 101.7 us at slow_cold, against 13.7 and 16.8 us with the 0.85 x 79 um units (scratch deck, schematics). In the ring (startup bench on the extracted core of abd824e) start-up is 64.6 / 65.6 us at tt and 107.4 / 99.3 us at slow_cold (supply ramp / en edge), against 44.6 / 37.2 and 70.7 / 64.4 us before. The row (150 us) is met, with 43 us left at slow_cold.
 - **Trim range centred with almost nothing to spare.** With 58 fixed units the range 89/58 = 1.534 covers a corner spread of 1.522 (closed-loop trim runs at 27 C, 3.3 V, schematic): fast_hot needs code 0.5 and slow_cold code 31.1 before centring. The ipf output went from 3.9 um to 3.91 um wide to share the margin. The spread is set by the kit's +/-10 % rppd and cap_cmim corners, which the code range of a 5-bit binary trim with steps of at most 1.4 % can only just cover.
 - **I_F spreads 1.8 % sigma, more than the fast end of the trim range allows.** Over 50 mismatch samples at tt, I_F at code 16 in the ring spreads 1.79 % sigma (bias cell and mirror as schematics), and both stages move together (if1/if2 sigma 0.056 %), so nearly all of it comes from the bias cell's PTAT current, which the 9:81 delta-V_BE arrays hold near 1.6 % by hand. At fast_hot's process and passives code 0 runs at -0.18 % (codes 0 and 31 at 27 C and 3.3 V, extracted core), which leaves a part 1.19 % faster than nominal, and only 72 % of the I_F samples are inside that; at slow_cold's, code 31 at +1.17 % leaves 2.14 % and 90 % (make mc, doc/mc.md). Fix: the PTAT cell's larger arrays came back (64:256 units at a density ratio of 29 with a 2 uA long-channel mirror, next entries), merged in the nominal closed-loop runs so that the transients keep their time; the bias cell alone then spreads 0.45 % in ipf over 50 samples at tt (`signoff sim signoff/tabby_quad.toml bias --corner tt --samples 50`, schematic, commit 54a48e4), and the ring's I_F figures are in doc/mc.md.
-- **16:144 delta-V_BE arrays doubled the ring transients.** 120 more npn13G2 took the osc transient from about 114 s to 227 s at tt. Fix: 9:81 arrays, 1.6 % sigma of delta V_BE by hand instead of 1.2 %. Later fix: the parallel npn13G2 units of the bias cell are merged in the nominal closed-loop runs only (tabby_quad/extracted.py, as for the drawn core), so the 64:256 arrays of the present cell cost the osc transient at tt 15,085 steps and 115.1 s of analysis time against 15,087 steps and 98.6 s with the 9:81 cell (`signoff sim signoff/tabby_quad.toml osc --corner tt`, commits de7a31a and 2ddb9a4, the first on a loaded machine).
-- **The trim range sat off centre after the bias cell changed.** With 6.23 um ipf outputs, code 0 at fast_hot ran at 0.99303 MHz and code 31 at slow_cold at 1.0045 MHz (codes at 27 C and 3.3 V, extracted core, commit 917f89c), so a part could be 1.71 % faster than the nominal ff part but only 1.44 % slower than the nominal ss part and still trim within +/-1 %. Fix: 6.24 um outputs, 0.99454 and 1.0060 MHz, margins 1.56 % and 1.59 % (`signoff sim sweeps/mc.toml codes --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/mc/codes`, commit de7a31a).
+- **16:144 delta-V_BE arrays doubled the ring transients.** 120 more npn13G2 took the osc transient from about 114 s to 227 s at tt. Fix: 9:81 arrays, 1.6 % sigma of delta V_BE by hand instead of 1.2 %. Later fix: the parallel npn13G2 units of the bias cell are merged in the nominal closed-loop runs only (tabby_quad/extracted.py, as for the drawn core), so the 64:256 arrays of the present cell cost the osc transient at tt 15,085 steps and 115.1 s of analysis time against 15,087 steps and 98.6 s with the 9:81 cell (`signoff sim signoff/tabby_quad.toml osc --corner tt`, commits de7a31a* and 2ddb9a4, the first on a loaded machine).
+- **The trim range sat off centre after the bias cell changed.** With 6.23 um ipf outputs, code 0 at fast_hot ran at 0.99303 MHz and code 31 at slow_cold at 1.0045 MHz (codes at 27 C and 3.3 V, extracted core, commit 917f89c), so a part could be 1.71 % faster than the nominal ff part but only 1.44 % slower than the nominal ss part and still trim within +/-1 %. Fix: 6.24 um outputs, 0.99454 and 1.0060 MHz, margins 1.56 % and 1.59 % (`signoff sim sweeps/mc.toml codes --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/mc/codes`, commit de7a31a*).
 - **Q2 at 2 nA a unit read ipf 2 % high under the configuration's gmin.** A first cut of larger arrays (Q1 32 units at 16 uA, Q2 256 units at 0.5 uA, density ratio 256) gave 0.36 % sigma of ipf over 50 mismatch samples of the cell alone at tt (scratch op, schematic). Each Q2 unit then carried 2 nA, and the 1e-10 S gmin of the configuration's options, which ngspice puts on every junction of every instance, moved ipf by +2.2 % at tt and +3.4 % at fast_hot against ngspice's default, so the bias bench read 5.147 uA and the corner spread of ipf widened by about 2 %. Fix: Q2 at 8 nA a unit (Q1 64 units at 14.5 uA, Q2 256 units at 2 uA, density ratio 29), where the same gmin moves ipf by +0.3 % at tt, -0.1 % at slow_cold and +0.6 % at fast_hot.
 - **V_BE/R loop without phase margin.** The Tian probe gave -2.4 degrees at 269 MHz at tt, because vbegate carried only device parasitics. The gear transients at 10 ns had hidden it. Fix: 1 pF cap_cmim on vbegate, 88 degrees at 4.6 MHz (loops bench, every corner).
 - **Servo margin in the ring 40 to 44 degrees.** The ring's DC gain couples the two servos, and the 80 kHz input filter took 11 to 14 degrees at crossover. Fix: 250 kohm filter resistors (160 kHz), 50 to 52 degrees (servo_ring bench at tt and fast_hot).
@@ -81,8 +81,8 @@ The supply current at tt is 248.9 uA. Start-up grows most at slow_cold (12 us), 
 - **One of ten closed-loop mismatch samples misses THD.** Sample 8 of the osc bench under mismatch gave 1.04 / 1.11 % THD on I / Q and +0.313 deg of phase error, and the ten samples spread 0.164 deg sigma in phase error, about twice the ol bench's open-loop spread (osc, 10 samples at tt, extracted core, make mc). Mean THD is 0.45 to 0.52 % against 0.22 % nominal. Not fixed, and the cause is not isolated: the servos null the ring node pairs, so the next step is to find which device's offset in sample 8 is left in the gain pairs or the detector (mc_closed_loop).
 - **gain_ac bench broke when tq_gain gained adjp/adjn.** Its two instances kept the old port list, and CI did not show it because no row runs that bench. Found in the crossings run. Fix: the instances name their own follower-source nodes.
 - **A whole CI run lost ol's sample 23 to a transient operating point.** Once the mirror's schematic and drawing held one instance per unit, Magic's net names in the drawn core changed, and 19 of the ol deck's start values named nets that no longer exist, so Newton, gmin and source stepping failed and ngspice's 10 us transient fallback failed too (whole CI run of a70698e, 1841 s). Fix: `make hints` rewrote the start values, and the same sample converged (ol, 24 samples at tt, commit 3c16da8).
-- **if_spread's closed ring missed its operating point in a third of the mismatch samples after the bias arrays grew.** With 320 npn13G2 in the bias cell, Newton, gmin and source stepping failed at one code or another in 21 of 50 samples at tt without start values (commit 54a48e4) and in 6 of the first 13 with the ring's start values (commit de7a31a), and which samples failed changed with every setting tried in scratch copies of the deck (the KLU solver, gmin 1e-12 S, no initial Newton iteration). Fix: the bench opens the ring's DC loop and holds each ring node at the ring's balanced tt level through 1 kohm, with every block in place. The held ring gives the I_F of the closed ring: samples 2, 4 and 7, solved closed in scratch runs, read 14.9865, 14.9217 and 14.8654 uA at code 16 closed and 14.9865, 14.9216 and 14.8653 uA held (`signoff sim sweeps/mc.toml if_spread --corner tt --samples 16`), and all 16 samples converged.
-- **The ol deck missed the ring's operating point in about one mismatch sample in twenty after the bias arrays grew.** Op-only copies of the ol deck over the same seeds (scratch, extracted core, commit de7a31a) missed it in 2 of 32 samples at the deck's gmin of 1e-12 S (samples 2 and 21), in 1 of 14 at 1e-10 S, in 5 of 13 without start values, in 8 of 50 without the first Newton iteration, and in 5 of 17 with gshunt 1e-12 S, each time in other samples; the transient fallback then failed or ran for minutes, and a whole CI run lost its verdict to one such sample. A retry inside the deck does not serve, because signoff voids a run whose log holds an ngspice error even when a later analysis solved it. Fix: ol runs as a command (`python3 -m tabby_quad.ring ol`) that runs the same deck with the transient fallback off and, where the operating point is missed, runs it again from the start at 1e-10 S and then 1e-11 S, keeping each missed try's deck and log beside the run and printing the gmin that solved it (op_gmin). Sample 2 solved at the second try in `signoff sim signoff/tabby_quad.toml ol --corner tt --samples 3` (commit 5c01125 with the command). The whole 50-sample run at tt on the circuit with the 64:256 bias cell and the per-unit mirror (`signoff sim signoff/tabby_quad.toml ol --corner tt -j 8`, commit 3446a47, 10.5 minutes, 66 CPU-minutes) missed it in 10 of 50 samples at 1e-12 S, every one solved at 1e-10 S, and a copy at 1e-10 S alone missed sample 1; the chain now goes on to 3e-11 and 3e-10 S, five tries in all. A copy without start values ran twice as fast a sample (34 against 62 s) but missed 5 of the first 41 and one sample ran over 9 minutes without an end, so the start values stay.
+- **if_spread's closed ring missed its operating point in a third of the mismatch samples after the bias arrays grew.** With 320 npn13G2 in the bias cell, Newton, gmin and source stepping failed at one code or another in 21 of 50 samples at tt without start values (commit 54a48e4) and in 6 of the first 13 with the ring's start values (commit de7a31a*), and which samples failed changed with every setting tried in scratch copies of the deck (the KLU solver, gmin 1e-12 S, no initial Newton iteration). Fix: the bench opens the ring's DC loop and holds each ring node at the ring's balanced tt level through 1 kohm, with every block in place. The held ring gives the I_F of the closed ring: samples 2, 4 and 7, solved closed in scratch runs, read 14.9865, 14.9217 and 14.8654 uA at code 16 closed and 14.9865, 14.9216 and 14.8653 uA held (`signoff sim sweeps/mc.toml if_spread --corner tt --samples 16`), and all 16 samples converged.
+- **The ol deck missed the ring's operating point in about one mismatch sample in twenty after the bias arrays grew.** Op-only copies of the ol deck over the same seeds (scratch, extracted core, commit de7a31a*) missed it in 2 of 32 samples at the deck's gmin of 1e-12 S (samples 2 and 21), in 1 of 14 at 1e-10 S, in 5 of 13 without start values, in 8 of 50 without the first Newton iteration, and in 5 of 17 with gshunt 1e-12 S, each time in other samples; the transient fallback then failed or ran for minutes, and a whole CI run lost its verdict to one such sample. A retry inside the deck does not serve, because signoff voids a run whose log holds an ngspice error even when a later analysis solved it. Fix: ol runs as a command (`python3 -m tabby_quad.ring ol`) that runs the same deck with the transient fallback off and, where the operating point is missed, runs it again from the start at 1e-10 S and then 1e-11 S, keeping each missed try's deck and log beside the run and printing the gmin that solved it (op_gmin). Sample 2 solved at the second try in `signoff sim signoff/tabby_quad.toml ol --corner tt --samples 3` (commit 5c01125* with the command). The whole 50-sample run at tt on the circuit with the 64:256 bias cell and the per-unit mirror (`signoff sim signoff/tabby_quad.toml ol --corner tt -j 8`, commit 3446a47, 10.5 minutes, 66 CPU-minutes) missed it in 10 of 50 samples at 1e-12 S, every one solved at 1e-10 S, and a copy at 1e-10 S alone missed sample 1; the chain now goes on to 3e-11 and 3e-10 S, five tries in all. A copy without start values ran twice as fast a sample (34 against 62 s) but missed 5 of the first 41 and one sample ran over 9 minutes without an end, so the start values stay.
 - **The ol deck solved three operating points a sample.** An op for the supply current, which no row reads, came ahead of the two ac runs, each of which solves its own, so with mismatch models a sample took about 60 s where its two ac sweeps take about 40 s. Fix: the deck runs no separate op.
 
 ## Measurement code
@@ -105,5 +105,5 @@ The supply current at tt is 248.9 uA. Start-up grows most at slow_cold (12 us), 
 ## Second ring
 
 - **n = 8 found no operating point.** The servo tails' low groups went through two PMOS switches in series, one for their bit and one for c3. At n = 8 both were off, so the node between them floated, and gmin and source stepping both failed (n = 2 and n = 15 happened to solve). One switch a group, gated by a NAND of its bit and c3, leaves no node between two off switches.
-- **The second ring drew 305 uA at n = 15.** The coarse turn-round took ipf/4 and each servo kept the 1 MHz servo's 2 uA diode branch and 1.5 uA reference. An ipf/8 turn-round and the servo's pb and ref branches at a quarter and a third of their current, at the same densities, brought n = 15 to 299.1 uA at code 16 and 297.1 uA at the trim code (signoff sim osc_n15 at tt, 6ea6d00).
+- **The second ring drew 305 uA at n = 15.** The coarse turn-round took ipf/4 and each servo kept the 1 MHz servo's 2 uA diode branch and 1.5 uA reference. An ipf/8 turn-round and the servo's pb and ref branches at a quarter and a third of their current, at the same densities, brought n = 15 to 299.1 uA at code 16 and 297.1 uA at the trim code (signoff sim osc_n15 at tt, 6ea6d00*).
 - **The amplitude loop had 37.7 degrees of margin at n = 15.** With gm Rz constant the crossover followed f to 186 kHz, while the gain stages' ig pole and the detector pole stay near 1.2 MHz. Three OTA tail settings above n = 8 (signoff sim agc_loop_n15 at tt): a step of 0.25 uA (n proportional) 37.7 degrees at 186 kHz, 0.125 uA 42.9 degrees at 164 kHz, 62.5 nA 46.3 degrees at 151 kHz, which stands. Start-up from the supply ramp at n = 15 went 188.0, 189.6 and 167.9 periods over the same three, still above 150 (pending).
