@@ -84,6 +84,8 @@ The supply current at tt is 248.9 uA. Start-up grows most at slow_cold (12 us), 
 - **if_spread's closed ring missed its operating point in a third of the mismatch samples after the bias arrays grew.** With 320 npn13G2 in the bias cell, Newton, gmin and source stepping failed at one code or another in 21 of 50 samples at tt without start values (commit 54a48e4) and in 6 of the first 13 with the ring's start values (commit de7a31a*), and which samples failed changed with every setting tried in scratch copies of the deck (the KLU solver, gmin 1e-12 S, no initial Newton iteration). Fix: the bench opens the ring's DC loop and holds each ring node at the ring's balanced tt level through 1 kohm, with every block in place. The held ring gives the I_F of the closed ring: samples 2, 4 and 7, solved closed in scratch runs, read 14.9865, 14.9217 and 14.8654 uA at code 16 closed and 14.9865, 14.9216 and 14.8653 uA held (`signoff sim sweeps/mc.toml if_spread --corner tt --samples 16`), and all 16 samples converged.
 - **The ol deck missed the ring's operating point in about one mismatch sample in twenty after the bias arrays grew.** Op-only copies of the ol deck over the same seeds (scratch, extracted core, commit de7a31a*) missed it in 2 of 32 samples at the deck's gmin of 1e-12 S (samples 2 and 21), in 1 of 14 at 1e-10 S, in 5 of 13 without start values, in 8 of 50 without the first Newton iteration, and in 5 of 17 with gshunt 1e-12 S, each time in other samples; the transient fallback then failed or ran for minutes, and a whole CI run lost its verdict to one such sample. A retry inside the deck does not serve, because signoff voids a run whose log holds an ngspice error even when a later analysis solved it. Fix: ol runs as a command (`python3 -m tabby_quad.ring ol`) that runs the same deck with the transient fallback off and, where the operating point is missed, runs it again from the start at 1e-10 S and then 1e-11 S, keeping each missed try's deck and log beside the run and printing the gmin that solved it (op_gmin). Sample 2 solved at the second try in `signoff sim signoff/tabby_quad.toml ol --corner tt --samples 3` (commit 5c01125* with the command). The whole 50-sample run at tt on the circuit with the 64:256 bias cell and the per-unit mirror (`signoff sim signoff/tabby_quad.toml ol --corner tt -j 8`, commit 3446a47, 10.5 minutes, 66 CPU-minutes) missed it in 10 of 50 samples at 1e-12 S, every one solved at 1e-10 S, and a copy at 1e-10 S alone missed sample 1; the chain now goes on to 3e-11 and 3e-10 S, five tries in all. A copy without start values ran twice as fast a sample (34 against 62 s) but missed 5 of the first 41 and one sample ran over 9 minutes without an end, so the start values stay.
 - **The ol deck solved three operating points a sample.** An op for the supply current, which no row reads, came ahead of the two ac runs, each of which solves its own, so with mismatch models a sample took about 60 s where its two ac sweeps take about 40 s. Fix: the deck runs no separate op.
+- **A whole CI run took 41 minutes on the circuit with the 64:256 bias cell and the per-unit mirror.** In the whole `.ci/run` of 18e4745 (tq_core and tabby_quad side by side, pytest beside them, a quiet machine) the ngspice runs of tabby_quad added up to about 255 minutes of one core, most of them in the 50 ol samples (76 minutes) and drift's twelve runs (61 minutes), each of which repeats the trim search; the ol samples solve two operating points each at about 17 s, and 10 of 50 missed it at the first gmin. Fix: the configurations' options select KLU, ngspice's sparse solver for large circuits. On one ol sample it gave the same figures to eight digits in 26 s against 44 s, on a closed-loop drift run the same 10,028 steps and frequency to nine digits in 52 s against 64 s, and the whole CI run of 3aa7f69 took 27.1 minutes. Shortening the closed-loop frequency runs from 100 to 80 us, tried too, moved the frequency at slow_cold, -40 C and 3.0 V by -0.022 % while the amplitude was still settling, and was not taken.
+- **KLU failed two decks.** ngspice runs no noise analysis with KLU ("Noise simulation is not (yet) supported"), and the bias deck met a singular matrix in its operating point at slow_cold and fell back to a transient one that failed (whole CI run of 3aa7f69). Fix: both decks select the Sparse solver for themselves (`.option sparse`); the noise bench then read 95.20 nV/rtHz against 95.19 before, and the bias bench met its rows at the three locked corners and the ten crossings (`signoff sim ... bias`, schematic).
 
 ## Measurement code
 
