@@ -16,7 +16,7 @@ All circuits are hand-written ngspice subcircuits in spice/, one block a file, o
 
 ## Results
 
-The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME and shared/ beside it (commit ec1d38a, 2026-12-24), except where a line says otherwise; the tabby_quad figures of the whole run at commit 1687580 (the same 1 MHz circuit) are the same, except the 50 ol samples: the ring fixtures now share their pin drivers and loads (benches/ring_pins.sp), which changed the order in which ngspice draws the mismatch, so the samples are a new draw (phase error at the ring nodes -0.324 to +0.246 deg and 0.094 deg sigma at 1687580, -0.274 to +0.240 deg and 0.085 deg sigma here). The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads.
+The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME and shared/ beside it (commit 8cf3e5d, 2026-12-25), except where a line says otherwise. The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads. Since commit 3aa7f69 every simulation of the configurations runs on ngspice's KLU solver; a whole run on the former solver at 18e4745 gave the same rows to the printed digit (41 minutes, doc/failures.md).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -50,7 +50,7 @@ The output buffers add little to the phase error under mismatch: over the 50 ol 
 
 Records made outside CI, each in its own document: the I_F spread and the code step under mismatch and the code range ends at the process extremes (`make mc`'s if_spread and codes runs, doc/mc.md, the present circuit: I_F sigma 0.464 % over 50 samples at tt, largest step 1.391 %, 1.55 % and 1.59 % of trim margin at fast_hot and slow_cold, with all 50 I_F samples inside both), the closed-loop mismatch samples at tt and at both extremes (`make mc`'s osc runs, doc/mc.md, the circuit of 729a897), the crossings (`make crossings`'s benches startup, agc and osc, doc/crossings.md, the circuit of 729a897), the model's 32-code sweep and 500-sample yields (`make model`, doc/model.md, the present circuit; doc/datasheet.md holds those of commit 07c0532 on the circuit of 729a897), and the noise split (`make noise`, doc/noise.md, an earlier circuit). What they leave open is in signoff/pending.
 
-The last whole runs: at commit 1687580 (tq_core and tabby_quad only) both configurations SIGNOFF PASS with 400 pytest tests passed, in 33.7 minutes on a machine that also carried three scratch ngspice runs and a helper; at ec1d38a, with tq_wide beside them, 75.3 minutes (see Second ring). A whole run of the present make test (tq_core and tabby_quad, pytest beside them) on a quiet machine has not been timed; the last quiet figure is 29.7 minutes at 8f9c304, before the per-unit I_F mirror and the 64:256 bias arrays, which lengthen the closed-loop runs.
+The last whole run: `.ci/run` at commit 8cf3e5d in a fresh clone with an empty HOME, alone on the 8-core machine, took 28 minutes 13 seconds of wall time (165 CPU-minutes): make test ran pytest (507 passed) beside tq_core and tabby_quad, both SIGNOFF PASS (tabby_quad's spec stage 1385 s, its planted faults 210 s). signoff/tq_wide.toml is not part of it (see Second ring).
 
 ## Second ring
 
