@@ -69,6 +69,11 @@ Xa6 b2 n2 0 rppd w=1u l=153.8u
 Xcp2 p2 0 cparasitic c=50f
 Xcn2 n2 0 cparasitic c=50f
 
+* The Sparse solver, not the configuration's KLU: with KLU the operating point of mismatch
+* sample 11 at tt met a singular matrix and failed (make model at 8cf3e5d), and Sparse
+* solves it (23 s); a block this small gains nothing from KLU.
+.option method=gear sparse
+
 .control
 save v(p1) v(n1) v(p2) v(n2) v(x1.top) v(x2.top) v(ig1) v(ig2) i(vdd1) v(xagc1.filter) v(xagc2.filter)
 save v(x1.emitp) v(x1.emitn) v(x2.emitp) v(x2.emitn)
