@@ -1,5 +1,8 @@
 * offsets planted at one node of each ring node pair, for plant_op and startup_offset
-.param plant_a_um=780
-.param plant_m_um=2736
+* Sized on make mc's offset_op run (50 samples at tt, ring without servos): 3 sigma of
+* a - b is 77.1 mV and of m - n 67.1 mV; these lengths plant 77.9 and 68.1 mV (plant_op).
+* The pairs couple, so both were solved together from three plant_op runs.
+.param plant_a_um=687
+.param plant_m_um=3517
 Xplant_a xdut.a 0 0 rppd w=0.5u l={plant_a_um*1u}
 Xplant_m xdut.m 0 0 rppd w=0.5u l={plant_m_um*1u}
