@@ -79,7 +79,7 @@ At n = 8 the fine-code search lands at -0.53 % (code 14). At n = 2 and fast_hot 
 
 The model (doc/model.md, tabby_quad/model.py) takes each stage's tau, excess phase and gain from the ol bench, I_F of every code from the idac bench, n_F V_T from a two-device bench and the ring's amplitude from a closed-loop run, all made by its own command bench at the corner it runs at. signoff holds its frequency to the closed-loop transistors (model_freq) and its phase error at typical to 0.3 degrees (model_phase_tt). `make model` adds the 32-code trim sweep and the 500-sample phase-error, amplitude-match and trim yields at every corner, with the mismatch drawn from a 50-sample run at tt, and writes its records to build/model/CORNER/.
 
-The second ring's model (doc/model.md, tabby_quad/wide_model.py) repeats the ol (as wide_ol), idac and npn_vt runs at the current of each coarse code n, since the stages fitted at n = 8 with tau scaled by 8/n miss the closed loop by +2.36 % at n = 2. Its bench wide_model in signoff/tq_wide.toml compares it with closed-loop runs at code 16 at n = 2, 8 and 15, and row model_freq_wide holds the largest error within +/-2 % at tt (+0.47, +0.39 and +0.37 % at commit 8f3d48f, about six minutes of one core). `make wide-model` adds the block runs at every other n and writes build/model/wide/model_wide.json, from which the datasheet plots the frequency against both codes.
+The second ring's model (doc/model.md, tabby_quad/wide_model.py) repeats the ol (as wide_ol), idac and npn_vt runs at the current of each coarse code n, since the stages fitted at n = 8 with tau scaled by 8/n miss the closed loop by +2.36 % at n = 2. Its bench wide_model in signoff/tq_wide.toml compares it with closed-loop runs at code 16 at n = 2, 8 and 15, and row model_freq_wide holds the largest error within +/-2 % at tt (+0.47, +0.39 and +0.37 % in make wide-model at 44da69a, about six minutes of one core). `make wide-model` adds the block runs at every other n and writes build/model/wide/model_wide.json, from which the datasheet plots the frequency against both codes.
 
 The IP has no logic that acts during a run: the trim code and en are static pins. There is therefore no logic bench, no digital flow and no logic fault. The planted faults are two circuit faults on the schematic blocks (servo_polarity, idac_msb_half), one circuit fault in the drawn mirror that moves a figure of the model (idac_fixed_unit_dummy, drawn and counted in the schematic alike, so LVS passes) and one layout fault (layout_if2_unit_on_if1, caught by LVS).
 

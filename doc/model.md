@@ -134,7 +134,7 @@ The model's error stays between +0.37 and +0.47 % at the three n, near the 1 MHz
 
 ### Every coarse code
 
-Run: `make wide-model` at commit 8f3d48f (model_wide.json at tt, 679 s of wall time on a machine shared with other runs). Source: model, with its parameters from the extracted core and the schematic blocks.
+Run: `make wide-model`, started at commit 44da69a (model_wide.json at tt, which names a908c2c, the commit at its end; the two differ only in benches/gain_ac.sp, which this run does not use), 915 s of wall time on a machine that carried make mc, make model and make wide-signoff beside it. Every figure below is the same to the printed digit as in the run of 8f3d48f*, before the solver changes (* marks a commit that was not kept, doc/failures.md). Source: model, with its parameters from the extracted core and the schematic blocks.
 
 | n | wide_ol f180 at code 16 (MHz) | tau n/8 against n = 8 | excess phase a stage (deg) | code 0 (MHz) | code 16 (MHz) | code 31 (MHz) |
 |---|---|---|---|---|---|---|
