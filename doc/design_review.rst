@@ -136,12 +136,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The trim's mismatch records are optimistic (the schematic merges each code group of the mirror into one device) and the share of parts that trim at the process extremes is short.
      - S
      - The mirror's schematic holds one instance per drawn unit, dummies included, and the units grew to 2.5 x 200 um (largest step 1.391 %, 0 of 50 samples over 1.4 %; the core grew from 2.21e5 to 6.34e5 um2). The bias cell's delta-V_BE arrays went to 64:256 units at a density ratio of 29 with a 2 uA long-channel mirror, merged in nominal closed-loop runs only: I_F spreads 0.464 % against 1.79 %. The ipf outputs (6.24 um) centre the range, 1.55 % and 1.59 % of margin at fast_hot and slow_cold, and every one of the 50 I_F samples trims at both. The larger arrays made some mismatch samples miss their operating point, so if_spread holds the ring nodes and the ol bench retries a missed sample at another gmin.
-     - make mc's idac and if_spread run (`signoff sim sweeps/mc.toml idac if_spread --corner tt --samples 50`, commit 5c01125) and codes run (commit de7a31a), doc/mc.md; make model's trim yield (doc/model.md); tq_core's DRC and LVS in the whole CI run
+     - make mc's idac and if_spread run (`signoff sim sweeps/mc.toml idac if_spread --corner tt --samples 50`) and codes run (`signoff sim sweeps/mc.toml codes --corner tt,slow_cold,fast_hot --samples 0`), both in make mc at 91333bd, doc/mc.md; make model's trim yield (started at a908c2c, doc/model.md); tq_core's DRC and LVS and the ol bench's gmin tries in the whole CI run of 8cf3e5d
    * - R12
      - Measurement code, configuration and documents: a pending row that blamed signoff for what its help documents, merge-conflict markers in the README, a Tian formula tested only against itself, I_F written as I_U (57 + code), the model's tt mismatch applied at every corner without saying so, the workplace's Python in the Makefile, a datasheet stamped with HEAD, and documents citing older runs.
      - M
      - The crossings run from sweeps/crossings.toml alone, whose rows hold there; the README's Use block is whole; the Tian formulas are tested on raw records of a known loop, with a reversed injection and swapped probe nodes; I_F = I_U (58 + code); doc/model.md and the datasheet say that the yields draw the tt spread; the Makefile's own Python builds and renders the layout, and .ci/run installs klayout; make datasheet needs RUN_COMMIT; each document names its run.
-     - tests/test_tian.py and tests/test_mc.py; make crossings (one configuration); make datasheet (refuses to run without RUN_COMMIT; regenerated from the whole run of 8f9c304)
+     - tests/test_tian.py and tests/test_mc.py; make crossings (one configuration); make datasheet (refuses to run without RUN_COMMIT; regenerated from the whole CI run of 8cf3e5d, make model and make wide-model)
    * - W1
      - The amplitude loop's crossover did not move with n, and at n = 15 the zero sat under it.
      - S

@@ -46,15 +46,15 @@ The figures below come from one whole `.ci/run` in a fresh clone with an empty H
 
 The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 V gives, which is within one code of the trimmed code (29 against 30 at slow_cold). The supply current at fast_hot is 339.5 uA in the osc bench, which the specification does not bound there. The I_F mirror's per-unit devices and the 64:256 bias arrays slowed start-up (69.4 / 65.9 us at tt against 44.6 / 37.2 us at 729a897); the row holds with 45 us to spare at slow_cold.
 
-The output buffers add little to the phase error under mismatch: over the 50 ol samples the phase error at the pins spreads 0.080 deg sigma, the same to the printed digit as at the ring nodes, and the pins' own share (pin minus ring) is 0.014 deg sigma (`signoff sim signoff/tabby_quad.toml ol --corner tt --samples 50 -j 2` at commit 758868f, outside CI, before the loop changes). Closed loop, ten mismatch samples at tt spread 0.098 deg sigma (make mc, doc/mc.md), where the earlier buffers gave 0.164 deg.
+The output buffers add little to the phase error under mismatch: over the 50 ol samples the phase error at the pins spreads 0.080 deg sigma, the same to the printed digit as at the ring nodes, and the pins' own share (pin minus ring) is 0.014 deg sigma (`signoff sim signoff/tabby_quad.toml ol --corner tt --samples 50 -j 2` at commit 758868f, outside CI, before the loop changes). Closed loop, eight mismatch samples at tt spread 0.054 deg sigma (make mc at 91333bd, doc/mc.md; two more failed their operating point), where the earlier buffers gave 0.164 deg.
 
-Records made outside CI, each in its own document: the I_F spread and the code step under mismatch and the code range ends at the process extremes (`make mc`'s if_spread and codes runs, doc/mc.md, the present circuit: I_F sigma 0.464 % over 50 samples at tt, largest step 1.391 %, 1.55 % and 1.59 % of trim margin at fast_hot and slow_cold, with all 50 I_F samples inside both), the closed-loop mismatch samples at tt and at both extremes (`make mc`'s osc runs, doc/mc.md, the circuit of 729a897), the crossings (`make crossings`'s benches startup, agc and osc, doc/crossings.md, the circuit of 729a897), the model's 32-code sweep and 500-sample yields (`make model`, doc/model.md, the present circuit; doc/datasheet.md holds those of commit 07c0532 on the circuit of 729a897), and the noise split (`make noise`, doc/noise.md, an earlier circuit). What they leave open is in signoff/pending.
+Records made outside CI, each in its own document: `make mc` in one go at 91333bd (doc/mc.md, the present circuit): I_F sigma 0.464 % over 50 samples at tt, largest step 1.391 %, 1.55 % and 1.59 % of trim margin at fast_hot and slow_cold with all 50 I_F samples inside both, start-up with 3 sigma planted offsets in 145.2 / 126.7 us, and the closed loop under mismatch, where one slow_cold sample reads 1.018 % THD and four of 20 samples gave no figure (pending mc_records); the model's 32-code sweep and 500-sample yields (`make model` started at a908c2c, doc/model.md and doc/datasheet.md: phase error mean + 3 sigma 0.278 deg at tt, 100 / 100 / 99.6 % of parts trim within +/-1 % at tt, slow_cold and fast_hot); the crossings (`make crossings`'s benches startup, agc and osc, doc/crossings.md, the circuit of 729a897); and the noise split (`make noise`, doc/noise.md, an earlier circuit). What they leave open is in signoff/pending.
 
 The last whole run: `.ci/run` at commit 8cf3e5d in a fresh clone with an empty HOME, alone on the 8-core machine, took 28 minutes 13 seconds of wall time (165 CPU-minutes): make test ran pytest (507 passed) beside tq_core and tabby_quad, both SIGNOFF PASS (tabby_quad's spec stage 1385 s, its planted faults 210 s). signoff/tq_wide.toml is not part of it (see Second ring).
 
 ## Second ring
 
-tq_wtop tunes a decade with a 4-bit coarse code n = c0 + 2 c1 + 4 c2 + 8 c3 on top of the same 5-bit fine code, and aims at n/8 MHz (n = 8 is the 1 MHz ring). tq_coarse turns ipf round and mirrors it as ipfw = ipf n/8 into the unchanged drawn core, and feeds the amplitude-loop OTA tail (0.25 uA a step of n up to n = 8, 62.5 nA a step above) and the servo tails (min(n, 8) steps of 31 nA). tq_wagc switches the zero resistor as 8 R/n and scales its OTA input width with n, and tq_wservo takes its OTA tail at a port of its own. signoff/tq_wide.toml holds the second ring's rows, all of them the project's, with the limits of the 1 MHz rows. The figures below come from the whole CI run of commit ec1d38a, in which tq_wide ran beside the other two configurations (schematic blocks and the extracted core). Its amplitude-loop probe at n = 2 passed signoff's 30-minute command time-out there under the load, so that figure is from `signoff run signoff/tq_wide.toml -j 3` at c8fdf4f (the same n = 2 circuit), and tq_wide now runs on its own as `make wide-signoff` (pending wide_ci).
+tq_wtop tunes a decade with a 4-bit coarse code n = c0 + 2 c1 + 4 c2 + 8 c3 on top of the same 5-bit fine code, and aims at n/8 MHz (n = 8 is the 1 MHz ring). tq_coarse turns ipf round and mirrors it as ipfw = ipf n/8 into the unchanged drawn core, and feeds the amplitude-loop OTA tail (0.25 uA a step of n up to n = 8, 62.5 nA a step above) and the servo tails (min(n, 8) steps of 31 nA). tq_wagc switches the zero resistor as 8 R/n and scales its OTA input width with n, and tq_wservo takes its OTA tail at a port of its own. signoff/tq_wide.toml holds the second ring's rows, all of them the project's, with the limits of the 1 MHz rows. The figures below come from `make wide-signoff` (`signoff run signoff/tq_wide.toml -j 3`) started at commit 44da69a, schematic blocks and the extracted core: SIGNOFF OPEN, 22 of 23 rows met and startup_ramp_n15 on pending, in 51.7 minutes of wall time beside make mc and make model (the amplitude-loop probe at n = 2 alone took 52,088 steps and 638 s there). Every figure is the same to the printed digit as in the whole CI run of ec1d38a*, where tq_wide ran beside the other two configurations (* marks a commit that was not kept, doc/failures.md). tq_wide is not part of make test (pending wide_ci).
 
 | row | limit | n = 2, tt | slow_cold | fast_hot | n = 15, tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
@@ -67,13 +67,13 @@ tq_wtop tunes a decade with a 4-bit coarse code n = c0 + 2 c1 + 4 c2 + 8 c3 on t
 | amplitude loop decay ratio, worse of supply up and down | at most 0.25 | 0 | 0 | 0 | 0.11 | 0.09 | 0.19 |
 | supply current | at most 300 uA (n = 15, tt) | 228.1 uA | 179.0 uA | 293.6 uA | 297.1 uA | 226.3 uA | 389.9 uA |
 | start-up, supply ramp / en edge (tt) | at most 150 periods | 60.1 / 59.5 | | | 167.9 / 119.5 (missed) | | |
-| amplitude loop phase margin, crossover (tt) | at least 45 deg | 65.7 deg, 33.9 kHz (c8fdf4f) | | | 46.3 deg, 151 kHz | | |
+| amplitude loop phase margin, crossover (tt) | at least 45 deg | 65.7 deg, 33.9 kHz | | | 46.3 deg, 151 kHz | | |
 | trimmed frequency at 27 C, 3.3 V (code) | +/-1 % | -0.02 % (13) | | | +0.13 % (18) | | |
 | model against the closed loop, largest of n = 2, 8, 15 | +/-2 % | +0.47 % | | | | | |
 
 At n = 8 the fine-code search lands at -0.53 % (code 14). At n = 2 and fast_hot the gain pairs sit 0.1 mV above their 0.35 V row, at the seed code 0, so the followers were left as they are.
 
-`make wide` records start-up at slow_cold and fast_hot at n = 2 and n = 15, start-up at n = 2 with planted offsets, and the 50-sample open-loop mismatch runs at n = 2 and n = 15 (doc/wide.md). At n = 15 and slow_cold the supply-ramp case misses the 150 periods (158.0); the mismatch rows are met (phase error -0.213 to +0.161 deg at n = 2 and -0.332 to +0.204 deg at n = 15, mean -/+ 3 sigma). Those records are of commit 17e3fa0, before the OTA tail change of 6ea6d00, and were not made again. The whole CI run of ec1d38a with all three configurations side by side took 75.3 minutes of wall time (398 CPU-minutes, with make wide-model and a helper's tq_wide run beside it for part of it); tq_core and tabby_quad ended SIGNOFF PASS (502 pytest tests passed), and tq_wide ended SIGNOFF FAIL only because its n = 2 amplitude-loop probe passed the command time-out under that load. make test therefore runs tq_core and tabby_quad, as before, and `make wide-signoff` runs tq_wide alone (pending wide_ci).
+`make wide` records start-up at slow_cold and fast_hot at n = 2 and n = 15, start-up at n = 2 with planted offsets, and the 50-sample open-loop mismatch runs at n = 2 and n = 15 (doc/wide.md, make wide started at 2287241, 67.7 minutes at three jobs). At n = 15 the supply-ramp case misses the 150 periods at both corners (167.1 at slow_cold, 189.8 at fast_hot; the en edge 132.8 and 135.2); every n = 2 case meets it (at most 107.1), and so does start-up with 3 sigma planted offsets at n = 2 (52.1 / 56.0). The mismatch rows are met: phase error at the ring nodes -0.239 to +0.208 deg at n = 2 and -0.354 to +0.249 deg at n = 15 (mean -/+ 3 sigma), at the pins -0.237 to +0.207 and -0.349 to +0.249 deg, amplitude match within -0.070 to +0.066 dB. The whole CI run of ec1d38a* with all three configurations side by side took 75.3 minutes and tq_wide's n = 2 amplitude-loop probe passed the command time-out under that load, so make test runs tq_core and tabby_quad, and `make wide-signoff` runs tq_wide alone (pending wide_ci).
 
 ## Model
 
@@ -89,7 +89,7 @@ The IP has no logic that acts during a run: the trim code and en are static pins
 
 tq_core is drawn by a Magic script, layout/tq_core.tcl, which places the kit's device generators (sg13_hv MOS, rppd, cap_cmim) and the kit's own npn13G2 cell, and draws each wire. It is 1071.9 x 591.2 um (6.34e5 um2, 2.21e5 um2 with the former 0.85 x 79 um mirror units). The I_F mirror (layout/idac.tcl) sits below: 345 units of 2.5 x 200 um (25 reference units, 58 + 31 for each output and 142 dummies) in five columns of 69 rows under one thick-oxide rectangle, the reference units in the middle and each code group split over mirrored positions about the array's centre, so that if1 and if2 see the same gradient, with a dummy column on each side and dummies at both ends of the centre column. The schematic (spice/tq_idac.spice) holds one instance per drawn unit, the dummies included, because the kit draws a width error per instance. The two all-pass stages (layout/apf_pair.tcl) sit above as mirror images of each other: their Q1/Q2 pairs and diode stacks share one common-centroid npn array with dummy columns, and the four 5 pF capacitors form a cross, each stage holding two opposite corners. if1 and if2 cross a 20 um channel on equal-layer runs to the stages' tails.
 
-`make layout` writes the GDS under build/layout, runs DRC and LVS through signoff, extracts the core and renders doc/layout.png. Every bench that uses the core simulates Magic's extraction, with selft=0 added to each npn13G2 as in the schematics (`make extracted`, tabby_quad/extracted.py); signoff checks that file against the schematic and Magic's capacitance. The closed-loop command benches (tabby_quad/ring.py and loops.py) run at nominal, and there they merge the parallel mirror units of one drain into one device (m = N) and drop the shorted dummies, and merge the bias cell's parallel npn13G2 units likewise (tabby_quad/extracted.py). That keeps every net and capacitor and the figures, and nearly halves the run time of a closed-loop transient. With the bias cell's 64:256 arrays merged so, the osc transient at tt took 15,085 steps and 115.1 s of analysis time (commit de7a31a, on a loaded machine) against 15,087 steps and 98.6 s with the 9:81 cell (commit 2ddb9a4), within the 1.3 times that the larger arrays were allowed. A run with mismatch models keeps Magic's netlist whole, because the kit draws a width error per instance, which a merged group would take m times over.
+`make layout` writes the GDS under build/layout, runs DRC and LVS through signoff, extracts the core and renders doc/layout.png. Every bench that uses the core simulates Magic's extraction, with selft=0 added to each npn13G2 as in the schematics (`make extracted`, tabby_quad/extracted.py); signoff checks that file against the schematic and Magic's capacitance. The closed-loop command benches (tabby_quad/ring.py and loops.py) run at nominal, and there they merge the parallel mirror units of one drain into one device (m = N) and drop the shorted dummies, and merge the bias cell's parallel npn13G2 units likewise (tabby_quad/extracted.py). That keeps every net and capacitor and the figures, and nearly halves the run time of a closed-loop transient. With the bias cell's 64:256 arrays merged so, the osc transient at tt took 15,085 steps and 115.1 s of analysis time (commit de7a31a*, a commit that was not kept, on a loaded machine) against 15,087 steps and 98.6 s with the 9:81 cell (commit 2ddb9a4), within the 1.3 times that the larger arrays were allowed. A run with mismatch models keeps Magic's netlist whole, because the kit draws a width error per instance, which a merged group would take m times over.
 
 ## Ports
 

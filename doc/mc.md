@@ -2,7 +2,7 @@
 
 The rows of signoff/tabby_quad.toml judge mismatch only through the open-loop ol bench (50 samples) and the core bench. The records here cover what those rows leave out: the absolute I_F and its code step under mismatch, the frequency at both ends of the code range, the closed loop under mismatch, start-up against planted offsets and the ring without its offset servos. They take too long for CI, so they live in sweeps/mc.toml and run through `make mc`.
 
-sweeps/mc.toml holds the locked corners tt, slow_cold and fast_hot, the library and drawn core of signoff/tabby_quad.toml, and its own benches and rows. A row with a limit copies the limit of its locked row, and it is applied to every sample. A row without a limit is a record (stretch, no bound). It is there because signoff writes each sample's value to spec/values.csv, and `python3 -m tabby_quad.mc report build/mc` reads those files and prints every figure below (the ring without servos is the exception, see there). `make mc` fails when a run misses a row or fails, or when the report cannot read a record. With the records of 2026-12-23 it failed: trim_step_mc, phase_err_osc_mc and thd_osc_mc missed, and one sample of the ring without servos gave no value. The closed-loop runs of 2026-12-24 (see Closed loop under mismatch) meet phase_err_osc_mc and thd_osc_mc on the circuit of 729a897. The if_spread and codes runs were repeated on the present circuit (the 64:256 bias cell, the mirror with one instance per 2.5 x 200 um unit) and meet trim_step_mc, trim_low_mc and trim_high_mc; the closed-loop, offset and start-up runs were not repeated on it (signoff/pending, mc_records). signoff's seeds are fixed, so sample k of a bench is the same draw in every run. We did not establish whether two different netlists (the ring with and without servos) draw alike for the same sample number.
+sweeps/mc.toml holds the locked corners tt, slow_cold and fast_hot, the library and drawn core of signoff/tabby_quad.toml, and its own benches and rows. A row with a limit copies the limit of its locked row, and it is applied to every sample. A row without a limit is a record (stretch, no bound). It is there because signoff writes each sample's value to spec/values.csv, and `python3 -m tabby_quad.mc report build/mc` reads those files and prints every figure below (the ring without servos is the exception, see there). `make mc` fails when a run misses a row or fails, or when the report cannot read a record. With the records of 2026-12-23 it failed: trim_step_mc, phase_err_osc_mc and thd_osc_mc missed, and one sample of the ring without servos gave no value. The closed-loop runs of 2026-12-24 (see Closed loop under mismatch) meet phase_err_osc_mc and thd_osc_mc on the circuit of 729a897. make mc ran whole on the present circuit (the 64:256 bias cell, the mirror with one instance per 2.5 x 200 um unit) at 91333bd; the section Records of the present circuit gives every run, and the later sections keep the per-sample records of earlier circuits, each naming its commit. signoff's seeds are fixed, so sample k of a bench is the same draw in every run. We did not establish whether two different netlists (the ring with and without servos) draw alike for the same sample number.
 
 `signoff sim` ran mismatch samples at slow_cold too when asked (`--corner slow_cold --samples 2` on if_spread), so it does not hold mismatch to the typical corner. Every record here is at tt.
 
@@ -14,8 +14,8 @@ The first eight runs in the table below were made on 2026-12-23 at commits 342c5
 |---|---|---|---|---|
 | if_spread | `idac if_spread --corner tt --samples 50 -j 3 --out build/mc/if_spread` | 3 | 234 s | none (tq_idac and tq_apf schematics) |
 | codes | `codes --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/mc/codes` | 3 | 290 s | extracted, units merged |
-| if_spread (2026-12-24) | `idac if_spread --corner tt --samples 50 -j 4 --out build/mc/if_spread`, commit 5c01125 | 4 | 484 s, loaded | none (tq_idac and tq_apf schematics) |
-| codes (2026-12-24) | `codes --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/mc/codes`, commit de7a31a | 3 | 258 s, loaded | extracted, units merged |
+| if_spread (2026-12-24) | `idac if_spread --corner tt --samples 50 -j 4 --out build/mc/if_spread`, commit 5c01125* | 4 | 484 s, loaded | none (tq_idac and tq_apf schematics) |
+| codes (2026-12-24) | `codes --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/mc/codes`, commit de7a31a* | 3 | 258 s, loaded | extracted, units merged |
 | offset_op | `offset_op --corner tt --samples 50 -j 3 --out build/mc/offset_op` | 3 | 139 s | extracted (Magic's netlist) |
 | plant_op | `plant_op --corner tt --samples 0 -j 1 --out build/mc/plant_op` | 1 | 22 s | extracted |
 | osc | `osc --corner tt --samples 10 -j 2 --out build/mc/osc` | 2 | 1450 s | extracted (Magic's netlist) |
@@ -27,11 +27,52 @@ The first eight runs in the table below were made on 2026-12-23 at commits 342c5
 
 The closed-loop command benches merge the core's parallel units at nominal only, and every run with mismatch models simulates Magic's netlist whole (tabby_quad/ring.py, cells_include). Every other block is its schematic with estimated wire loads. signoff words every verdict "on the schematic", because those blocks have no layout.
 
+## Records of the present circuit (make mc at 91333bd)
+
+`make mc` ran in one go at commit 91333bd on 2026-12-25: its nine runs one after the other, three jobs each where the Makefile says so, on ngspice's Sparse solver (sweeps/mc.toml; with KLU the operating point failed in 9 mismatch samples, doc/failures.md), while make model and make wide shared the 8 cores. Its offset_op record showed the planted offsets short of 3 sigma on a - b, so benches/planted_offsets.sp was resized at 93b7b62 before the startup_offset run began, and plant_op was run again by its own command (`signoff sim sweeps/mc.toml plant_op --corner tt --samples 0 -j 1 --out build/mc/plant_op`) at that commit. Wall times: if_spread 473 s, codes 244 s, offset_op 322 s, plant_op 67 s, osc 1876 s, osc_extremes 1849 s, startup_offset 444 s, osc_noservo 1535 s, startup 1204 s. The figures come from `python3 -m tabby_quad.mc report build/mc`, and for the closed-loop runs, whose failed samples leave values.csv without values, from each sample's command.log. Every figure is from the extracted core (Magic's netlist) with schematic blocks, except if_spread (schematics). `make mc` ended with a failure (make: Error 1; the report could not read 3 records, the osc, osc_extremes and osc_noservo runs with a sample missing), for the reasons given under each run.
+
+| run | figures |
+|---|---|
+| if_spread | every figure of the section I_F and code step below (run at 5c01125*; * marks a commit that was not kept, doc/failures.md), to the printed digit: I_F sigma 0.464 % at code 16, largest step 1.391 % (sample 5), 0 of 50 samples above 1.4 %, code 0 / 31 at -21.07 / +21.07 % at worst |
+| codes | every figure of the section Code range ends and trim margins below (run at de7a31a*), to the printed digit: margins 1.55 % (fast_hot) and 1.59 % (slow_cold), all 50 I_F samples inside both |
+| offset_op, 50 samples | a - b: mean -0.09 mV, sigma 25.7 mV, 3 sigma 77.1 mV; m - n: mean +5.1 mV, sigma 22.4 mV, 3 sigma 67.1 mV (every sample solved; the 3 sigma values sized the planted offsets) |
+| plant_op (93b7b62) | -77.87 mV on a - b and -68.06 mV on m - n with 687 and 3517 um rppd (780 and 2736 um planted -65.07 and -67.75 mV in make mc's own plant_op run) |
+| startup_offset (the resized plants) | 145.2 us from the supply ramp and 126.7 us from the en edge, against the 150 us row; residuals within 0.54 mV on both pairs |
+| osc, 10 at tt | 8 samples: phase error mean -0.031 deg, sigma 0.054 deg, amplitude 92.8 to 104.6 mVpp, THD at most 0.80 %; samples 3 and 7 failed their operating point (singular matrix in the core and the bias cell; the osc command has no second gmin try) |
+| osc_extremes, 5 at slow_cold and 5 at fast_hot | fast_hot, all 5: phase error mean -0.048 deg, sigma 0.045 deg, THD at most 0.65 %; slow_cold: samples 1 and 2 were not a steady sine in the fitted window of the 100 us run, and sample 5 gave 1.02 % THD on I, a miss of the 1 % row |
+| osc_noservo, 10 at tt | 9 samples oscillate: phase error -0.430 to +0.177 deg, sigma 0.195 deg, THD 0.29 to 1.96 %, node pairs up to 47.2 mV apart; sample 7 did not oscillate |
+| startup, 3 at tt | 73.1 / 66.5, 72.0 / 65.5 and 62.2 / 58.0 us (supply ramp / en edge) against 150 us; sample 2 solved its seed operating point at the second gmin |
+
+The closed-loop samples at tt and fast_hot meet every copied row, with a phase-error sigma (0.054 and 0.045 deg over 8 and 5 samples) below the 0.086 deg of the ol bench's 50 samples, inside the sampling error of so few samples. At slow_cold the THD row is missed by one sample (1.018 % on I, read from its command.log: signoff judged no row of that run, since two of its samples gave no value), and two samples gave no steady sine. We have not established why; the osc bench's record is 100 us long, and the nominal start-up at slow_cold takes 104.7 us from the supply ramp (whole CI run of 8cf3e5d), so a slow sample may still be settling in the fitted window. These stay open in signoff/pending (mc_records). The per-sample tables below are of earlier circuits and name them.
+
+| sample (make mc at 91333bd, extracted core) | code | phase error | I / Q amplitude | THD I / Q | frequency |
+|---|---|---|---|---|---|
+| tt 1 | 14 | -0.044 deg | 98.05 / 98.54 mVpp | 0.19 / 0.28 % | 0.99624 MHz |
+| tt 2 | 14 | +0.000 deg | 97.36 / 97.14 mVpp | 0.38 / 0.35 % | 0.99521 MHz |
+| tt 3 | | no figure: the operating point failed | | | |
+| tt 4 | 14 | -0.035 deg | 104.53 / 104.59 mVpp | 0.24 / 0.45 % | 0.99122 MHz |
+| tt 5 | 14 | -0.118 deg | 97.33 / 97.34 mVpp | 0.80 / 0.46 % | 0.98959 MHz |
+| tt 6 | 14 | +0.046 deg | 96.87 / 96.92 mVpp | 0.27 / 0.23 % | 0.99506 MHz |
+| tt 7 | | no figure: the operating point failed | | | |
+| tt 8 | 14 | -0.011 deg | 92.84 / 92.87 mVpp | 0.38 / 0.41 % | 0.99453 MHz |
+| tt 9 | 14 | -0.093 deg | 101.23 / 101.36 mVpp | 0.25 / 0.39 % | 0.99739 MHz |
+| tt 10 | 14 | +0.009 deg | 100.23 / 100.14 mVpp | 0.40 / 0.21 % | 0.98669 MHz |
+| fast_hot 1 | 1 | -0.045 deg | 97.36 / 97.80 mVpp | 0.11 / 0.18 % | 0.99762 MHz |
+| fast_hot 2 | 1 | -0.005 deg | 96.97 / 96.84 mVpp | 0.33 / 0.30 % | 0.99691 MHz |
+| fast_hot 3 | 0 | -0.032 deg | 96.70 / 96.61 mVpp | 0.37 / 0.25 % | 0.98206 MHz |
+| fast_hot 4 | 1 | -0.035 deg | 103.23 / 103.32 mVpp | 0.20 / 0.36 % | 0.99347 MHz |
+| fast_hot 5 | 1 | -0.124 deg | 95.57 / 95.60 mVpp | 0.65 / 0.38 % | 0.99150 MHz |
+| slow_cold 1 | | no figure: I is not a steady sine in the fitted window | | | |
+| slow_cold 2 | | no figure: I is not a steady sine in the fitted window | | | |
+| slow_cold 3 | 29 | -0.028 deg | 100.27 / 99.98 mVpp | 0.59 / 0.32 % | 0.99497 MHz |
+| slow_cold 4 | 29 | -0.033 deg | 106.92 / 106.96 mVpp | 0.28 / 0.56 % | 0.98848 MHz |
+| slow_cold 5 | 30 | -0.107 deg | 99.38 / 99.39 mVpp | 1.02 / 0.56 % | 0.99844 MHz |
+
 ## I_F and code step
 
 benches/if_spread.sp is tq_top with its core opened into tq_idac and the two tq_apf (schematics, the mirror with one instance per drawn unit), with every other block in place and the outputs loaded by 2 pF. A 0 V probe sits in each I_F line. The ring's DC loop is opened: each ring node is held at the ring's balanced tt level (2.111 V) through 1 kohm, so the tails sit at the ring's own voltages. With the loop closed, the operating point missed in a third of the mismatch samples once the bias cell had its 64:256 arrays; in three samples solved both ways the held ring reads the closed ring's I_F to 0.0001 uA (doc/failures.md). Each code starts its operating point afresh, and the bench's post fails a run whose operating point fell back to a transient one. The idac bench is the locked block bench (tails held at 1.2 V, the reference fed through the bench's own PMOS pair).
 
-Run: `signoff sim sweeps/mc.toml idac if_spread --corner tt --samples 50 -j 4 --out build/mc/if_spread` at commit 5c01125 (8.1 minutes of wall time, sharing the machine with other ngspice runs), figures from `python3 -m tabby_quad.mc report build/mc`:
+Run: `signoff sim sweeps/mc.toml idac if_spread --corner tt --samples 50 -j 4 --out build/mc/if_spread` at commit 5c01125* (8.1 minutes of wall time, sharing the machine with other ngspice runs), figures from `python3 -m tabby_quad.mc report build/mc`:
 
 | figure (run if_spread, 50 samples at tt, schematic) | value |
 |---|---|
@@ -46,7 +87,7 @@ The bias cell alone spreads 0.45 % in ipf over 50 samples (bias bench, commit 54
 
 ## Code range ends and trim margins
 
-The codes command (`python3 -m tabby_quad.ring codes`) runs tabby_quad/ring.py's closed_loop_freq at codes 0 and 31 at 27 C and 3.3 V, the trim conditions, with each corner's process and passives. Run: `signoff sim sweeps/mc.toml codes --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/mc/codes` at commit de7a31a (4.3 minutes), whose circuit is that of the if_spread run.
+The codes command (`python3 -m tabby_quad.ring codes`) runs tabby_quad/ring.py's closed_loop_freq at codes 0 and 31 at 27 C and 3.3 V, the trim conditions, with each corner's process and passives. Run: `signoff sim sweeps/mc.toml codes --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/mc/codes` at commit de7a31a* (4.3 minutes), whose circuit is that of the if_spread run.
 
 | corner's process and passives (run codes, extracted core) | code 0 | code 31 |
 |---|---|---|

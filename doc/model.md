@@ -24,7 +24,7 @@ The fitted stages must give the ol bench's own f180 within 0.2 %, or the run fai
 
 ## Results
 
-Run: `make model MODEL_JOBS=6`, that is a 50-sample mismatch run at tt (`signoff sim signoff/tabby_quad.toml ol idac bias apf_ac gain_ac --corner tt --samples 50 -j 6 --out build/model/mc`, started at commit 4797287), then the model bench at each corner with MODEL_MISMATCH naming that run's spec/ folder (its records name commit 20cdbdf, which changed documents only), 34.4 minutes in all on a machine shared with a whole CI run. This is the present circuit: the 64:256 bias cell and the mirror with one instance per 2.5 x 200 um unit. In the mismatch run, ol samples 2 and 21 missed their operating point at 1e-12 S and were solved at 1e-10 S by the ol command's second try. Source: model, with its parameters from the extracted core and the schematic blocks.
+Run: `make model`, that is a 50-sample mismatch run at tt (`signoff sim signoff/tabby_quad.toml ol idac bias apf_ac gain_ac --corner tt --samples 50 -j 3 --out build/model/mc`, started at commit a908c2c), then the model bench at each corner with MODEL_MISMATCH naming that run's spec/ folder (its records name commit 2287241, which changed the planted-offset bench and documents only), 54.2 minutes in all on a machine that carried make mc, make wide-signoff and make wide beside it. This is the present circuit: the 64:256 bias cell and the mirror with one instance per 2.5 x 200 um unit, every simulation of signoff/tabby_quad.toml on the KLU solver except the bias, noise and gain_ac decks (doc/failures.md). In the mismatch run, 8 of the 50 ol samples missed their operating point at 1e-12 S and were solved by the ol command's later tries (6 at 1e-10, 1 at 1e-11 and 1 at 3e-10 S). Source: model, with its parameters from the extracted core and the schematic blocks. The nominal figures below are the same to the printed digit as in the run started at 4797287* (* marks a commit that was not kept, doc/failures.md).
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -45,14 +45,14 @@ The trim yield draws I_F alone, from two independent parts of the same run. The 
 
 | figure, 500 model samples | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| phase error, mean / sigma | -0.035 / 0.090 deg | -0.030 / 0.090 deg | -0.038 / 0.090 deg |
-| phase error, mean -/+ 3 sigma, worse side (limit 1.0, stretch 0.5) | 0.305 deg | 0.300 deg | 0.307 deg |
-| amplitude match, mean / sigma | -0.007 / 0.023 dB | -0.006 / 0.023 dB | -0.008 / 0.023 dB |
-| amplitude match, mean -/+ 3 sigma, worse side (limit 0.2) | 0.077 dB | 0.076 dB | 0.077 dB |
+| phase error, mean / sigma | -0.034 / 0.081 deg | -0.030 / 0.081 deg | -0.037 / 0.081 deg |
+| phase error, mean -/+ 3 sigma, worse side (limit 1.0, stretch 0.5) | 0.278 deg | 0.273 deg | 0.281 deg |
+| amplitude match, mean / sigma | -0.008 / 0.020 dB | -0.007 / 0.020 dB | -0.008 / 0.020 dB |
+| amplitude match, mean -/+ 3 sigma, worse side (limit 0.2) | 0.068 dB | 0.067 dB | 0.068 dB |
 | share within the phase and amplitude limits | 100 % / 100 % | 100 % / 100 % | 100 % / 100 % |
 | share of parts that trim within +/-1 % | 100 % | 100 % | 99.6 % |
 
-The model's phase-error sigma at tt is 0.95 times that of the transistors (0.0899 against 0.0949 deg over the same 50 ol samples). The ol samples spread more than on the circuit of 8f9c304 (0.0949 against 0.0798 deg); the all-pass and gain-stage block figures below are unchanged to 0.001 deg and the mirror ratio's share fell, so the rise comes from the ring itself (its bias outputs, loads or servo residuals), which has not been split.
+The model's phase-error sigma at tt is 0.95 times that of the transistors (0.0812 against 0.0856 deg over the same 50 ol samples). The 50 ol samples are a new draw since the ring fixtures share their pin drivers and loads (benches/ring_pins.sp), which changed the order in which ngspice draws the mismatch: they spread 0.0856 deg here, as in the whole CI run of 8cf3e5d, against 0.0949 deg in the draw of the run started at 4797287* and 0.0798 deg on the circuit of 8f9c304. The block figures below did not change between those runs, so the ring's spread moved with the draw; 50 samples estimate a sigma to about +/-10 % (one standard error).
 
 With the former 9:81 bias cell the trim share was 84.4 % at slow_cold and 80.8 % at fast_hot (make model at e384a73 on the circuit of 8f9c304, 1.79 % sigma of I_F). The share counts I_F mismatch only, as make mc's does.
 
@@ -67,7 +67,7 @@ The same sigma is also built up block by block, from each block bench's own 50 s
 | I_F ratio of the two mirror outputs, idac (one instance per unit) | 0.028 % at code 16 | 0.008 deg |
 | root sum of squares | | 0.087 deg |
 
-The block sum is 0.92 times the transistors' 0.095 deg (1.11 times their 0.080 deg on the circuit of 8f9c304, with the merged mirror schematic's 0.049 % ratio spread). The blocks run alone (schematic, no extraction, no servo) and so miss the ring's own loads and the servos' residual offsets. Each figure is the same at the three corners to within 0.0005 deg.
+The block sum is 1.02 times the transistors' 0.086 deg over the same 50 ol samples (0.92 times the 0.095 deg of the earlier draw, and 1.11 times the 0.080 deg on the circuit of 8f9c304 with the merged mirror schematic's 0.049 % ratio spread). The blocks run alone (schematic, no extraction, no servo) and so miss the ring's own loads and the servos' residual offsets. Each figure is the same at the three corners to within 0.0005 deg.
 
 ## All-pass stage by mechanism
 
