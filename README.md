@@ -50,11 +50,21 @@ The output buffers add little to the phase error under mismatch: over the 50 ol 
 
 Records made outside CI, each in its own document: `make mc` in one go at 91333bd (doc/mc.md, the present circuit): I_F sigma 0.464 % over 50 samples at tt, largest step 1.391 %, 1.55 % and 1.59 % of trim margin at fast_hot and slow_cold with all 50 I_F samples inside both, start-up with 3 sigma planted offsets in 145.2 / 126.7 us, and the closed loop under mismatch, where one slow_cold sample reads 1.018 % THD and four of 20 samples gave no figure (pending mc_records); the model's 32-code sweep and 500-sample yields (`make model` started at a908c2c, doc/model.md and doc/datasheet.md: phase error mean + 3 sigma 0.278 deg at tt, 100 / 100 / 99.6 % of parts trim within +/-1 % at tt, slow_cold and fast_hot); the crossings (`make crossings`'s benches startup, agc and osc, doc/crossings.md, the circuit of 729a897); and the noise split (`make noise`, doc/noise.md, an earlier circuit). What they leave open is in signoff/pending.
 
-The last whole run: `.ci/run` at commit 8cf3e5d in a fresh clone with an empty HOME, alone on the 8-core machine, took 28 minutes 13 seconds of wall time (165 CPU-minutes): make test ran pytest (507 passed) beside tq_core and tabby_quad, both SIGNOFF PASS (tabby_quad's spec stage 1385 s, its planted faults 210 s). signoff/tq_wide.toml is not part of it (see Second ring).
+The last whole runs: `.ci/run` in a fresh clone with an empty HOME, alone on the 8-core machine, took 27 minutes 40 seconds of wall time at commit 1df5952 (161 CPU-minutes) and 28 minutes 13 seconds at 8cf3e5d (165 CPU-minutes). In both, make test ran pytest (507 passed) beside tq_core and tabby_quad, both SIGNOFF PASS (tabby_quad's spec stage 1382 and 1385 s, its planted faults 193 and 210 s), and tabby_quad's values.csv is the same in both to the printed digit. signoff/tq_wide.toml is not part of it (see Second ring).
 
 ## Second ring
 
 tq_wtop tunes a decade with a 4-bit coarse code n = c0 + 2 c1 + 4 c2 + 8 c3 on top of the same 5-bit fine code, and aims at n/8 MHz (n = 8 is the 1 MHz ring). tq_coarse turns ipf round and mirrors it as ipfw = ipf n/8 into the unchanged drawn core, and feeds the amplitude-loop OTA tail (0.25 uA a step of n up to n = 8, 62.5 nA a step above) and the servo tails (min(n, 8) steps of 31 nA). tq_wagc switches the zero resistor as 8 R/n and scales its OTA input width with n, and tq_wservo takes its OTA tail at a port of its own. signoff/tq_wide.toml holds the second ring's rows, all of them the project's, with the limits of the 1 MHz rows. The figures below come from `make wide-signoff` (`signoff run signoff/tq_wide.toml -j 3`) started at commit 44da69a, schematic blocks and the extracted core: SIGNOFF OPEN, 22 of 23 rows met and startup_ramp_n15 on pending, in 51.7 minutes of wall time beside make mc and make model (the amplitude-loop probe at n = 2 alone took 52,088 steps and 638 s there). Every figure is the same to the printed digit as in the whole CI run of ec1d38a*, where tq_wide ran beside the other two configurations (* marks a commit that was not kept, doc/failures.md). tq_wide is not part of make test (pending wide_ci).
+
+```
+  c0..c3 (n = 1..15)                       trim0..trim4
+        |                                       |
+  [BIAS] --ipf--> [COARSE] --ipfw = ipf n/8--> [tq_core: IDAC + APF1, APF2] --> [GAIN1, GAIN2] --> ring as above
+                     |  \
+                     |   '--OTA tail (n)--> [WAGC: Rz = 8 R / n by c0..c3, OTA width ~ n] --> ig1, ig2
+                     '--servo tails (min(n, 8))--> [WSERVO1, WSERVO2] --> adj1, adj2
+  ring nodes --> [BUF I, BUF Q] --> ip, in, qp, qn            vdd, vss, en as in tq_top
+```
 
 | row | limit | n = 2, tt | slow_cold | fast_hot | n = 15, tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
@@ -89,7 +99,7 @@ The IP has no logic that acts during a run: the trim code and en are static pins
 
 tq_core is drawn by a Magic script, layout/tq_core.tcl, which places the kit's device generators (sg13_hv MOS, rppd, cap_cmim) and the kit's own npn13G2 cell, and draws each wire. It is 1071.9 x 591.2 um (6.34e5 um2, 2.21e5 um2 with the former 0.85 x 79 um mirror units). The I_F mirror (layout/idac.tcl) sits below: 345 units of 2.5 x 200 um (25 reference units, 58 + 31 for each output and 142 dummies) in five columns of 69 rows under one thick-oxide rectangle, the reference units in the middle and each code group split over mirrored positions about the array's centre, so that if1 and if2 see the same gradient, with a dummy column on each side and dummies at both ends of the centre column. The schematic (spice/tq_idac.spice) holds one instance per drawn unit, the dummies included, because the kit draws a width error per instance. The two all-pass stages (layout/apf_pair.tcl) sit above as mirror images of each other: their Q1/Q2 pairs and diode stacks share one common-centroid npn array with dummy columns, and the four 5 pF capacitors form a cross, each stage holding two opposite corners. if1 and if2 cross a 20 um channel on equal-layer runs to the stages' tails.
 
-`make layout` writes the GDS under build/layout, runs DRC and LVS through signoff, extracts the core and renders doc/layout.png. Every bench that uses the core simulates Magic's extraction, with selft=0 added to each npn13G2 as in the schematics (`make extracted`, tabby_quad/extracted.py); signoff checks that file against the schematic and Magic's capacitance. The closed-loop command benches (tabby_quad/ring.py and loops.py) run at nominal, and there they merge the parallel mirror units of one drain into one device (m = N) and drop the shorted dummies, and merge the bias cell's parallel npn13G2 units likewise (tabby_quad/extracted.py). That keeps every net and capacitor and the figures, and nearly halves the run time of a closed-loop transient. With the bias cell's 64:256 arrays merged so, the osc transient at tt took 15,085 steps and 115.1 s of analysis time (commit de7a31a*, a commit that was not kept, on a loaded machine) against 15,087 steps and 98.6 s with the 9:81 cell (commit 2ddb9a4), within the 1.3 times that the larger arrays were allowed. A run with mismatch models keeps Magic's netlist whole, because the kit draws a width error per instance, which a merged group would take m times over.
+`make layout` writes the GDS under build/layout, runs DRC and LVS through signoff, extracts the core and renders doc/layout.png. Every bench that uses the core simulates Magic's extraction, with selft=0 added to each npn13G2 as in the schematics (`make extracted`, tabby_quad/extracted.py); signoff checks that file against the schematic and Magic's capacitance. The closed-loop command benches (tabby_quad/ring.py and loops.py) run at nominal, and there they merge the parallel mirror units of one drain into one device (m = N) and drop the shorted dummies, and merge the bias cell's parallel npn13G2 units likewise (tabby_quad/extracted.py). That keeps every net and capacitor and the figures, and nearly halves the run time of a closed-loop transient. With the bias cell's 64:256 arrays merged so, the osc transient at tt took 15,085 steps and 115.1 s of analysis time (commit de7a31a*, a commit that was not kept, on a loaded machine) against 15,087 steps and 98.6 s with the 9:81 cell (commit 2ddb9a4), within the 1.3 times that the larger arrays were allowed; in the whole CI run of 8cf3e5d, on the KLU solver, it took 15,085 steps and 100.6 s. A run with mismatch models keeps Magic's netlist whole, because the kit draws a width error per instance, which a merged group would take m times over.
 
 ## Ports
 

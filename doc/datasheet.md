@@ -153,7 +153,7 @@ Each open item of signoff/pending, as listed there:
 - **tq_wide:spec:startup_ramp_n15**: start-up from the supply ramp at n = 15 and tt takes 167.9 periods of 1.875 MHz (89.5 us) against 150 with the amplitude-loop OTA tail at a quarter step above n = 8 (make wide-signoff started at 44da69a; the same at 6ea6d00*); 188.0 with the tail proportional to n (signoff run at c8fdf4f*, * a commit that was not kept, doc/failures.md) and 189.6 at a half step, doc/failures.md; from the en edge 118.6 to 124.3, at n = 2 60.0 / 59.4; the 10 us ramp and the bias start-up are 18.75 and about 17 periods at n = 15, and the envelope wanders by 5 to 8 % under the seeded noise after it first settles near 50 us
 - **wide_startup_corners**: make wide started at 2287241 (doc/wide.md): start-up from the supply ramp at n = 15 takes 167.1 periods at slow_cold and 189.8 at fast_hot against 150 (the en edge 132.8 and 135.2); at n = 2 the ramp case takes 92.1 and 107.1 periods and the en case 90.4 and 39.3, start-up with 3 sigma planted offsets at n = 2 and tt 52.1 / 56.0, and the ol mismatch runs at n = 2 and n = 15 meet their rows (phase error -0.239 to +0.208 and -0.354 to +0.249 deg); the fast_hot ramp cases grew from 122.3 (n = 15) and 39.5 (n = 2) periods on the circuit of 17e3fa0*, before the OTA tail change of 6ea6d00* (* commits that were not kept, doc/failures.md), and where the n = 2 ramp time goes at fast_hot was not split
 - **startup_margin**: start-up at the locked corners grew with the amplitude loop's 0.4 MHz filter pole and lower OTA transconductance: 44.6 / 37.2 us at tt, 70.7 / 64.4 us at slow_cold and 32.5 / 26.2 us at fast_hot (supply ramp / en edge, whole CI run of 729a897) against 41.2 / 34.9, 59.9 / 53.4 and 27.7 / 24.3 us before; with the I_F mirror's per-unit devices and the 64:256 bias arrays it grew again to 69.4 / 65.9, 104.7 / 97.6 and 63.9 / 57.0 us (whole CI runs of 1687580* and 8cf3e5d; * marks a commit that was not kept, doc/failures.md); the row (150 us) is met, the margin is smaller, and with 3 sigma node pair offsets planted at tt the ring starts in 145.2 / 126.7 us (make mc at 91333bd, the plants resized at 93b7b62, doc/mc.md); three loop settings are recorded in doc/failures.md (173, 71 and 125 kHz crossover), and a rectifier without the ripple at f is the next step (rectifier_ripple)
-- **wide_ci**: signoff/tq_wide.toml is not part of make test: the whole CI run with tq_core and tabby_quad alone took 28.2 minutes at 8cf3e5d (165 CPU-minutes on 8 cores), and tq_wide took 31 minutes at -j 3 alone at c8fdf4f* and 51.7 minutes at -j 3 beside make mc and make model at 44da69a, with its n = 2 amplitude-loop probe a single 638 s job; KLU, which shortened the 1 MHz ring's runs, failed 11 of its 23 rows (doc/failures.md), so it stays on the Sparse solver; beside the other two configurations in the whole CI run of ec1d38a* its n = 2 probe passed signoff's 30-minute command time-out; make wide-signoff runs it alone (SIGNOFF OPEN at 44da69a, startup_ramp_n15 the only open row); * marks a commit that was not kept (doc/failures.md)
+- **wide_ci**: signoff/tq_wide.toml is not part of make test: the whole CI run with tq_core and tabby_quad alone took 28.2 minutes at 8cf3e5d and 27.7 minutes at 1df5952 (165 and 161 CPU-minutes on 8 cores), and tq_wide took 31 minutes at -j 3 alone at c8fdf4f* and 51.7 minutes at -j 3 beside make mc and make model at 44da69a, with its n = 2 amplitude-loop probe a single 638 s job; KLU, which shortened the 1 MHz ring's runs, failed 11 of its 23 rows (doc/failures.md), so it stays on the Sparse solver; beside the other two configurations in the whole CI run of ec1d38a* its n = 2 probe passed signoff's 30-minute command time-out; make wide-signoff runs it alone (SIGNOFF OPEN at 44da69a, startup_ramp_n15 the only open row); * marks a commit that was not kept (doc/failures.md)
 - **wide_range_top**: the second ring's model (make wide-model started at 44da69a, tt, schematic blocks and extracted core) puts code 31 at n = 15 at 2.169 MHz, 1.4 % short of the 2.2 MHz top of the decade, and leaves a gap from 0.157 to 0.206 MHz between n = 1 and n = 2; from n = 2 up adjacent coarse codes overlap; no row holds the range ends yet
 
 The spot noise at one all-pass input is 95.2 nV/rtHz at tt against the stretch limit of 30 nV/rtHz (.noise estimate, extracted core with schematic blocks, commit 8cf3e5d). Its split by source, from the noise bench's own record:
