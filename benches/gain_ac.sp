@@ -70,8 +70,9 @@ Xcp2 p2 0 cparasitic c=50f
 Xcn2 n2 0 cparasitic c=50f
 
 * The Sparse solver, not the configuration's KLU: with KLU the operating point of mismatch
-* sample 11 at tt met a singular matrix and failed (make model at 8cf3e5d), and Sparse
-* solves it (23 s); a block this small gains nothing from KLU.
+* sample 11 at tt met a singular matrix and failed (make model at 8cf3e5d); a scratch run
+* of that deck on Sparse solved it (23 s), and so did make model at a908c2c for all 50.
+* A block this small gains nothing from KLU.
 .option method=gear sparse
 
 .control

@@ -16,7 +16,7 @@ All circuits are hand-written ngspice subcircuits in spice/, one block a file, o
 
 ## Results
 
-The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME and shared/ beside it (commit 8cf3e5d, 2026-12-25), except where a line says otherwise. The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads. Since commit 3aa7f69 every simulation of the configurations runs on ngspice's KLU solver; a whole run on the former solver at 18e4745 gave the same rows to the printed digit (41 minutes, doc/failures.md).
+The figures below come from one whole `.ci/run` in a fresh clone with an empty HOME and shared/ beside it (commit 8cf3e5d, 2026-12-25), except where a line says otherwise. The ring benches and the core bench simulate the extracted core (Magic's netlist with selft=0 on each npn13G2), and every other block is its schematic with estimated wire loads. Since commit 3aa7f69 every simulation of the two CI configurations runs on ngspice's KLU solver, except the bias, noise and gain_ac decks; on one ol sample and one closed-loop drift run it gave the same figures to eight and nine digits as the former solver (doc/failures.md).
 
 | row | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -46,9 +46,9 @@ The figures below come from one whole `.ci/run` in a fresh clone with an empty H
 
 The closed-loop benches run at the code that the open-loop seed at 27 C and 3.3 V gives, which is within one code of the trimmed code (29 against 30 at slow_cold). The supply current at fast_hot is 339.5 uA in the osc bench, which the specification does not bound there. The I_F mirror's per-unit devices and the 64:256 bias arrays slowed start-up (69.4 / 65.9 us at tt against 44.6 / 37.2 us at 729a897); the row holds with 45 us to spare at slow_cold.
 
-The output buffers add little to the phase error under mismatch: over the 50 ol samples the phase error at the pins spreads 0.080 deg sigma, the same to the printed digit as at the ring nodes, and the pins' own share (pin minus ring) is 0.014 deg sigma (`signoff sim signoff/tabby_quad.toml ol --corner tt --samples 50 -j 2` at commit 758868f, outside CI, before the loop changes). Closed loop, eight mismatch samples at tt spread 0.054 deg sigma (make mc at 91333bd, doc/mc.md; two more failed their operating point), where the earlier buffers gave 0.164 deg.
+The output buffers add little to the phase error under mismatch: over the 50 ol samples the phase error at the pins spreads 0.080 deg sigma, the same to the printed digit as at the ring nodes, and the pins' own share (pin minus ring) is 0.014 deg sigma (`signoff sim signoff/tabby_quad.toml ol --corner tt --samples 50 -j 2` at commit 758868f, outside CI, before the loop changes). Closed loop, eight mismatch samples at tt spread 0.054 deg sigma (make mc at 91333bd, extracted core and schematic blocks, doc/mc.md; two more failed their operating point), where the earlier buffers gave 0.164 deg.
 
-Records made outside CI, each in its own document: `make mc` in one go at 91333bd (doc/mc.md, the present circuit): I_F sigma 0.464 % over 50 samples at tt, largest step 1.391 %, 1.55 % and 1.59 % of trim margin at fast_hot and slow_cold with all 50 I_F samples inside both, start-up with 3 sigma planted offsets in 145.2 / 126.7 us, and the closed loop under mismatch, where one slow_cold sample reads 1.018 % THD and four of 20 samples gave no figure (pending mc_records); the model's 32-code sweep and 500-sample yields (`make model` started at a908c2c, doc/model.md and doc/datasheet.md: phase error mean + 3 sigma 0.278 deg at tt, 100 / 100 / 99.6 % of parts trim within +/-1 % at tt, slow_cold and fast_hot); the crossings (`make crossings`'s benches startup, agc and osc, doc/crossings.md, the circuit of 729a897); and the noise split (`make noise`, doc/noise.md, an earlier circuit). What they leave open is in signoff/pending.
+Records made outside CI, each in its own document: `make mc` in one go at 91333bd (doc/mc.md, the present circuit; extracted core and schematic blocks, if_spread on the schematics alone): I_F sigma 0.464 % over 50 samples at tt, largest step 1.391 %, 1.55 % and 1.59 % of trim margin at fast_hot and slow_cold with all 50 I_F samples inside both, start-up with 3 sigma planted offsets in 145.2 / 126.7 us, and the closed loop under mismatch, where one slow_cold sample reads 1.018 % THD and four of 20 samples gave no figure (pending mc_records); the model's 32-code sweep and 500-sample yields (`make model` started at a908c2c, doc/model.md and doc/datasheet.md; source model, its parameters from the extracted core and schematic blocks: phase error mean + 3 sigma 0.278 deg at tt, 100 / 100 / 99.6 % of parts trim within +/-1 % at tt, slow_cold and fast_hot); the crossings (`make crossings`'s benches startup, agc and osc, doc/crossings.md, the circuit of 729a897); and the noise split (`make noise`, doc/noise.md, an earlier circuit). What they leave open is in signoff/pending.
 
 The last whole runs: `.ci/run` in a fresh clone with an empty HOME, alone on the 8-core machine, took 27 minutes 40 seconds of wall time at commit 1df5952 (161 CPU-minutes) and 28 minutes 13 seconds at 8cf3e5d (165 CPU-minutes). In both, make test ran pytest (507 passed) beside tq_core and tabby_quad, both SIGNOFF PASS (tabby_quad's spec stage 1382 and 1385 s, its planted faults 193 and 210 s), and tabby_quad's values.csv is the same in both to the printed digit. signoff/tq_wide.toml is not part of it (see Second ring).
 

@@ -86,8 +86,10 @@ The supply current at tt is 248.9 uA. Start-up grows most at slow_cold (12 us), 
 - **The ol deck solved three operating points a sample.** An op for the supply current, which no row reads, came ahead of the two ac runs, each of which solves its own, so with mismatch models a sample took about 60 s where its two ac sweeps take about 40 s. Fix: the deck runs no separate op.
 - **A whole CI run took 41 minutes on the circuit with the 64:256 bias cell and the per-unit mirror.** In the whole `.ci/run` of 18e4745 (tq_core and tabby_quad side by side, pytest beside them, a quiet machine) the ngspice runs of tabby_quad added up to about 255 minutes of one core, most of them in the 50 ol samples (76 minutes) and drift's twelve runs (61 minutes), each of which repeats the trim search; the ol samples solve two operating points each at about 17 s, and 10 of 50 missed it at the first gmin. Fix: the configurations' options select KLU, ngspice's sparse solver for large circuits. On one ol sample it gave the same figures to eight digits in 26 s against 44 s, on a closed-loop drift run the same 10,028 steps and frequency to nine digits in 52 s against 64 s, and the whole CI run of 3aa7f69 took 27.1 minutes. Shortening the closed-loop frequency runs from 100 to 80 us, tried too, moved the frequency at slow_cold, -40 C and 3.0 V by -0.022 % while the amplitude was still settling, and was not taken.
 - **KLU failed two decks.** ngspice runs no noise analysis with KLU ("Noise simulation is not (yet) supported"), and the bias deck met a singular matrix in its operating point at slow_cold and fell back to a transient one that failed (whole CI run of 3aa7f69). Fix: both decks select the Sparse solver for themselves (`.option sparse`); the noise bench then read 95.20 nV/rtHz against 95.19 before, and the bias bench met its rows at the three locked corners and the ten crossings (`signoff sim ... bias`, schematic).
-- **KLU missed mismatch operating points in make mc.** With KLU in sweeps/mc.toml, the operating point failed on a singular matrix in 5 of 50 if_spread samples and 4 of 50 offset_op samples (make mc at 8cf3e5d, schematic blocks), where the records before KLU had every sample; the kit's own spinit notes that KLU does not yet work for every simulation. Fix: sweeps/mc.toml keeps the Sparse solver, since its runs are outside CI; if_spread sample 21 then solved in 30 s (I_F 14.87 uA at code 16). In make model's 50-sample run of signoff/tabby_quad.toml at the same commit, gain_ac's sample 11 failed alike and solved with Sparse in 23 s, so benches/gain_ac.sp selects Sparse for itself as the bias and noise decks do. The CI configuration keeps KLU elsewhere, where the ol bench retries a missed sample at four more gmin values.
-- **KLU failed the second ring's closed loop.** With KLU in signoff/tq_wide.toml, 11 of 23 rows gave no value: the osc and agc runs at n = 2 and slow_cold, the agc run at n = 15 and tt, the amplitude-loop probe at n = 2, and the n = 8 trim and model runs ended on singular matrices in their operating point or first time steps (make wide-signoff at 8cf3e5d, extracted core and schematic blocks). Fix: signoff/tq_wide.toml and sweeps/wide.toml keep the Sparse solver, with which these runs had all solved; the second ring's configuration is outside make test, so its time does not count against the whole CI run.
+- **KLU missed mismatch operating points in make mc.** With KLU in sweeps/mc.toml, the operating point failed on a singular matrix in 5 of 50 if_spread samples and 4 of 50 offset_op samples (make mc at 8cf3e5d; if_spread on the schematics, offset_op on the extracted core), where the records before KLU had every sample; the kit's own spinit notes that KLU does not yet work for every simulation. A scratch ngspice run of if_spread sample 21's deck with `sparse` in place of `klu` solved it in 30 s (I_F 14.87 uA at code 16). Fix: sweeps/mc.toml keeps the Sparse solver, since its runs are outside CI; make mc at 91333bd then solved all 50 samples of both runs. In make model's 50-sample run of signoff/tabby_quad.toml at the same commit, gain_ac's sample 11 failed alike, and a scratch run of its deck with Sparse solved it in 23 s, so benches/gain_ac.sp selects Sparse for itself as the bias and noise decks do; make model at a908c2c then solved all 50 gain_ac samples. The CI configuration keeps KLU elsewhere, where the ol bench retries a missed sample at four more gmin values.
+- **KLU failed the second ring's closed loop.** With KLU in signoff/tq_wide.toml, 11 of 23 rows gave no value: the osc and agc runs at n = 2 and slow_cold, the agc run at n = 15 and tt, the amplitude-loop probe at n = 2, and the n = 8 trim and model runs ended on singular matrices in their operating point or first time steps (make wide-signoff at 8cf3e5d, extracted core and schematic blocks). Fix: signoff/tq_wide.toml and sweeps/wide.toml keep the Sparse solver; make wide-signoff at 44da69a then gave every row a value (22 of 23 met, startup_ramp_n15 on pending); the second ring's configuration is outside make test, so its time does not count against the whole CI run.
+- **The planted offsets fell short of 3 sigma.** They were sized on the node pair offsets of the circuit of 3773cb7 (64.2 / 67.3 mV at 3 sigma); on the present circuit make mc's offset_op run at 91333bd gives 77.1 / 67.1 mV, so the 65.1 mV planted on a - b was 0.84 of 3 sigma (extracted core, ring without servos). Fix: the rppd went from 780 / 2736 um to 687 / 3517 um (benches/planted_offsets.sp, 93b7b62), which plant 77.9 / 68.1 mV; start-up with them takes 145.2 / 126.7 us against 150 (make mc's startup_offset run), where the old plants on the old circuit took 29.1 / 23.7 us (pending startup_margin).
+- **The closed loop under mismatch misses at slow_cold.** In make mc at 91333bd (extracted core, schematic blocks), slow_cold sample 5 reads 1.018 % THD on I against the 1 % row, samples 1 and 2 gave no steady sine in the osc bench's 100 us record, and tt samples 3 and 7 failed their operating point. Cause: not established; the nominal start-up at slow_cold (104.7 us from the supply ramp) is longer than the record, and the osc command has no second gmin try. Fix: none yet; no attempt has been made, and the row stays open on pending (mc_records).
 
 ## Measurement code
 

@@ -38,7 +38,7 @@ The closed-loop command benches merge the core's parallel units at nominal only,
 | offset_op, 50 samples | a - b: mean -0.09 mV, sigma 25.7 mV, 3 sigma 77.1 mV; m - n: mean +5.1 mV, sigma 22.4 mV, 3 sigma 67.1 mV (every sample solved; the 3 sigma values sized the planted offsets) |
 | plant_op (93b7b62) | -77.87 mV on a - b and -68.06 mV on m - n with 687 and 3517 um rppd (780 and 2736 um planted -65.07 and -67.75 mV in make mc's own plant_op run) |
 | startup_offset (the resized plants) | 145.2 us from the supply ramp and 126.7 us from the en edge, against the 150 us row; residuals within 0.54 mV on both pairs |
-| osc, 10 at tt | 8 samples: phase error mean -0.031 deg, sigma 0.054 deg, amplitude 92.8 to 104.6 mVpp, THD at most 0.80 %; samples 3 and 7 failed their operating point (singular matrix in the core and the bias cell; the osc command has no second gmin try) |
+| osc, 10 at tt | 8 samples: phase error mean -0.031 deg, sigma 0.054 deg, amplitude 92.8 to 104.6 mVpp, THD at most 0.80 %; samples 3 and 7 failed their operating point (singular matrices at nodes of the core, the buffer and a gain stage; the osc command has no second gmin try) |
 | osc_extremes, 5 at slow_cold and 5 at fast_hot | fast_hot, all 5: phase error mean -0.048 deg, sigma 0.045 deg, THD at most 0.65 %; slow_cold: samples 1 and 2 were not a steady sine in the fitted window of the 100 us run, and sample 5 gave 1.02 % THD on I, a miss of the 1 % row |
 | osc_noservo, 10 at tt | 9 samples oscillate: phase error -0.430 to +0.177 deg, sigma 0.195 deg, THD 0.29 to 1.96 %, node pairs up to 47.2 mV apart; sample 7 did not oscillate |
 | startup, 3 at tt | 73.1 / 66.5, 72.0 / 65.5 and 62.2 / 58.0 us (supply ramp / en edge) against 150 us; sample 2 solved its seed operating point at the second gmin |

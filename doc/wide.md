@@ -13,7 +13,7 @@ Each case is a job of its own and runs at the fine code that the open-loop seed 
 | 15 | slow_cold | 31 | 167.1 (89.1 us), missed | 132.8 (70.8 us) |
 | 15 | fast_hot | 3 | 189.8 (101.2 us), missed | 135.2 (72.1 us) |
 
-The row is 150 periods. At n = 15 the supply-ramp case misses it at both corners, as at tt in CI (167.9 periods), and the en case takes 133 to 135. At n = 2 and fast_hot the ramp case takes 107.1 periods against 39.3 from the en edge; we have not split where that time goes. The ramp itself is 18.75 periods of 1.875 MHz, so a slow bias start-up costs the fast ring more periods than the slow one.
+The row is 150 periods. At n = 15 the supply-ramp case misses it at both corners, as at tt in make wide-signoff (167.9 periods), and the en case takes 133 to 135. At n = 2 and fast_hot the ramp case takes 107.1 periods against 39.3 from the en edge; we have not split where that time goes. The ramp itself is 18.75 periods of 1.875 MHz, so a slow bias start-up costs the fast ring more periods than the slow one.
 
 The record of 17e3fa0*: n = 2, 92.0 / 90.3 at slow_cold and 39.5 / 39.3 at fast_hot; n = 15, 158.0 / 123.8 at slow_cold and 122.3 / 129.1 at fast_hot (supply ramp / en edge).
 
