@@ -439,6 +439,7 @@ tabby-quad is a 1 MHz sine quadrature oscillator on IHP SG13G2. Two fully balanc
 | temperature | -40 to 105 C |
 | load | 2 pF on each output |
 | trim code | set at 27 C and 3.3 V, then held |
+| supply ramp | 0 V to VDD in 10 us, as in the start-up bench; a 1 us ramp fails the 1.5 V V_CE bound in the gain pairs |
 
 The corners are {corners}.
 
@@ -466,7 +467,7 @@ The lines are the model's sweep at each corner, the circles the closed-loop trim
 
 ## Trim
 
-The code is picked once, at 27 C and 3.3 V, and then held over temperature and supply.
+The code is picked once, at 27 C and 3.3 V, and then held over temperature and supply. Each frequency is read once it has settled, which after power-up or an en edge takes longer than the amplitude's start-up.
 
 1. Run the part at code 16 and measure the frequency f16.
 2. Take the code c = round((58 + 16) x 1 MHz / f16 - 58), limited to 0 to 31, since I_F and the frequency scale with 58 + code in units of I_U.
@@ -489,6 +490,8 @@ With the code held, the frequency moves as below (closed loop, extracted core). 
 ![start-up](datasheet/startup.png)
 
 {startup_text}
+
+The start-up row counts the amplitude. The frequency settles later, because the bias cell's ipf output charges the I_F mirror's gates, so the ring runs below its trimmed frequency for some time after the amplitude has settled.
 
 ## Spectrum
 

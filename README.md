@@ -29,7 +29,7 @@ The figures below come from one whole `.ci/run` in a fresh clone with an empty H
 | amplitude, I and Q | 85 to 115 mVpp | 97.9 | 99.9 | 96.9 |
 | THD, I / Q | at most 1 % | 0.22 / 0.21 % | 0.28 / 0.26 % | 0.19 / 0.18 % |
 | supply current | at most 300 uA (tt) | 261.1 uA | | |
-| largest npn13G2 V_CE | at most 1.5 V | 0.96 V | 1.18 V | 0.80 V |
+| largest npn13G2 V_CE, settled oscillation | at most 1.5 V | 0.96 V | 1.18 V | 0.80 V |
 | I_F trim at code 0 / 31 against mid-code | -20 / +20 % | -21.09 / +21.09 % | same | same |
 | largest code step | at most 1.4 % | 1.361 % | 1.361 % | 1.361 % |
 | PTAT cell start-up / decay ratio | 20 us / 0.25 | 9.1 us / 0 | 9.3 us / 0 | 8.9 us / 0 |
@@ -72,7 +72,7 @@ tq_wtop tunes a decade with a 4-bit coarse code n = c0 + 2 c1 + 4 c2 + 8 c3 on t
 | I/Q phase error | +/-1 deg | -0.017 | -0.026 | -0.017 | -0.051 | -0.057 | -0.048 |
 | amplitude, I / Q | 85 to 115 mVpp | 94.4 / 94.5 | 97.5 / 97.5 | 93.9 / 94.0 | 106.8 / 106.8 | 110.0 / 110.0 | 105.3 / 105.3 |
 | THD, I / Q | at most 1 % | 0.13 / 0.14 | 0.18 / 0.15 | 0.11 / 0.13 | 0.11 / 0.11 | 0.19 / 0.18 | 0.07 / 0.07 |
-| largest npn13G2 V_CE | at most 1.5 V | 0.96 | 1.18 | 0.80 | 0.97 | 1.21 | 0.80 |
+| largest npn13G2 V_CE, settled oscillation | at most 1.5 V | 0.96 | 1.18 | 0.80 | 0.97 | 1.21 | 0.80 |
 | gain pairs' lowest V_CE | at least 0.35 V | 0.599 | 0.802 | 0.350 | 0.706 | 0.884 | 0.487 |
 | amplitude loop decay ratio, worse of supply up and down | at most 0.25 | 0 | 0 | 0 | 0.11 | 0.09 | 0.19 |
 | supply current | at most 300 uA (n = 15, tt) | 228.1 uA | 179.0 uA | 293.6 uA | 297.1 uA | 226.3 uA | 389.9 uA |

@@ -22,6 +22,7 @@ tabby-quad is a 1 MHz sine quadrature oscillator on IHP SG13G2. Two fully balanc
 | temperature | -40 to 105 C |
 | load | 2 pF on each output |
 | trim code | set at 27 C and 3.3 V, then held |
+| supply ramp | 0 V to VDD in 10 us, as in the start-up bench; a 1 us ramp fails the 1.5 V V_CE bound in the gain pairs |
 
 The corners are tt (tt, 3.3 V, 27 C); slow_cold (ss MOS, wcs passives and npn13G2, 3.0 V, -40 C); fast_hot (ff MOS, bcs passives and npn13G2, 3.6 V, 105 C).
 
@@ -93,7 +94,7 @@ Phase error at tt. The model's 500 samples give a mean of -0.034 deg and a sigma
 
 ## Trim
 
-The code is picked once, at 27 C and 3.3 V, and then held over temperature and supply.
+The code is picked once, at 27 C and 3.3 V, and then held over temperature and supply. Each frequency is read once it has settled, which after power-up or an en edge takes longer than the amplitude's start-up.
 
 1. Run the part at code 16 and measure the frequency f16.
 2. Take the code c = round((58 + 16) x 1 MHz / f16 - 58), limited to 0 to 31, since I_F and the frequency scale with 58 + code in units of I_U.
@@ -133,6 +134,8 @@ The supply current, oscillating and settled, is 261.1 uA at tt against the speci
 ![start-up](datasheet/startup.png)
 
 The plot shows the envelope of I and Q at tt after the supply ramp (startup bench, averaged over 5 cycles, extracted core, commit 8cf3e5d). They settle at 97.4 and 97.6 mVpp. The start-up row (supply ramp / en edge, to within 5 % of the final amplitude, at most 150 us) reads 69.4 / 65.9 us at tt, 104.7 / 97.6 us at slow_cold, 63.9 / 57.0 us at fast_hot.
+
+The start-up row counts the amplitude. The frequency settles later, because the bias cell's ipf output charges the I_F mirror's gates, so the ring runs below its trimmed frequency for some time after the amplitude has settled.
 
 ## Spectrum
 
