@@ -143,10 +143,10 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The crossings run from sweeps/crossings.toml alone, whose rows hold there; the README's Use block is whole; the Tian formulas are tested on raw records of a known loop, with a reversed injection and swapped probe nodes; I_F = I_U (58 + code); doc/model.md and the datasheet say that the yields draw the tt spread; the Makefile's own Python builds and renders the layout, and .ci/run installs klayout; make datasheet needs RUN_COMMIT; each document names its run.
      - tests/test_tian.py and tests/test_mc.py; make crossings (one configuration); make datasheet (refuses to run without RUN_COMMIT; regenerated from the whole CI run of 8cf3e5d, make model and make wide-model)
    * - R13
-     - No supply ramp was named (1 us lifts the gain pairs above 1.5 V V_CE), nor that the frequency settles after the amplitude.
+     - No supply ramp was named (1 us lifts gain-pair V_CE above 1.5 V), nor that frequency settles after amplitude.
      - M
-     - The datasheet names the 10 us ramp and says to read frequencies once settled.
-     - documents
+     - Datasheet names the 10 us ramp and when to read frequency.
+     - startup (10 us ramp); no bench runs 1 us
    * - W1
      - The amplitude loop's crossover did not move with n, and at n = 15 the zero sat under it.
      - S
